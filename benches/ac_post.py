@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Post script of the `ac` bench: figures of the whole chain over the 64 decoder states.
+
+Reads what benches/ac.sp wrote in its run folder ($SIGNOFF_DIR, else the current folder):
+ac_states.txt (64 states x 5 frequencies), ac_mode64.txt (mute), ac_zsum.txt (summing-node
+impedance at 3.0 GHz). Prints "name = number" lines and writes ac_table.txt, the 64-state table.
+
+Definitions (specification, "The IP"; design review R1):
+  phase error e(n, f) = wrap(arg S21(n, f) - arg S21(0, f) - 5.625 deg * n), wrapped to (-180, 180];
+  its mean over the 64 states is removed at each frequency, the rms is taken over the states, and
+  the worst frequency is printed. Gain error likewise on 20 log10 |S21|. Mean S21 is the mean
+  magnitude over the states at 3.0 GHz.
+Exits non-zero when a file is missing or holds other than 64 states x 5 frequencies.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+FREQS = np.array([2.8e9, 2.9e9, 3.0e9, 3.1e9, 3.2e9])
+LSB_DEG = 360.0 / 64
+
+
+def wrap(deg):
+    """Wrap to (-180, 180]."""
+    w = np.mod(np.asarray(deg, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(w == -180.0, 180.0, w)
+
+
+def read(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header of names, then scale, re, im, re, im..."""
+    with open(path) as f:
+        head = f.readline().split()
+        rows = [line.split() for line in f if line.strip()]
+    data = np.array([[float(x) for x in row] for row in rows])
+    names = head[1:]
+    if data.shape[1] != 1 + 2 * len(names):
+        sys.exit(f"ac_post: {path}: {data.shape[1]} columns for {len(names)} complex vectors")
+    out = {"freq": data[:, 0]}
+    for i, name in enumerate(names):
+        out[name] = data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i]
+    return out
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    st = read(os.path.join(folder, "ac_states.txt"))
+    n_states = 64
+    if len(st["freq"]) != n_states * len(FREQS):
+        sys.exit(f"ac_post: ac_states.txt holds {len(st['freq'])} rows, not {n_states * len(FREQS)}")
+    state = np.rint(st["st"].real).astype(int).reshape(n_states, len(FREQS))
+    freq = st["freq"].reshape(n_states, len(FREQS))
+    if not (state == np.arange(n_states)[:, None]).all() or not np.allclose(freq, FREQS[None, :], rtol=1e-6):
+        sys.exit("ac_post: ac_states.txt is not states 0..63 at 2.8..3.2 GHz in order")
+    s21 = st["s21"].reshape(n_states, len(FREQS))
+    s11 = st["s11"].reshape(n_states, len(FREQS))
+    i3 = int(np.argmin(abs(FREQS - 3.0e9)))
+
+    ideal = LSB_DEG * np.arange(n_states)[:, None]
+    e = wrap(np.degrees(np.angle(s21)) - np.degrees(np.angle(s21[0:1, :])) - ideal)
+    mean_e = np.degrees(np.angle(np.exp(1j * np.radians(e)).mean(axis=0)))
+    perr = wrap(e - mean_e[None, :])
+    prms = np.sqrt((perr ** 2).mean(axis=0))
+    gdb = 20 * np.log10(abs(s21))
+    gerr = gdb - gdb.mean(axis=0)[None, :]
+    grms = np.sqrt((gerr ** 2).mean(axis=0))
+    s21_mean = abs(s21[:, i3]).mean()
+
+    mu = read(os.path.join(folder, "ac_mode64.txt"))
+    mute_below = min(20 * math.log10(abs(s21[:, k]).mean() / abs(mu["s21"][k])) for k in range(len(FREQS)))
+
+    z = read(os.path.join(folder, "ac_zsum.txt"))
+    if len(z["zsum"]) != n_states:
+        sys.exit(f"ac_post: ac_zsum.txt holds {len(z['zsum'])} rows, not {n_states}")
+    zmag = 20 * np.log10(abs(z["zsum"]))
+    zarg = np.degrees(np.angle(z["zsum"]))
+
+    # gain of each block at 3.0 GHz in state 0 (wI = A, wQ = 0), R8; incident wave = EMF / 2
+    di = st["di"].reshape(n_states, len(FREQS))[0, i3]
+    vsum = st["vsum"].reshape(n_states, len(FREQS))[0, i3]
+    vd2s = st["vd2s"].reshape(n_states, len(FREQS))[0, i3]
+    vout = s21[0, i3] / 2
+
+    figures = {
+        "phase_err_rms_deg": prms.max(),
+        "gain_err_rms_db": grms.max(),
+        "s21_mean_db": 20 * math.log10(s21_mean),
+        "s11_db": (20 * np.log10(abs(s11))).max(),
+        "mute_below_db": mute_below,
+        "phase_err_max_deg": abs(perr).max(),
+        "gain_ppf_db": 20 * math.log10(abs(di) / 0.5),
+        "gain_vga_sum_db": 20 * math.log10(abs(vsum / di)),
+        "gain_d2s_db": 20 * math.log10(abs(vd2s / vsum)),
+        "gain_sf_db": 20 * math.log10(abs(vout / vd2s)),
+        "zsum_spread_db": zmag.max() - zmag.min(),
+        "zsum_spread_deg": wrap(zarg - zarg[0]).max() - wrap(zarg - zarg[0]).min(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+    with open(os.path.join(folder, "ac_table.txt"), "w") as f:
+        f.write("# 64-state table of the ac bench at 3.0 GHz, written by benches/ac_post.py\n")
+        f.write("# state  ideal_deg  s21_db  phase_rel_deg  phase_err_deg  gain_err_db\n")
+        for n in range(n_states):
+            rel = wrap(np.degrees(np.angle(s21[n, i3] / s21[0, i3])))
+            f.write(f"{n:5d} {ideal[n, 0]:10.3f} {gdb[n, i3]:7.3f} {rel:13.3f} {perr[n, i3]:13.3f} {gerr[n, i3]:11.3f}\n")
+        f.write(f"# rms over the band, worst frequency: phase {prms.max():.3f} deg, gain {grms.max():.3f} dB\n")
+
+
+if __name__ == "__main__":
+    main()

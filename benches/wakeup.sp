@@ -1,0 +1,35 @@
+* wakeup: en and IBIAS rise together; the decoder (rtl/phaser_ctrl.sv in d_cosim, Icarus) runs at
+* phase 8 (45 deg) with trims 0 and mode 00 on a 100 MHz clock; a 3.0 GHz carrier drives rfin.
+* The decoder leaves reset (rst_n released at 5 ns) while en is low, so every output starts from
+* its reset value (R5). en rises at 40 ns. benches/wakeup_post.py demodulates v(rfout) against the
+* carrier and prints settle_ns: from en rising until gain stays within 0.5 dB and phase within
+* 3 deg of the settled value (the mean over the last 20 ns of the run).
+.include ../spice/phaser.sp
+.include ../spice/decoder_cosim.sp
+
+vsup vdd 0 dc {vdd}
+vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+ven en 0 pwl(0 0 40n 0 40.05n {vdd})
+iib 0 ibias pwl(0 0 40n 0 40.05n 50u)
+* phase = 8 = 001000b; gain_trim = skew_trim = 0; mode = 00
+vhi hi 0 dc {vdd}
+xdec clk rst_n en 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 ena vdd 0 phaser_ctrl_dig
+* carrier: 20 mV EMF amplitude from 50 ohm, well inside the chain's linear range
+vs src 0 sin(0 20m 3g)
+rs src rfin 50
+rl rfout 0 50
+xdut rfin rfout ibias ena isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
+
+.control
+save v(rfout) v(ena)
+tran 3.333333p 300n 0 5p
+meas tran t_en when v(en)=0.5 rise=1
+meas tran t_ena when v(ena)=0.5 rise=1
+let en_to_ena_ns = (t_ena - t_en) * 1e9
+echo "en_to_ena_ns = $&en_to_ena_ns"
+linearize v(rfout)
+wrdata wake.txt v(rfout)
+.endc
+.end
