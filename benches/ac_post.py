@@ -2,7 +2,7 @@
 """Post script of the `ac` bench: figures of the whole chain over the 64 decoder states.
 
 Reads what benches/ac.sp wrote in its run folder ($SIGNOFF_DIR, else the current folder):
-ac_states.txt (64 states x 5 frequencies), ac_mode64.txt (mute), ac_zsum.txt (summing-node
+ac_states.txt (64 states x 5 frequencies), ac_mute.txt (mute), ac_zsum.txt (summing-node
 impedance at 3.0 GHz). Prints "name = number" lines and writes ac_table.txt, the 64-state table.
 
 Definitions (specification, "The IP"; design review R1):
@@ -29,12 +29,26 @@ def wrap(deg):
 
 
 def read(path):
-    """wrdata with wr_singlescale and wr_vecnames: a header of names, then scale, re, im, re, im..."""
+    """wrdata with wr_singlescale and wr_vecnames, appended once a state: each block starts with a
+    header (frequency, then each complex vector's name twice), then rows of scale, re, im, ..."""
+    names, rows = None, []
     with open(path) as f:
-        head = f.readline().split()
-        rows = [line.split() for line in f if line.strip()]
-    data = np.array([[float(x) for x in row] for row in rows])
-    names = head[1:]
+        for line in f:
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "frequency":
+                head = words[1:]
+                if len(head) % 2 or head[0::2] != head[1::2]:
+                    sys.exit(f"ac_post: {path}: unexpected header {line.strip()}")
+                if names is not None and head[0::2] != names:
+                    sys.exit(f"ac_post: {path}: headers differ between blocks")
+                names = head[0::2]
+                continue
+            rows.append([float(x) for x in words])
+    if names is None or not rows:
+        sys.exit(f"ac_post: {path}: no header or no data")
+    data = np.array(rows)
     if data.shape[1] != 1 + 2 * len(names):
         sys.exit(f"ac_post: {path}: {data.shape[1]} columns for {len(names)} complex vectors")
     out = {"freq": data[:, 0]}
@@ -67,7 +81,7 @@ def main():
     grms = np.sqrt((gerr ** 2).mean(axis=0))
     s21_mean = abs(s21[:, i3]).mean()
 
-    mu = read(os.path.join(folder, "ac_mode64.txt"))
+    mu = read(os.path.join(folder, "ac_mute.txt"))
     mute_below = min(20 * math.log10(abs(s21[:, k]).mean() / abs(mu["s21"][k])) for k in range(len(FREQS)))
 
     z = read(os.path.join(folder, "ac_zsum.txt"))

@@ -59,8 +59,8 @@ while n < 2
 end
 let si = (sa - sb) / 2
 let sr = (sa + sb) / 2
-let q_below_i_db = db(si[0]) - db(sr[0])
-let s21_ionly_db = db(sa[0])
+let q_below_i_db = db(si) - db(sr)
+let s21_ionly_db = db(sa)
 echo "q_below_i_db = $&q_below_i_db"
 echo "s21_ionly_db = $&s21_ionly_db"
 .endc

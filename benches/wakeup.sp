@@ -23,7 +23,7 @@ rl rfout 0 50
 xdut rfin rfout ibias ena isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 
 .control
-save v(rfout) v(ena)
+save v(rfout) v(ena) v(en)
 tran 3.333333p 300n 0 5p
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ena when v(ena)=0.5 rise=1

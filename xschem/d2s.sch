@@ -1,0 +1,114 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {d2s: active differential to single-ended converter. Ports: inp inn out en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
+T {Stage 1: resistor-loaded NMOS pair (gain about 1.4, rejects the input common mode by 2 gm Zt).} -200 -320 0 0 0.2 0.2 {}
+T {Stage 2: NMOS pair with a PMOS mirror, single-ended out (rejects the common mode again); out drives the sf input.} -200 -295 0 0 0.2 0.2 {}
+T {Input common mode vdd - 0.25 V (0.80 V at slow_cold): tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -100 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -60 0 0 {name=p2 lab=inn}
+C {opin.sym} -400 -20 0 0 {name=p3 lab=out}
+C {ipin.sym} -400 20 0 0 {name=p4 lab=en}
+C {iopin.sym} -400 60 0 0 {name=p5 lab=ibn}
+C {iopin.sym} -400 100 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -400 140 0 0 {name=p7 lab=vss}
+T {local inverter: enb} -60 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MIP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=en}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=enb}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MIN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=en}
+C {lab_pin.sym} 20 170 0 0 {name=l6 lab=enb}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+T {ibn diode, 50 uA} 140 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 200 0 0 {name=l9 lab=ibn}
+C {lab_pin.sym} 220 170 0 0 {name=l10 lab=ibn}
+C {lab_pin.sym} 220 230 0 0 {name=l11 lab=s0}
+C {lab_pin.sym} 220 200 0 0 {name=l12 lab=vss}
+T {en=0: ibn to vss} 360 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 200 0 0 {name=l13 lab=enb}
+C {lab_pin.sym} 420 170 0 0 {name=l14 lab=ibn}
+C {lab_pin.sym} 420 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
+T {tail 1: 20 x ibn = 0.93 mA} 540 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MT1 l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 400 0 0 {name=l17 lab=ibn}
+C {lab_pin.sym} 620 370 0 0 {name=l18 lab=t1}
+C {lab_pin.sym} 620 430 0 0 {name=l19 lab=s1}
+C {lab_pin.sym} 620 400 0 0 {name=l20 lab=vss}
+T {input pair 30u: 49 fF a side on the summing node, Miller included (helper scratch AC run, typ)} 540 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 200 0 0 {name=l21 lab=inp}
+C {lab_pin.sym} 620 170 0 0 {name=l22 lab=o1n}
+C {lab_pin.sym} 620 230 0 0 {name=l23 lab=t1}
+C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 200 0 0 {name=l25 lab=inn}
+C {lab_pin.sym} 820 170 0 0 {name=l26 lab=o1p}
+C {lab_pin.sym} 820 230 0 0 {name=l27 lab=t1}
+C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
+T {R1 425 ohm: drop 0.2 V keeps stage 2's tail out of triode at slow_cold} 540 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R1A w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 620 30 0 0 {name=l30 lab=o1n}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1B w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 -30 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 820 30 0 0 {name=l32 lab=o1p}
+T {tail 2: 40 x ibn = 1.86 mA} 1140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MT2 l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 400 0 0 {name=l33 lab=ibn}
+C {lab_pin.sym} 1220 370 0 0 {name=l34 lab=t2}
+C {lab_pin.sym} 1220 430 0 0 {name=l35 lab=s2}
+C {lab_pin.sym} 1220 400 0 0 {name=l36 lab=vss}
+T {stage 2 pair: o1p drives the diode side so that out follows inp - inn} 1140 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2A l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=o1p}
+C {lab_pin.sym} 1220 170 0 0 {name=l38 lab=dd}
+C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=t2}
+C {lab_pin.sym} 1220 200 0 0 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M2B l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 200 0 0 {name=l41 lab=o1n}
+C {lab_pin.sym} 1420 170 0 0 {name=l42 lab=out}
+C {lab_pin.sym} 1420 230 0 0 {name=l43 lab=t2}
+C {lab_pin.sym} 1420 200 0 0 {name=l44 lab=vss}
+T {PMOS mirror, L=0.13u: its pole sets the common-mode leak at 3 GHz} 1140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l45 lab=dd}
+C {lab_pin.sym} 1220 -30 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=dd}
+C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPB l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 0 0 0 {name=l49 lab=dd}
+C {lab_pin.sym} 1420 -30 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=out}
+C {lab_pin.sym} 1420 0 0 0 {name=l52 lab=vdd}
+T {en=0: mirror gate to vdd} 1540 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l53 lab=en}
+C {lab_pin.sym} 1620 -30 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} 1620 30 0 0 {name=l55 lab=dd}
+C {lab_pin.sym} 1620 0 0 0 {name=l56 lab=vdd}
+T {foot switches, scaled with their mirror legs (MS0 under the diode) so that the drop does not move the ratio; with en = 0 two off devices in series cut the tail leakage at fast_hot about 10x} 540 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l57 lab=en}
+C {lab_pin.sym} 620 570 0 0 {name=l58 lab=s1}
+C {lab_pin.sym} 620 630 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MS2 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=en}
+C {lab_pin.sym} 1220 570 0 0 {name=l62 lab=s2}
+C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 600 0 0 {name=l65 lab=en}
+C {lab_pin.sym} 220 570 0 0 {name=l66 lab=s0}
+C {lab_pin.sym} 220 630 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 220 600 0 0 {name=l68 lab=vss}
