@@ -12,9 +12,22 @@ BUILD   := build
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists sweep test clean
+.PHONY: all build netlists schematics schematics-check sweep test clean
 all: build
-build: netlists
+build: schematics-check netlists
+
+# ppf, vga and bias are written by their generators in scripts/schgen (their .sch and .sym say
+# so); sumload, d2s and sf are kept by hand. `make schematics` rewrites the generated ones;
+# `make schematics-check` (part of the build) fails when a committed one differs from its generator.
+SCHGEN := ppf vga bias
+schematics:
+	for c in $(SCHGEN); do $(PYTHON) scripts/schgen/$$c.py xschem || exit 1; done
+schematics-check:
+	@rm -rf $(BUILD)/schgen && mkdir -p $(BUILD)/schgen
+	@for c in $(SCHGEN); do $(PYTHON) scripts/schgen/$$c.py $(BUILD)/schgen || exit 1; \
+	  for f in $$c.sch $$c.sym; do cmp -s $(BUILD)/schgen/$$f xschem/$$f || \
+	    { echo "xschem/$$f differs from what scripts/schgen/$$c.py writes"; exit 1; }; done; done
+	@echo "xschem/{$(SCHGEN)} match their generators"
 
 netlists: $(NETLISTS)
 
@@ -38,7 +51,7 @@ sweep: build
 # What CI runs: everything built from source, then `signoff run`, whole, on each configuration in
 # signoff/ (not the included limits files); then the pending list. The verdict is signoff's last line.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: build
+test: build decoder-test decoder-cosim-test
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 	@echo "== signoff/pending (figures not met yet, and parts not built yet)"
 	@cat signoff/pending
