@@ -5,7 +5,7 @@
 * by 1 F) it supplies I0 = V Y, Y being everything hanging on eo. The loop gain broken at the amplifier's
 * output current is T = I1/I0 - 1, loading included. A series L/C break needs a cut inside the cell,
 * which a deck cannot make; forcing the net needs none.
-* VGA stand-in (the lead replaces it with the real core): a DC sink of nu x 50 uA on each summing node
+* VGA stand-in (to be replaced by the real core when corners are closed): a DC sink of nu x 50 uA on each summing node
 * (nu = 33: 66 units in all) and 0.2 pF a side for the VGA output capacitance. The real d2s and sf hang on
 * the nodes. Prints pm_deg, ugf_mhz, vocm_v (DC output common mode), pload_vsd_v (PMOS load Vsd) and
 * dc_loop_gain_db (at 10 kHz).

@@ -1,6 +1,6 @@
 * d2s: gain and common-mode rejection of the d2s, loaded by the real sf into 50 ohm.
 * The d2s inputs sit on the real sumload (its CMFB sets the DC at vdd - Ib*Rref, about vdd - 0.25 V).
-* VGA stand-in (the lead replaces it with the real core): a DC sink of 33 x 50 uA on each summing node and
+* VGA stand-in (to be replaced by the real core when corners are closed): a DC sink of 33 x 50 uA on each summing node and
 * 0.2 pF a side; the AC drive is a current injected into the summing nodes, differential in one run and
 * common-mode in the other. From the node voltages of both runs, out = Adm vd + Acm vc is solved
 * exactly for Adm and Acm (vd = v(inp) - v(inn), vc = (v(inp) + v(inn))/2), so any residual

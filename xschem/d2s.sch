@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {d2s: active differential to single-ended converter. Ports: inp inn out en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
-T {Stage 1: resistor-loaded NMOS pair (gain about 1.4, rejects the input common mode by 2 gm Zt).} -200 -320 0 0 0.2 0.2 {}
+T {Stage 1: resistor-loaded NMOS pair (gain about 1.4 at 3 GHz, rejects the input common mode by 2 gm Zt). d2s 4.25 mA in all (budget 5).} -200 -320 0 0 0.2 0.2 {}
 T {Stage 2: NMOS pair with a PMOS mirror, single-ended out (rejects the common mode again); out drives the sf input.} -200 -295 0 0 0.2 0.2 {}
 T {Input common mode vdd - 0.25 V (0.80 V at slow_cold): tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=inp}
@@ -38,54 +38,54 @@ C {lab_pin.sym} 380 200 0 0 {name=l13 lab=enb}
 C {lab_pin.sym} 420 170 0 0 {name=l14 lab=ibn}
 C {lab_pin.sym} 420 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l16 lab=vss}
-T {tail 1: 20 x ibn = 0.93 mA} 540 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MT1 l=0.5u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 1: 30 x ibn = 1.4 mA (was 0.93): with R1 lowered in step, stage 1's gain holds and its pole (R1 against stage 2's gates) moves up} 540 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MT1 l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 400 0 0 {name=l17 lab=ibn}
 C {lab_pin.sym} 620 370 0 0 {name=l18 lab=t1}
 C {lab_pin.sym} 620 430 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 620 400 0 0 {name=l20 lab=vss}
-T {input pair 30u: 49 fF a side on the summing node, Miller included (helper scratch AC run, typ)} 540 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1A l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair 50u (was 30u): the gm gained outweighs the capacitance added to the summing node, d2s +1.3 dB at slow_hot with tail 1 and R1 as below (signoff sim ac); about 85 fF a side on the summing node, Miller included (scratch AC run, not committed, typ); 60u gave 0.2 dB more for about 20 fF more} 540 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1A l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l21 lab=inp}
 C {lab_pin.sym} 620 170 0 0 {name=l22 lab=o1n}
 C {lab_pin.sym} 620 230 0 0 {name=l23 lab=t1}
 C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1B l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1B l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 200 0 0 {name=l25 lab=inn}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=t1}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
-T {R1 425 ohm: drop 0.2 V keeps stage 2's tail out of triode at slow_cold} 540 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R1A w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R1 287 ohm: drop 0.2 V (0.7 mA a side) keeps stage 2's tail out of triode at slow_cold (t2 0.18 V, d2s bench)} 540 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R1A w=2e-6 l=1.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l30 lab=o1n}
-C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1B w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 0 0 0 {name=R1B w=2e-6 l=1.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l32 lab=o1p}
-T {tail 2: 40 x ibn = 1.86 mA} 1140 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MT2 l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 2: 60 x ibn = 2.8 mA (was 1.86), from the d2s's spare current: d2s +0.65 dB at slow_hot (d2s bench)} 1140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MT2 l=0.5u w=120u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 400 0 0 {name=l33 lab=ibn}
 C {lab_pin.sym} 1220 370 0 0 {name=l34 lab=t2}
 C {lab_pin.sym} 1220 430 0 0 {name=l35 lab=s2}
 C {lab_pin.sym} 1220 400 0 0 {name=l36 lab=vss}
-T {stage 2 pair: o1p drives the diode side so that out follows inp - inn} 1140 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2A l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 2 pair: o1p drives the diode side so that out follows inp - inn. 60u: at 2.8 mA a 40u pair's Vgs pushed the tail into triode, CMRR 34.7 dB at slow_hot; 60u gives 38.8 dB (d2s bench, slow_hot)} 1140 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2A l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=o1p}
 C {lab_pin.sym} 1220 170 0 0 {name=l38 lab=dd}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=t2}
 C {lab_pin.sym} 1220 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M2B l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M2B l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=l41 lab=o1n}
 C {lab_pin.sym} 1420 170 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 1420 230 0 0 {name=l43 lab=t2}
 C {lab_pin.sym} 1420 200 0 0 {name=l44 lab=vss}
-T {PMOS mirror, L=0.13u: its pole sets the common-mode leak at 3 GHz} 1140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS mirror, L=0.13u: its pole sets the common-mode leak at 3 GHz; 90u for the 2.8 mA tail (60u or 120u: about 0.5 dB less, scratch AC runs, not committed, slow_hot)} 1140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPA l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l45 lab=dd}
 C {lab_pin.sym} 1220 -30 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=dd}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPB l=0.13u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPB l=0.13u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l49 lab=dd}
 C {lab_pin.sym} 1420 -30 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 1420 30 0 0 {name=l51 lab=out}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l55 lab=dd}
 C {lab_pin.sym} 1620 0 0 0 {name=l56 lab=vdd}
 T {foot switches, scaled with their mirror legs (MS0 under the diode) so that the drop does not move the ratio; with en = 0 two off devices in series cut the tail leakage at fast_hot about 10x} 540 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MS1 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l57 lab=en}
 C {lab_pin.sym} 620 570 0 0 {name=l58 lab=s1}
 C {lab_pin.sym} 620 630 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MS2 l=0.13u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MS2 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=l61 lab=en}
 C {lab_pin.sym} 1220 570 0 0 {name=l62 lab=s2}
 C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=vss}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {sf: NMOS source follower into 50 ohm through Cout. Ports: in rfout en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
 T {The gate is AC-coupled from the d2s (CC) and biased through RB from a replica: vgb = Vgs(replica) + 200 uA x RS,} -200 -320 0 0 0.2 0.2 {}
-T {so the follower's source sits near 0.36 V and its current source stays saturated. Taus: CC through the d2s output, RB and vgb about 11 ns;} -200 -295 0 0 0.2 0.2 {}
-T {Cout with RDC 8.7 ns; ibn decoupling with the diode about 2 ns.} -200 -270 0 0 0.2 0.2 {}
+T {so the follower's source sits near 0.36 V and its current source stays saturated. Taus: CC through the d2s output, RB and vgb 4.9 ns (fast_hot) to 6.8 ns (slow_hot);} -200 -295 0 0 0.2 0.2 {}
+T {Cout with RDC 8.7 ns; ibn decoupling with the diode about 2 ns. The CC tau is the corner of the gate node's impedance with the d2s and sumload attached (scratch AC run, not committed, every corner; it was estimated at 11 ns before).} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -60 0 0 {name=p2 lab=rfout}
 C {ipin.sym} -400 -20 0 0 {name=p3 lab=en}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 1220 170 0 0 {name=l42 lab=vgb}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
-T {RB 1k to the gate: CC wake-up tau about 11 ns} 1340 -90 0 0 0.2 0.2 {}
+T {RB 1k to the gate: CC wake-up tau 4.9..6.8 ns over the corners (RB + vgb about 2.4..2.7k, plus the d2s output)} 1340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RB w=1e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l45 lab=vgb}
 C {lab_pin.sym} 1400 30 0 0 {name=l46 lab=g}

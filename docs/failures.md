@@ -56,3 +56,49 @@ Each design failure met while building correctedphaser: what went wrong, its cau
 13. **A state table that could not be sourced.** Cause: ngspice 45 reads a `source`d file as a
     circuit, which replaces the one loaded. Fix: the table is a `.control` block of `compose`
     lines that the decks `.include`.
+
+## Output side (sumload, d2s, sf) - first cut
+
+14. **CMFB amplifier's mirror too weak** (4u/0.5u, then 16u/1u). Cause: the mirror needed 0.73 V,
+    which put the input device in triode at a common mode near 1.0 V; the loop settled at 1.12 V,
+    then 75 mV high. Fix: mirror 24u/0.5u.
+15. **sf current source in triode** (Vds 0.21 V, output conductance 14 mS; sf gain -7.9 dB).
+    Fix: a replica sets the follower's source near 0.34 V; the current source wider, L = 0.3u.
+16. **sf current source's gate left floating at AC.** Its gate-drain capacitance fed the output
+    back into its gate, costing 0.9 dB. Fix: 1 pF cmim on ibn.
+17. **d2s first cut: -7 dB and 27 dB CMRR.** Cause: stage-2 devices in triode and short-channel
+    tails. Fix: resized, tails at L = 0.5u (CMRR over 40 dB at typ).
+18. **Power-down leakage at fast_hot.** The d2s tail was the only off device with full Vds
+    (1.5 uA) and the sf leaked 577 nA. A first fix (unmatched 20u feet on the d2s, a PMOS header on
+    the sf drain) cost 3 dB of d2s gain and 0.45 dB of sf gain. Fix: foot switches matched under
+    each mirror's diode, wider feet, a foot switch in place of the header (whole IP 1.52 uA at
+    fast_hot, `signoff sim ... powerdown --corner fast_hot`).
+19. **sf bias slow to wake** (86 ns to within 5 mV with a 2 kohm bias resistor and a 4.3 kohm
+    replica resistor). Fix: 200 uA replica, 2.1 kohm replica resistor, 1 kohm bias resistor;
+    the gate node's time constant is 4.9 to 6.8 ns over the corners (a scratch AC run, not
+    committed).
+
+## Chain gain (first attempt at closing S21 over the corners)
+
+20. **Mean S21 -8.64 dB at slow_hot, below the -6 dB limit** (`signoff sim ... ac --corner
+    slow_hot` on the first integrated chain; typ -4.14 dB). Cause: the VGA's real differential
+    gm is 13.9 mS at full scale, not the 20 to 30 mS that the summing load was sized for, so the
+    summing node (about 66 ohm a side) gave -2.5 dB where the budget has +3 dB; at slow_hot the
+    d2s and sf lose 2.9 dB more. Fix: summing-node impedance raised (resistors to vdd 205 to
+    300 ohm, differential sense 2 x 102 to 2 x 300 ohm, PMOS loads 160u/0.35u) and the d2s given
+    its spare current (4.25 mA of 5). Mean S21 now +1.27 dB at typ and -3.29 dB at slow_hot
+    (`signoff sim ... ac`, each corner).
+21. **A higher summing-node impedance raised the phase error.** Cause: the PMOS loads carry each
+    state's extra current (up to 0.575 mA a side), so their output conductance follows the state;
+    with 0.13u loads and 500 ohm resistors the node impedance's spread over the states reached
+    2.7 deg and the rms phase error 1.11 deg at slow_hot. Fix: L = 0.35u and 300 ohm (spread
+    0.52 deg, rms 0.628 deg at slow_hot).
+22. **d2s CMRR below 35 dB after the gain change.** Cause: at 2.8 mA the 40u stage-2 pair's Vgs
+    pushed tail 2 into triode (0.19 V at slow_hot), giving 34.7 dB. Fix: a 60u pair (38.8 dB at
+    slow_hot).
+23. **Wake-up slower with the higher node impedance (open against the 120 ns target; the
+    200 ns limit holds).** settle_ns went from 95.7 to 123.6 ns at typ (`signoff sim ... wakeup
+    --corner typ`). Cause: VCM from the bias cell settles with a time constant of about 25 to
+    30 ns (budget 10 ns) and, while it settles, leaves a decaying offset between the summing
+    nodes (57 mV at 130 ns) that the doubled node resistance carries to the d2s output. The fix
+    belongs to VCM (failure 6): a buffered, faster VCM.
