@@ -54,12 +54,13 @@ let acm = (ac1.vd1 * o2 - vd2 * ac1.o1) / det
 let cmrr = db(adm / acm)
 let gdm = db(adm)
 let sfgain = ac1.sfg
-meas ac cmrr_db min cmrr from=2.8e9 to=3.2e9
-meas ac gain_db find gdm at=3e9
-meas ac sf_gain_db find sfgain at=3e9
-echo "cmrr_db = $&cmrr_db"
-echo "gain_db = $&gain_db"
-echo "sf_gain_db = $&sf_gain_db"
+* measured under other names and printed once each, so that each figure has one value a run
+meas ac m_cmrr min cmrr from=2.8e9 to=3.2e9
+meas ac m_gain find gdm at=3e9
+meas ac m_sfgain find sfgain at=3e9
+echo "cmrr_db = $&m_cmrr"
+echo "gain_db = $&m_gain"
+echo "sf_gain_db = $&m_sfgain"
 echo "vin_cm_v = $&op1.vin_cm_v"
 echo "d2s_t1_v = $&op1.d2s_t1_v"
 echo "d2s_t2_v = $&op1.d2s_t2_v"
