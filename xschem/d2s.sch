@@ -112,3 +112,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l65 lab=en}
 C {lab_pin.sym} 220 570 0 0 {name=l66 lab=s0}
 C {lab_pin.sym} 220 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l68 lab=vss}
+T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives only switch gates} -60 -150 0 0 0.15 0.15 {}
+T {MD 2u/0.5u: ibn diode at the tails' L, so the 30x and 60x copies are made by width} 140 300 0 0 0.15 0.15 {}
+T {MSW 1u: pulls ibn to vss with en = 0; carries no current in use, so the smallest device} 360 300 0 0 0.15 0.15 {}
+T {MOFF 1u: holds the mirror gate at vdd with en = 0; no current in use, so the smallest device} 1540 -60 0 0 0.15 0.15 {}

@@ -118,3 +118,9 @@ C {lab_pin.sym} 180 600 0 0 {name=l65 lab=en}
 C {lab_pin.sym} 220 570 0 0 {name=l66 lab=s0}
 C {lab_pin.sym} 220 630 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l68 lab=vss}
+T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives only switch gates} -60 -150 0 0 0.15 0.15 {}
+T {MD 2u/0.3u: ibn diode at the current source's L, so the 120x copy is made by width} 140 300 0 0 0.15 0.15 {}
+T {MSW 1u: pulls ibn to vss with en = 0; carries no current in use, so the smallest device} 360 300 0 0 0.15 0.15 {}
+T {MN1 8u/0.3u: 4 x the diode MD at its L, so 200 uA for the replica} 540 300 0 0 0.15 0.15 {}
+T {MPD/MPR 4u/0.26u each: 1:1 PMOS mirror turning MN1's 200 uA round into the replica MR1; L=0.26u for copy accuracy} 540 -60 0 0 0.15 0.15 {}
+T {MOFFP/MOFFG 1u: hold the mirror gate at vdd and the gate bias at vss with en = 0; no current in use} 940 -60 0 0 0.15 0.15 {}

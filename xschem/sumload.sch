@@ -120,3 +120,7 @@ C {lab_pin.sym} 2400 230 0 0 {name=l68 lab=cm}
 C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD2 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 2600 230 0 0 {name=l70 lab=cm}
+T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives only switch gates} -60 -150 0 0 0.15 0.15 {}
+T {MSW 1u: pulls ibn to vss with en = 0; carries no current in use, so the smallest device} 360 300 0 0 0.15 0.15 {}
+T {MREF 4u/1u ng=2: same as the ibn diode MD, so vref is set by 50 uA x Rref} 560 300 0 0 0.15 0.15 {}
+T {MOFF1/MOFF2 1u: hold static gates at vdd with en = 0; no current in use, so the smallest device} 1540 -60 0 0 0.15 0.15 {}

@@ -1,7 +1,9 @@
 # Design failures
 
 Each design failure met while building correctedphaser: what went wrong, its cause, and its fix
-(or that it stays open, and where it is listed). Newest last.
+(or that it stays open, and where it is listed). Newest last. A figure here that names no run
+comes from a scratch deck run while designing, which is not committed; it is not a sign-off
+figure. Those that name `signoff sim` or the CI run are that run's.
 
 ## Input side (ppf, vga, bias) - first cut
 
@@ -102,3 +104,12 @@ Each design failure met while building correctedphaser: what went wrong, its cau
     30 ns (budget 10 ns) and, while it settles, leaves a decaying offset between the summing
     nodes (57 mV at 130 ns) that the doubled node resistance carries to the d2s output. The fix
     belongs to VCM (failure 6): a buffered, faster VCM.
+
+## Benches
+
+24. **The `ac` bench kept only the last state.** Cause: `set appendwrite = false` and then
+    `set appendwrite = true` in ngspice's control language; the variable is a flag, so every
+    `wrdata` overwrote the file, and an output name built as `ac_mode$&n.txt` did not expand.
+    Found by the post script's check that the file holds 64 states x 5 frequencies, which
+    stopped the run. Fix: `unset appendwrite` before the loop and `set appendwrite` after the
+    first state; the mute state written to its own file, ac_mute.txt.
