@@ -12,23 +12,12 @@ BUILD   := build
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all build netlists schematics schematics-check sweep test clean
+.PHONY: all build netlists sweep test clean
 all: build
-build: schematics-check netlists
+build: netlists
 
-# ppf, vga and bias are written by their generators in scripts/schgen (their .sch and .sym say
-# so); sumload, d2s and sf are kept by hand. `make schematics` rewrites the generated ones;
-# `make schematics-check` (part of the build) fails when a committed one differs from its generator.
-SCHGEN := ppf vga bias
-schematics:
-	for c in $(SCHGEN); do $(PYTHON) scripts/schgen/$$c.py xschem || exit 1; done
-schematics-check:
-	@rm -rf $(BUILD)/schgen && mkdir -p $(BUILD)/schgen
-	@for c in $(SCHGEN); do $(PYTHON) scripts/schgen/$$c.py $(BUILD)/schgen || exit 1; \
-	  for f in $$c.sch $$c.sym; do cmp -s $(BUILD)/schgen/$$f xschem/$$f || \
-	    { echo "xschem/$$f differs from what scripts/schgen/$$c.py writes"; exit 1; }; done; done
-	@echo "xschem/{$(SCHGEN)} match their generators"
-
+# Every leaf cell (xschem/*.sch and .sym) is kept by hand; the levels above (spice/vga.sp,
+# spice/core.sp, spice/phaser.sp) are hand-written SPICE.
 netlists: $(NETLISTS)
 
 # xschem netlists a leaf cell in batch; it needs $HOME/.xschem, and 'undo_type memory' lets

@@ -1,8 +1,14 @@
-* ppf bench: the polyphase filter loaded by the real VGA inputs (core), single-ended 50 ohm drive
-* Biased through a real bias cell (IBIAS = 50 uA, en = vdd); state phase 8 (i_mag = q_mag = 39, signs 0);
-* summing nodes held at vdd - 0.25 V by ideal sources. AC 2.8 to 3.2 GHz.
-* Prints quad_err_deg, ratio_db, loss_db (dI over the incident wave, half the source EMF, at 3.0 GHz)
-* and the DC nodes vcm_v, tail_v (xvi t0), pairsrc_v (xvi s0), pairdrain_v (xvi dp0).
+* ppf bench: the polyphase filter loaded by the real VGA inputs (core: 2 x 63 vga_unit), driven
+* single-ended from 50 ohm, in five decoder states: phase 0, 8 and 16, I-only and Q-only, taken from
+* the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv in Icarus).
+* Design review V1: an active unit's and a parked unit's pair must load the filter alike, so the
+* worst over the five states is what is judged.
+* Biased through a real bias cell (IBIAS = 50 uA, en = vdd); summing nodes held at vdd - 0.25 V by
+* ideal sources. AC 2.8 to 3.2 GHz.
+* Prints, worst over the five states: quad_err_deg (|angle(dQ/dI) - 90 deg|, wrapped), ratio_db
+* (|20 log10 |dQ/dI||); loss_db (dI over the incident wave at 3.0 GHz, phase 8); per state
+* quad_err_sK and ratio_sK (K = 0 phase 0, 1 phase 8, 2 phase 16, 3 I-only, 4 Q-only); and at
+* phase 8 the DC nodes of unit xu0_0 of the I VGA: vcm_v, tail_v, pairsrc_v, pairdrain_v.
 .include ../spice/core.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,36 +22,103 @@ vd ibn_d vdd_ 0
 xdd vdd_ vdd_ vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 vs ibn_s vds_ 0
 xds vds_ vds_ vss vss sg13_lv_nmos w=16u l=0.5u ng=8
-* phase 8: mag 39 = 100111b on both, signs 0
-vh hi 0 {vdd}
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 vop ioutp 0 {vdd-0.25}
 von ioutn 0 {vdd-0.25}
-xdut rfin ioutp ioutn vcm vss hi 0 0 hi hi hi vss hi 0 0 hi hi hi en ibn_i ibn_q vdd vss core
-.save v(vcm) v(xdut.xvi.t0) v(xdut.xvi.s0) v(xdut.xvi.dp0) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 en ibn_i ibn_q vdd vss core
+.include pins.inc
+.include ../build/decoder/states.inc
+.save v(vcm) v(xdut.xvi.xu0_0.t) v(xdut.xvi.xu0_0.s) v(xdut.xvi.xu0_0.dp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .control
-op
-let vcm_v = v(vcm)
-let tail_v = v(xdut.xvi.t0)
-let pairsrc_v = v(xdut.xvi.s0)
-let pairdrain_v = v(xdut.xvi.dp0)
-echo "vcm_v = $&vcm_v"
-echo "tail_v = $&tail_v"
-echo "pairsrc_v = $&pairsrc_v"
-echo "pairdrain_v = $&pairdrain_v"
-ac lin 41 2.8e9 3.2e9
-let di = v(xdut.ip) - v(xdut.in)
-let dq = v(xdut.qp) - v(xdut.qn)
-let r = dq / di
-* angle of dQ/dI minus 90 deg, wrapped to (-180, 180]
-let e = 180/pi*ph(r) - 90
-let ew = e - 360*floor((e + 180)/360)
-let ew = ew + 360*(ew eq -180)
-let quad_err_deg = vecmax(abs(ew))
-let ratio_db = vecmax(abs(db(r)))
-* incident wave = half the source EMF (1 V ac): loss = 20 log10 |dI| / 0.5 at 3.0 GHz (point 21)
-let loss_db = db(di[20]) - db(0.5)
+let vv = @vdd[dc]
+let qworst = -1
+let rworst = -1
+let loss_db = -1
+let n = 0
+while n < 5
+  * the five states: phase 0, phase 8, phase 16, I-only, Q-only (decoder's table)
+  if n = 0
+    let sis = st_isign[0]
+    let sim = st_imag[0]
+    let sqs = st_qsign[0]
+    let sqm = st_qmag[0]
+  end
+  if n = 1
+    let sis = st_isign[8]
+    let sim = st_imag[8]
+    let sqs = st_qsign[8]
+    let sqm = st_qmag[8]
+  end
+  if n = 2
+    let sis = st_isign[16]
+    let sim = st_imag[16]
+    let sqs = st_qsign[16]
+    let sqm = st_qmag[16]
+  end
+  if n = 3
+    let sis = io_isign
+    let sim = io_imag
+    let sqs = io_qsign
+    let sqm = io_qmag
+  end
+  if n = 4
+    let sis = qo_isign
+    let sim = qo_imag
+    let sqs = qo_qsign
+    let sqm = qo_qmag
+  end
+  let x = sis * vv
+  alter visg dc = $&x
+  let x = sqs * vv
+  alter vqsg dc = $&x
+  let k = 0
+  while k < 6
+    let x = (floor(sim / 2^k) - 2 * floor(sim / 2^(k + 1))) * vv
+    alter vim$&k dc = $&x
+    let x = (floor(sqm / 2^k) - 2 * floor(sqm / 2^(k + 1))) * vv
+    alter vqm$&k dc = $&x
+    let k = k + 1
+  end
+  if n = 1
+    op
+    let vcm_v = v(vcm)
+    let tail_v = v(xdut.xvi.xu0_0.t)
+    let pairsrc_v = v(xdut.xvi.xu0_0.s)
+    let pairdrain_v = v(xdut.xvi.xu0_0.dp)
+    echo "vcm_v = $&vcm_v"
+    echo "tail_v = $&tail_v"
+    echo "pairsrc_v = $&pairsrc_v"
+    echo "pairdrain_v = $&pairdrain_v"
+    destroy
+  end
+  ac lin 41 2.8e9 3.2e9
+  let di = v(xdut.ip) - v(xdut.in)
+  let dq = v(xdut.qp) - v(xdut.qn)
+  let r = dq / di
+  * angle of dQ/dI minus 90 deg, wrapped to (-180, 180]
+  let e = 180/pi*ph(r) - 90
+  let ew = e - 360*floor((e + 180)/360)
+  let ew = ew + 360*(ew eq -180)
+  let q = vecmax(abs(ew))
+  let rr = vecmax(abs(db(r)))
+  echo "quad_err_s$&n = $&q"
+  echo "ratio_s$&n = $&rr"
+  if q gt qworst
+    let qworst = q
+  end
+  if rr gt rworst
+    let rworst = rr
+  end
+  if n = 1
+    * incident wave = half the source EMF (1 V ac): loss = 20 log10 |dI| / 0.5 at 3.0 GHz (point 21)
+    let loss_db = db(di[20]) - db(0.5)
+  end
+  destroy
+  let n = n + 1
+end
+let quad_err_deg = qworst
+let ratio_db = rworst
 echo "quad_err_deg = $&quad_err_deg"
 echo "ratio_db = $&ratio_db"
 echo "loss_db = $&loss_db"

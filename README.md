@@ -32,9 +32,8 @@ decoder phaser_ctrl (rtl/phaser_ctrl.sv): clk rst_n en phase[5:0] gain_trim[4:0]
 
 | cell | kind | file |
 |---|---|---|
-| ppf, vga, bias | leaf cells, xschem (written by scripts/schgen) | xschem/ |
-| sumload, d2s, sf | leaf cells, xschem | xschem/ |
-| core (ppf + two vga), phaser (the top) | hand-written SPICE | spice/ |
+| ppf, vga_unit, vga_ctrl, bias, sumload, d2s, sf | leaf cells, xschem, kept by hand | xschem/ |
+| vga (vga_ctrl + 63 vga_unit, 2^k on bit k), core (ppf + two vga), phaser (the top) | hand-written SPICE | spice/ |
 | phaser_ctrl | synthesisable SystemVerilog, tables from scripts/gen_decoder_tables.py | rtl/ |
 
 There is no self-biased block: all bias comes from the IBIAS pin, so there is no start-up row.
@@ -104,7 +103,7 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on signof
 ```
 xschem/   leaf cells (.sch, .sym)       spice/    core, phaser, the decoder's d_cosim wrapper
 benches/  ngspice decks, post scripts   rtl/      phaser_ctrl.sv and its generated tables
-tb/       Icarus benches of the decoder scripts/  generators (tables, schematics, README table)
+tb/       Icarus benches of the decoder scripts/  generators (tables, README table)
 signoff/  configuration, limits, pending          docs/ failures, review table
 tests/    cases/ (written here), fixtures/, faults/
 ```
