@@ -24,7 +24,13 @@ xdut rfin rfout ibias ena isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 
 .control
 save v(rfout) v(ena) v(en)
-tran 3.333333p 300n 0 5p
+* Step and integration: 16.67 ps (20 points a carrier period, the post script's grid), trapezoidal,
+* reltol 1e-3, for a transient of a few minutes on the 2 x 63-unit core. Compared at typ in
+* scratch runs of this deck (schematic core): gear at reltol 1e-4 and the same step gave
+* settle_ns 123.5 and wake_s21_db -1.495 in 17.2 min; trap at 1e-3 gave 123.9 and -1.424 in
+* 9.1 min; gear at 1e-3 gave 127.7 and -2.005 (its numerical damping), which was not taken.
+option method=trap reltol=1e-3
+tran 16.6667p 300n 0 16.6667p
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ena when v(ena)=0.5 rise=1
 let en_to_ena_ns = (t_ena - t_en) * 1e9

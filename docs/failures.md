@@ -113,3 +113,30 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     Found by the post script's check that the file holds 64 states x 5 frequencies, which
     stopped the run. Fix: `unset appendwrite` before the loop and `set appendwrite` after the
     first state; the mute state written to its own file, ac_mute.txt.
+
+## Unit slices (V1, V2, V3)
+
+25. **Filter quadrature followed the state (V1).** The first cut's dummy pairs had bare drains on
+    vdd, so a parked unit loaded the filter without the signal pair's Miller term: 1.31 deg at
+    phase 0 against 0.003 deg at phase 8. Fix: each unit's dummy drains reach vdd through a copy
+    of the sign quad's cascodes (on qs and qx), so the pair sees the same drain impedance steered
+    either way. The `ppf` bench, now worst over phase 0, 8, 16, I-only and Q-only, gave 0.017 to
+    0.041 deg over the four corners on the schematic (`signoff sim ... ppf --corner C` for each
+    corner at commit 7fc5815).
+26. **Filter loss 0.75 dB higher after the V1 fix.** loss_db at phase 8 went from -5.40 dB (first
+    cut) to -6.15 dB at typ (same run as 25). The reading, not isolated by a separate run: every
+    dummy pair's gate-drain capacitance now sees a swinging cascode source, as the signal pair's
+    does, so the parked units' Miller load is added to the filter. It is the price of a
+    state-independent load; the gain budget carries it.
+27. **The chain benches slowed by about 20 times on 2 x 63 units.** Cause: 1,890 PSP devices in
+    place of about 100 multi-finger ones. The `ac` bench took 10 min 46 s at typ (`signoff sim
+    ... ac --corner typ`, before KLU). Fix: the KLU sparse solver for every run (the `ppf` deck
+    14.6 s against 33 s in one scratch ngspice run of the same deck); the `ac` bench cut to one
+    operating point a state.
+28. **The wakeup transient over its 10-minute budget.** On the 2 x 63-unit core the first cut's
+    deck (gear, reltol 1e-4, 5 ps largest step) had used 22 min of CPU at typ without finishing
+    (stopped). Attempts, each a scratch ngspice run of the same deck at typ on the schematic core:
+    a 16.67 ps step (20 points a carrier period), 17.2 min, settle_ns 123.5; then reltol 1e-3,
+    9.2 min but settle_ns 127.7 and the settled gain 0.5 dB low (gear's numerical damping at 20
+    points a period), not taken; then trapezoidal integration at reltol 1e-3, 9.1 min, settle_ns
+    123.9 and the gain within 0.07 dB of the reltol 1e-4 run. Fix: the last, in benches/wakeup.sp.
