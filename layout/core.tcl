@@ -1,0 +1,274 @@
+# core.tcl: draws the cell `core` of correctedphaser in Magic (IHP SG13G2) and writes
+# build/layout/core.gds. Run from the project's root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Devices come from the kit's generators (sg13g2::*_draw), one cell a size; the wiring is drawn here.
+# Layers: devices and their contacts M1; vertical stubs M2; horizontal tracks and lines M3;
+# vertical buses M4. Every via is 0.2 um square with its metals 0.26 um wide or more.
+units microns
+snap internal
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out/probe
+cd $out
+
+set TW 0.26   ;# width of a stub (M2) or track (M3, M4)
+set TP 0.5    ;# track pitch
+set OV 0.15   ;# a stub runs this far past the via at its end (directional enclosure 0.045 and more)
+
+# ---- primitives ------------------------------------------------------------------------------
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+  box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
+  paint $layer
+}
+# via between metal n and n+1 at (x, y): 0.2 um cut; each metal 0.26 x 0.5, long along its
+# direction (v or h), so that it encloses the cut by 0.03 across and 0.15 along
+proc pad {layer x y dir} {
+  if {$dir eq "v"} { rect $layer [expr {$x-0.13}] [expr {$y-0.25}] [expr {$x+0.13}] [expr {$y+0.25}]
+  } else {           rect $layer [expr {$x-0.25}] [expr {$y-0.13}] [expr {$x+0.25}] [expr {$y+0.13}] }
+}
+set cuts {}   ;# vias of the cell being drawn: a second cut on the same track within 0.41 um is left out
+proc via {n x y {dlo v} {dhi v}} {
+  global cuts
+  foreach c $cuts {
+    lassign $c cn cx cy
+    if {$cn == $n && abs($cy - $y) < 0.01 && abs($cx - $x) < 0.41} return
+  }
+  lappend cuts [list $n $x $y]
+  pad metal$n $x $y $dlo
+  pad metal[expr {$n + 1}] $x $y $dhi
+  rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# vertical wire on `layer` at x from y1 to y2, horizontal wire at y from x1 to x2
+proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
+proc hwire {layer y x1 x2 {w 0.26}} { rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
+proc lab {name layer x y} {
+  box values [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
+  label $name FreeSans 0.2 0 0 0 c $layer
+  port make
+}
+
+# ---- devices: one generated cell for each size, its terminals read from the generator's labels
+set bb [dict create]    ;# cell -> bounding box
+set term [dict create]  ;# cell -> {label {x y} ...}
+proc mkdev {name gen pars} {
+  global bb term
+  foreach pass {probe real} {
+    set cell [expr {$pass eq "probe" ? "probe/$name" : $name}]
+    load $cell -silent
+    box values 0 0 0 0
+    set p [sg13g2::${gen}_defaults]
+    foreach {k v} $pars { dict set p $k $v }
+    dict set p doports [expr {$pass eq "probe"}]
+    sg13g2::${gen}_draw $p
+    select top cell
+    dict set bb $name [box values]
+    if {$pass eq "probe"} {
+      save probe/$name
+      set f [open probe/$name.mag]; set txt [read $f]; close $f
+      set t [dict create]
+      foreach {- x1 y1 x2 y2 nm} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $txt] {
+        dict lappend t $nm [list [expr {($x1+$x2)/400.0}] [expr {($y1+$y2)/400.0}]]
+      }
+      dict set term $name $t
+    }
+  }
+}
+# place a device or cell with its origin at (x, y); orientation 0 90 180 270 (counter-clockwise)
+proc place {cell inst x y {orient 0}} {
+  global bb
+  lassign [dict get $bb $cell] llx lly urx ury
+  switch $orient {
+    0   { set ox $llx; set oy $lly }
+    90  { set ox [expr {-$ury}]; set oy $llx }
+    180 { set ox [expr {-$urx}]; set oy [expr {-$ury}] }
+    270 { set ox $lly; set oy [expr {-$urx}] }
+  }
+  box values [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um
+  if {$orient == 0} { getcell $cell } else { getcell $cell $orient }
+  identify $inst
+}
+# a terminal's position in the parent: device placed at (x, y), unrotated
+proc tpos {cell nm x y} {
+  global term
+  lassign [lindex [dict get $term $cell $nm] 0] tx ty
+  return [list [expr {$x + $tx}] [expr {$y + $ty}]]
+}
+proc cellbox {cell} {
+  global bb
+  load $cell
+  select top cell
+  dict set bb $cell [box values]
+}
+
+# ---- stub bookkeeping: every M2 stub of a cell is checked against the others -----------------
+set stubs {}
+proc stub {net x y1 y2} {
+  global stubs
+  vwire metal2 $x $y1 $y2
+  lappend stubs [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+proc checkstubs {cell} {
+  global stubs TW
+  set n [llength $stubs]
+  for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $stubs $i] na xa a1 a2
+    for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+      lassign [lindex $stubs $j] nb xb b1 b2
+      set near [expr {abs($xa-$xb) < $TW + 0.21 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21}]
+      if {$near && $na eq $nb && $a1 < $b2 - 0.3 && $b1 < $a2 - 0.3} {
+        # the same net close by: bridge the two over their common height
+        rect metal2 [expr {min($xa,$xb) - $TW/2}] [expr {max($a1,$b1)}] [expr {max($xa,$xb) + $TW/2}] [expr {min($a2,$b2)}]
+        continue
+      }
+      if {$near} {
+        error "$cell: M2 stubs of $na at $xa ($a1..$a2) and $nb at $xb ($b1..$b2) too close"
+      }
+    }
+  }
+  set stubs {}
+  set ::cuts {}
+}
+
+# ---- vga_unit ----------------------------------------------------------------------------------
+# One 50 uA unit (xschem/vga_unit.sch), 15.5 x 12.5 um, drawn once. Bottom to top:
+#   ptap rail (vss, M1) | row A: tail MT and steering switches MW, MWD, gates down |
+#   channel: 12 M3 tracks | row B: pairs MP MN MDP MDN and the eight cascodes, gates up.
+# Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
+# out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
+# outp, outn, vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are
+# this unit's own (design review V2). The dummy unit has the same devices, every terminal on vss.
+set UW 15.5
+set UH 12.5
+set YA 3.5      ;# top of row A's source/drain contacts
+set YB 10.0     ;# bottom of row B's
+set trk {vss t - s ds dp dn ddp ddn outp outn vdd}
+proc ty {net} { global trk; return [expr {4.0 + 0.5 * [lsearch $trk $net]}] }
+
+mkdev nm_tail sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_sw   sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_pair sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_casc sg13_lv_nmos {w 1.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+# a device's contacts: list of x (left to right) and the y of their centre; its gates' pads
+proc contacts {cell x0 y0 nf l} {
+  global term
+  set t [dict get $term $cell]
+  set first [expr {$nf == 1 ? "D" : "D0"}]
+  lassign [lindex [dict get $t $first] 0] cx cy
+  set xs {}
+  for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x0 + $cx + $i * ($l + 0.38)}] }
+  return [list $xs [expr {$y0 + $cy}]]
+}
+proc gatey {cell y0} {
+  global term
+  return [expr {$y0 + [lindex [dict get $term $cell G] 0 1]}]
+}
+# row A device (gates down): strips' tops at YA; nets of its contacts left to right
+proc rowA {cell inst xc w nf l nets gnet dummy} {
+  global YA UH
+  global term
+  set cy [lindex [dict get $term $cell [expr {$nf == 1 ? "D" : "D0"}]] 0 1]
+  set y0 [expr {$YA - $cy - ($w / 2 - 0.07)}]
+  place $cell $inst $xc $y0
+  lassign [contacts $cell $xc $y0 $nf $l] xs yc
+  set yv [expr {$YA - 0.15}]
+  foreach x $xs n $nets {
+    set n [expr {$dummy ? "vss" : $n}]
+    via 1 $x $yv
+    stub $n $x [expr {$yv - 0.25}] [expr {[ty $n] + 0.25}]
+    via 2 $x [ty $n] v h
+  }
+  set yg [gatey $cell $y0]
+  if {$dummy} {
+    vwire metal1 $xc 0.5 [expr {$yg + 0.08}]
+  } else {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.45}] [expr {$xc + 0.13}] [expr {$yg + 0.08}]
+    via 1 $xc [expr {$yg - 0.2}]
+    stub $gnet $xc 0 [expr {$yg - 0.2}]
+    lappend ::ugates [list $gnet $xc down]
+  }
+}
+# row B device (gates up): strips' bottoms at YB
+proc rowB {cell inst xc w l nets gnet dummy} {
+  global YB UH
+  global term
+  set cy [lindex [dict get $term $cell D] 0 1]
+  set y0 [expr {$YB - $cy + ($w / 2 - 0.07)}]
+  place $cell $inst $xc $y0
+  lassign [contacts $cell $xc $y0 1 $l] xs yc
+  set yv [expr {$YB + 0.15}]
+  foreach x $xs n $nets {
+    # the dummy's row B lands on a second vss track, where the unit has ddn
+    set yt [expr {$dummy ? [ty ddn] : [ty $n]}]
+    set n [expr {$dummy ? "vss" : $n}]
+    via 1 $x $yv
+    stub $n $x [expr {$yt - 0.25}] [expr {$yv + 0.25}]
+    via 2 $x $yt v h
+  }
+  set yg [gatey $cell $y0]
+  if {$dummy} {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] 12.3
+  } else {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] [expr {$yg + 0.45}]
+    via 1 $xc [expr {$yg + 0.2}]
+    stub $gnet $xc [expr {$yg + 0.2}] $UH
+    lappend ::ugates [list $gnet $xc up]
+  }
+}
+# ptap rail along the bottom, full width
+proc ptaprail {w} {
+  rect psd 0 0.15 $w 0.55
+  rect metal1 0 0.14 $w 0.56
+  for {set x 0.5} {$x < $w - 0.3} {set x [expr {$x + 1.0}]} { rect psc [expr {$x-0.08}] 0.27 [expr {$x+0.08}] 0.43 }
+}
+proc draw_unit {name dummy} {
+  global UW UH trk
+  load $name -silent
+  box values 0 0 0 0
+  ptaprail $UW
+  # row A: MW (mag), MT (ibn), MWD (magb); MT's outer contacts on vss, MW's and MWD's middle on t
+  rowA nm_sw   MW  1.6   1.5 2 0.13 {s t s} mag $dummy
+  rowA nm_tail MT  6.57  2   8 0.5  {vss t vss t vss t vss t vss} ibn $dummy
+  rowA nm_sw   MWD 11.5  1.5 2 0.13 {ds t ds} magb $dummy
+  # row B, left to right: signal half then dummy half, mirror images of each other
+  set i 0
+  foreach {inst cell nets g} {
+    MCa  nm_casc {outp dp}  qs   MCc  nm_casc {outn dp}  qx   MP   nm_pair {dp s}    inp
+    MN   nm_pair {s dn}     inn  MCb  nm_casc {dn outn}  qs   MCd  nm_casc {dn outp}  qx
+    MCDa nm_casc {vdd ddp}  qs   MCDc nm_casc {vdd ddp}  qx   MDP  nm_pair {ddp ds}   inp
+    MDN  nm_pair {ds ddn}   inn  MCDb nm_casc {ddn vdd}  qs   MCDd nm_casc {ddn vdd}  qx
+  } {
+    set w [expr {$cell eq "nm_casc" ? 1.5 : 1.2}]
+    rowB $cell $inst [expr {0.75 + 1.25 * $i}] $w 0.13 $nets $g $dummy
+    incr i
+  }
+  # vss stub from the ptap rail to the vss track
+  via 1 0.3 0.35
+  stub vss 0.3 0.1 [expr {[ty vss] + 0.25}]
+  via 2 0.3 [ty vss] v h
+  if {$dummy} {
+    # row B's gates: one M1 bar on vss, down to the vss track
+    rect metal1 0.17 12.04 [expr {$UW - 0.4}] 12.3
+    via 1 0.3 12.0
+    vwire metal2 0.3 [ty vss] 12.25
+    via 2 0.3 [ty ddn] v h
+    hwire metal3 [ty ddn] 0.17 [expr {$UW - 0.4}]
+  }
+  # tracks: full width for the rails, own segments for the unit's nodes
+  global stubs
+  foreach net [lrange $trk 0 end] {
+    if {$net eq "-"} continue
+    if {$net in {vss outp outn vdd}} {
+      hwire metal3 [ty $net] 0 $UW
+      continue
+    }
+    set xs {}
+    foreach s $stubs { if {!$dummy && [lindex $s 0] eq $net} { lappend xs [lindex $s 1] } }
+    if {[llength $xs]} { hwire metal3 [ty $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] }
+  }
+  checkstubs $name
+  cellbox $name
+}
+set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
+draw_unit vga_unit 0
+draw_unit vga_dummy 1
