@@ -272,3 +272,156 @@ proc draw_unit {name dummy} {
 set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
 draw_unit vga_unit 0
 draw_unit vga_dummy 1
+
+# ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
+# 8 rows x 16 columns of units and a ring of dummy units. I units sit where row + column is even,
+# Q units where it is odd (interleaved). Every bit k >= 1 of a VGA is 2^(k-1) pairs of units placed
+# point-symmetric about the array's centre (r, c) <-> (7 - r, 15 - c), which keeps the parity. Of
+# the four centre cells, (3,7) holds I bit 0 and (3,8) Q bit 0; their mirror cells are dummies. Q's
+# placement is I's reflected left to right. Pairs are taken from the centre outwards and each goes
+# to the bit furthest behind its share, so that every bit spreads over the whole array.
+# Each row: a bottom band of 26 lines (ibn, mag<k>, magb<k> of both VGAs), the unit strip, and a top
+# band (qs, qx of both VGAs, then ip in and qp qn between vss shields); lines are M3, their stubs
+# M2 run from the units. inp/inn stubs all run to the band's top, so I and Q units load their gate
+# lines alike. Buses are M4: ip in qp qn and the rails at the left, the control lines and the rails
+# at the right.
+set NR 8
+set NC 16
+set RP 32.0                      ;# row pitch
+proc rowy {r} { global RP; return [expr {26.0 + $RP * $r}] }
+proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
+set botlines {ibn_i ibn_q}
+foreach k {0 1 2 3 4 5} { lappend botlines mag${k}_i magb${k}_i mag${k}_q magb${k}_q }
+set toplines {qs_i qx_i qs_q qx_q vss ip in vss qp qn vss}
+proc boty {r net} { global botlines; return [expr {[rowy $r] - 0.75 - 0.5 * [lsearch $botlines $net]}] }
+proc topy {r k}   { global UH; return [expr {[rowy $r] + $UH + 0.75 + 0.5 * $k}] }
+
+# the placement: cell (r,c) -> {vga bit} or {dummy}
+proc placement {} {
+  set cells [dict create]
+  dict set cells 3,7 {i 0}
+  dict set cells 4,8 {dummy}
+  dict set cells 3,8 {q 0}
+  dict set cells 4,7 {dummy}
+  set pairs {}
+  for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 16} {incr c} {
+      if {($r + $c) % 2 || "$r,$c" eq "3,7"} continue
+      set d [expr {($r - 3.5)**2 + ($c - 7.5)**2}]
+      lappend pairs [list $d [expr {atan2($r - 3.5, $c - 7.5)}] $r $c]
+    }
+  }
+  set pairs [lsort -real -index 1 $pairs]
+  set pairs [lsort -real -index 0 $pairs]
+  set done {0 0 0 0 0 0}
+  set n 0
+  foreach p $pairs {
+    incr n
+    set best -1; set bestd -1e9
+    foreach k {1 2 3 4 5} {
+      set d [expr {$n * (2**($k-1)) / 31.0 - [lindex $done $k]}]
+      if {$d > $bestd + 1e-9} { set bestd $d; set best $k }
+    }
+    lset done $best [expr {[lindex $done $best] + 1}]
+    lassign $p - - r c
+    dict set cells $r,$c [list i $best]
+    dict set cells [expr {7-$r}],[expr {15-$c}] [list i $best]
+  }
+  foreach key [dict keys $cells] {
+    lassign [split $key ,] r c
+    set v [dict get $cells $key]
+    if {[lindex $v 0] eq "i"} { dict set cells $r,[expr {15-$c}] [list q [lindex $v 1]] }
+  }
+  return $cells
+}
+
+proc draw_array {} {
+  global NR NC UW UH ugates botlines toplines
+  load vga_array -silent
+  box values 0 0 0 0
+  set cells [placement]
+  set x1 [colx 16]; set x1 [expr {$x1 + $UW}]
+  # units, dummies, and each unit's stubs out to its lines
+  for {set r -1} {$r <= $NR} {incr r} {
+    for {set c -1} {$c <= $NC} {incr c} {
+      set x [colx $c]; set y [rowy $r]
+      if {$r == -1} { set y 0.0 }
+      if {$r == $NR} { set y [expr {[rowy [expr {$NR-1}]] + $UH + 6.0}] }
+      set v {dummy}
+      if {$r >= 0 && $r < $NR && $c >= 0 && $c < $NC} { set v [dict get $cells $r,$c] }
+      if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y; continue }
+      lassign $v g k
+      place vga_unit u${g}${k}_${r}_$c $x $y
+      foreach s $ugates {
+        lassign $s net sx side
+        set sx [expr {$x + $sx}]
+        switch $net {
+          mag  { set ly [boty $r mag${k}_$g] }
+          magb { set ly [boty $r magb${k}_$g] }
+          ibn  { set ly [boty $r ibn_$g] }
+          qs   { set ly [topy $r [lsearch $toplines qs_$g]] }
+          qx   { set ly [topy $r [lsearch $toplines qx_$g]] }
+          inp  { set ly [topy $r [lsearch $toplines [expr {$g eq "i" ? "ip" : "qp"}]]] }
+          inn  { set ly [topy $r [lsearch $toplines [expr {$g eq "i" ? "in" : "qn"}]]] }
+        }
+        if {$side eq "down"} {
+          vwire metal2 $sx [expr {$ly - 0.25}] $y
+        } elseif {$net in {inp inn}} {
+          vwire metal2 $sx [expr {$y + $UH}] [expr {[topy $r 9] + 0.25}]
+        } else {
+          vwire metal2 $sx [expr {$y + $UH}] [expr {$ly + 0.25}]
+        }
+        via 2 $sx $ly v h
+      }
+    }
+  }
+  # buses (M4): rails 2 um wide, lines 0.3 um
+  set bl [expr {[rowy 0] - 14.0}]
+  set bh [expr {[topy [expr {$NR-1}] 10] + 0.5}]
+  set lbus [dict create vss -1.5 vdd -4.5 outp -7.5 outn -10.5 ip -12.0 in -12.6 qp -13.2 qn -13.8]
+  set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 7.5}] outn [expr {$x1 + 10.5}]]
+  set j 0
+  foreach net [concat {qs_i qx_i qs_q qx_q} $botlines] {
+    dict set rbus $net [expr {$x1 + 12.0 + 0.6 * $j}]
+    incr j
+  }
+  foreach bus [list $lbus $rbus] {
+    dict for {net bx} $bus {
+      vwire metal4 $bx $bl $bh [expr {$net in {vss vdd outp outn} ? 2.0 : 0.3}]
+    }
+  }
+  # rails of every row (the units' M3 tracks) out to both sides, three vias on each strap
+  for {set r 0} {$r < $NR} {incr r} {
+    foreach net {vss vdd outp outn} {
+      set yy [expr {[rowy $r] + [ty $net]}]
+      hwire metal3 $yy [expr {[dict get $lbus $net] - 0.9}] [expr {[dict get $rbus $net] + 0.9}]
+      foreach bx [list [dict get $lbus $net] [dict get $rbus $net]] {
+        foreach dx {-0.6 0 0.6} { via 3 [expr {$bx + $dx}] $yy h v }
+      }
+    }
+    # top band: gate lines to the left bus, qs/qx to the right, shields to both vss straps
+    foreach net $toplines k {0 1 2 3 4 5 6 7 8 9 10} {
+      set yy [topy $r $k]
+      if {$net eq "vss"} {
+        hwire metal3 $yy [dict get $lbus vss] [dict get $rbus vss]
+        via 3 [dict get $lbus vss] $yy h v
+        via 3 [dict get $rbus vss] $yy h v
+      } elseif {$net in {ip in qp qn}} {
+        hwire metal3 $yy [dict get $lbus $net] $x1
+        via 3 [dict get $lbus $net] $yy h v
+      } else {
+        hwire metal3 $yy 0 [dict get $rbus $net]
+        via 3 [dict get $rbus $net] $yy h v
+      }
+    }
+    foreach net $botlines {
+      set yy [boty $r $net]
+      hwire metal3 $yy 0 [dict get $rbus $net]
+      via 3 [dict get $rbus $net] $yy h v
+    }
+  }
+  set ::lbus $lbus; set ::rbus $rbus; set ::busy [list $bl $bh]
+  set ::cuts {}
+  cellbox vga_array
+}
+draw_array
