@@ -66,22 +66,24 @@ proc mkdev {name gen pars} {
       save probe/$name
       set f [open probe/$name.mag]; set txt [read $f]; close $f
       set t [dict create]
+      set u 0.01
+      if {[regexp -line {^magscale (\d+) (\d+)$} $txt - ma mb]} { set u [expr {0.01 * $ma / $mb}] }
       foreach {- x1 y1 x2 y2 nm} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $txt] {
-        dict lappend t $nm [list [expr {($x1+$x2)/400.0}] [expr {($y1+$y2)/400.0}]]
+        dict lappend t $nm [list [expr {($x1+$x2)*$u/2}] [expr {($y1+$y2)*$u/2}]]
       }
       dict set term $name $t
     }
   }
 }
-# place a device or cell with its origin at (x, y); orientation 0 90 180 270 (counter-clockwise)
+# place a device or cell with its origin at (x, y); orientation as Magic's: 0 90 180 270 clockwise
 proc place {cell inst x y {orient 0}} {
   global bb
   lassign [dict get $bb $cell] llx lly urx ury
   switch $orient {
     0   { set ox $llx; set oy $lly }
-    90  { set ox [expr {-$ury}]; set oy $llx }
+    90  { set ox $lly; set oy [expr {-$urx}] }
     180 { set ox [expr {-$urx}]; set oy [expr {-$ury}] }
-    270 { set ox $lly; set oy [expr {-$urx}] }
+    270 { set ox [expr {-$ury}]; set oy $llx }
   }
   box values [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um
   if {$orient == 0} { getcell $cell } else { getcell $cell $orient }
@@ -425,3 +427,109 @@ proc draw_array {} {
   cellbox vga_array
 }
 draw_array
+
+# ---- ppf: the polyphase filter as a four-fold ring ----------------------------------------------
+# One phase cell (xschem/ppf.sch, phase k: R1_k, C1_k, R2_k, C2_k) is drawn in the ring's own
+# coordinates for phase 0 (the bottom side) and placed four times, turned by 90 degrees each, so that
+# every phase has the same wiring. Phase k owns two corner pads, A_k (in_k: R1_k's input and the top
+# plate of C1_(k-1)) and B_k (m_k); its own top plates run on TopMetal1 to the next phase's pads.
+# Its output (R2_k and the bottom plate of C2_k) is an M3 line below it, left at E_k.
+# A_0 is in0 (Cin and Rb), A_1..A_3 are vcm.
+proc stack {x y {lo 1} {hi 6}} {
+  for {set n $lo} {$n < $hi} {incr n} {
+    if {$n < 5} {
+      rect metal$n [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+      rect metal[expr {$n+1}] [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+      rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    } else {
+      rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+      rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+      rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+    }
+  }
+}
+mkdev rp_r1  rppd {w 4 l 1.28 bar 0 guard 0 vias 0}
+mkdev rp_r2  rppd {w 4 l 2.05 bar 0 guard 0 vias 0}
+mkdev rp_rb  rppd {w 1 l 3.6 bar 0 guard 0 vias 0}
+mkdev cm_c1  cap_cmim {w 20.3 l 20.3}
+mkdev cm_c2  cap_cmim {w 14.1 l 14.1}
+mkdev cm_dec cap_cmim {w 40.8 l 40.8}
+mkdev cm_in  cap_cmim {w 51.6 l 51.6}
+set PA {-50 -50}    ;# A_0
+set PB {-32 -50}    ;# B_0
+set PE {16 -53}     ;# E_0, the output's exit
+proc draw_phase {} {
+  global PA PB term
+  load ppf_phase -silent
+  box values 0 0 0 0
+  lassign $PA ax ay; lassign $PB bx by
+  stack $ax $ay
+  stack $bx $by
+  # R1 and R2 along the bottom (turned to run left to right), on one M1 line through B
+  set r1 [lindex [dict get $term rp_r1 R1] 0 1]
+  set r2 [lindex [dict get $term rp_r2 R1] 0 1]
+  place rp_r1 R1 -41 -50 90
+  place rp_r2 R2 -23 -50 90
+  hwire metal1 -50 $ax [expr {-41 - $r1 + 0.1}] 0.5
+  hwire metal1 -50 [expr {-41 + $r1 - 0.1}] [expr {-23 - $r2 + 0.1}] 0.5
+  # the output: R2's right contact, an M3 line at y = -53, the bottom plate of C2
+  hwire metal1 -50 [expr {-23 + $r2 - 0.1}] -19 0.5
+  stack -19 -50 1 3
+  vwire metal3 -19 -50 -53 0.5
+  hwire metal3 -53 -19 16.25 0.5
+  # C1 at (-8, -35): top plate (TM1) down to y = -50 and on to A_1 = (50, -50); bottom plate
+  # (M5) to B
+  place cm_c1 C1 -8 -35
+  vwire metal6 -8 -40 -50 2.0
+  hwire metal6 -50 -9 50 2.0
+  rect metal5 -32.5 -40.5 -18 -39.5
+  vwire metal5 -32 -40.5 -50 1.0
+  # C2 at (16, -37): top plate along y = -32 to B_1 = (50, -32); bottom plate down to the M3 line
+  place cm_c2 C2 16 -37
+  hwire metal6 -32 16 50 2.0
+  vwire metal5 16 -44 -53 1.0
+  stack 16 -53 3 5
+  cellbox ppf_phase
+}
+draw_phase
+
+# ppf: the ring, Rb and Cin at A_0's corner, vcm on TopMetal1 round three sides, the four vcm
+# decoupling capacitors (40.8 um, under the kit's 75 um MIM.g limit, design review V3) in a block at
+# the left. Ports of the cell: rfin (Cin's top plate), the exits E_k (M4), vcm (the TM1 ring), and
+# vss (a TopMetal2 pad over the decoupling block).
+set PPFX 0; set PPFY 0
+proc draw_ppf {} {
+  global term
+  load ppf -silent
+  box values 0 0 0 0
+  foreach k {0 1 2 3} o {0 270 180 90} { place ppf_phase P$k 0 0 $o }
+  # Rb from A_0 to vcm, left of the corner
+  set rb [lindex [dict get $term rp_rb R1] 0 1]
+  place rp_rb Rb -60 -34
+  vwire metal1 -60 [expr {-34 - $rb + 0.1}] -50.25 0.5
+  hwire metal1 -50 -60.25 -50 0.5
+  vwire metal1 -60 [expr {-34 + $rb - 0.1}] -29 0.5
+  stack -60 -29
+  # vcm ring (TM1): left side from Rb up, top, right side down to A_1; stubs from A_1, A_2, A_3
+  vwire metal6 -60 -30 67 2.0
+  hwire metal6 60 -61 61 2.0
+  vwire metal6 60 61 -51 2.0
+  hwire metal6 -50 50 61 2.0
+  hwire metal6 50 50 61 2.0
+  hwire metal6 50 -61 -50 2.0
+  # Cin at the corner below-left; its bottom plate (M5) to A_0
+  place cm_in Cin -95 -60
+  hwire metal5 -50 -69 -50 1.0
+  # decoupling block: tops (vcm) to the ring, bottoms (vss) joined on M5
+  foreach {x y} {-90 20 -90 66 -136 20 -136 66} { place cm_dec Cdec_${x}_$y $x $y }
+  foreach y {20 66} { hwire metal6 $y -118 -60 2.0; hwire metal5 [expr {$y - 15}] -116 -110 1.0 }
+  foreach x {-90 -136} { vwire metal5 [expr {$x + 15}] 40 46 1.0 }
+  vwire metal5 -90 -1 -6 1.0
+  rect metal5 -91.5 -8 -88.5 -5
+  rect metal6 -92 -8.5 -88 -4.5
+  rect via5 -90.31 -6.81 -89.69 -6.19
+  rect metal7 -93 -9.5 -87 -3.5
+  rect via6 -90.95 -7.45 -89.05 -5.55
+  cellbox ppf
+}
+draw_ppf

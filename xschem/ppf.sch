@@ -15,6 +15,7 @@ T {ppf: input coupling and two-stage RC polyphase filter, driven single-ended at
 T {Poles 1/(2 pi R C): stage 1 100 ohm x 620 fF = 2.57 GHz, stage 2 150 ohm x 300 fF = 3.54 GHz (staggered for a flat I/Q ratio over 2.8-3.2 GHz).} -400 -650 0 0 0.2 0.2 {}
 T {C2 stays at its pole value: the VGA gate load (about 0.2 pF an output) costs loss only, it does not move quadrature (design review R7).} -400 -620 0 0 0.2 0.2 {}
 T {Output naming: dQ = v(qp)-v(qn) leads dI = v(ip)-v(in) by +90 deg.} -400 -590 0 0 0.2 0.2 {}
+T {Wire load: none drawn here; the cell is drawn in layout/core.tcl and its extraction supplies the wiring (ideal capacitors fail LVS).} -400 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=rfin}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=in0}
@@ -87,22 +88,6 @@ C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C2_3 model=cap_cmim w=14.1e-6 l=14.
 C {lab_pin.sym} 400 470 0 0 {name=l35 lab=m0}
 C {lab_pin.sym} 400 530 0 0 {name=l36 lab=qp}
 T {C2 about 300 fF: pole 3.54 GHz with R2} 440 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=Cw0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 470 0 0 {name=l37 lab=ip}
-C {lab_pin.sym} 800 530 0 0 {name=l38 lab=vss}
-T {pre-layout wire load, same on all four outputs} 840 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 500 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 0 {name=l39 lab=qn}
-C {lab_pin.sym} 1200 530 0 0 {name=l40 lab=vss}
-T {pre-layout wire load, same on all four outputs} 1240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 500 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 470 0 0 {name=l41 lab=in}
-C {lab_pin.sym} 1600 530 0 0 {name=l42 lab=vss}
-T {pre-layout wire load, same on all four outputs} 1640 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 500 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 470 0 0 {name=l43 lab=qp}
-C {lab_pin.sym} 2000 530 0 0 {name=l44 lab=vss}
-T {pre-layout wire load, same on all four outputs} 2040 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 500 0 0 {name=Cdec0 model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 470 0 0 {name=l45 lab=vcm}
 C {lab_pin.sym} 2400 530 0 0 {name=l46 lab=vss}
