@@ -170,7 +170,7 @@ proc rowA {cell inst xc w nf l nets gnet dummy} {
   global YA UH
   global term
   set cy [lindex [dict get $term $cell [expr {$nf == 1 ? "D" : "D0"}]] 0 1]
-  set y0 [expr {$YA - $cy - ($w / 2 - 0.07)}]
+  set y0 [expr {$YA - $cy - ($w / 2.0 - 0.07)}]
   place $cell $inst $xc $y0
   lassign [contacts $cell $xc $y0 $nf $l] xs yc
   set yv [expr {$YA - 0.15}]
@@ -195,7 +195,7 @@ proc rowB {cell inst xc w l nets gnet dummy} {
   global YB UH
   global term
   set cy [lindex [dict get $term $cell D] 0 1]
-  set y0 [expr {$YB - $cy + ($w / 2 - 0.07)}]
+  set y0 [expr {$YB - $cy + ($w / 2.0 - 0.07)}]
   place $cell $inst $xc $y0
   lassign [contacts $cell $xc $y0 1 $l] xs yc
   set yv [expr {$YB + 0.15}]
@@ -533,3 +533,124 @@ proc draw_ppf {} {
   cellbox ppf
 }
 draw_ppf
+
+# ---- vga_ctrl: one row of devices, PMOS at the left in one n-well ------------------------------
+# Source and drain stubs run down to tracks below the row, gate stubs up to tracks above it; a net
+# on both (en_b, sign_b, ibn) joins at the right end. Every port's track runs out at the left edge.
+mkdev pm_2   sg13_lv_pmos {w 2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_4   sg13_lv_pmos {w 4 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_8   sg13_lv_pmos {w 8 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_2x2 sg13_lv_pmos {w 2 l 0.13 nf 2 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_1   sg13_lv_nmos {w 1 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_2   sg13_lv_nmos {w 2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_4   sg13_lv_nmos {w 4 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_dio sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+set ctrl_lo {vdd vss en_b ibn sign_b Nqs_x Nqx_x qs qx magb0 magb1 magb2 magb3 magb4 magb5}
+set ctrl_hi {en en_b sign sign_b ibn mag0 mag1 mag2 mag3 mag4 mag5}
+set ctrl_ports {sign mag5 mag4 mag3 mag2 mag1 mag0 en ibn qs qx magb5 magb4 magb3 magb2 magb1 magb0 vdd vss}
+set CY 9.0   ;# bottom of every device's source/drain contacts
+proc cly {net} { global ctrl_lo CY; return [expr {$CY - 2.0 - 0.5 * [lsearch $ctrl_lo $net]}] }
+proc chy {net} { global ctrl_hi CY; return [expr {$CY + 9.0 + 0.5 * [lsearch $ctrl_hi $net]}] }
+proc draw_ctrl {} {
+  global term CY ctrl_lo ctrl_hi ctrl_ports
+  load vga_ctrl -silent
+  box values 0 0 0 0
+  # inst cell w nf l contact-nets gate
+  set devs {
+    Ienp  pm_2   2 1 0.13 {en_b vdd}            en
+    Isgp  pm_2   2 1 0.13 {sign_b vdd}          sign
+    Nqspa pm_2x2 2 2 0.13 {vdd Nqs_x vdd}       sign
+    Nqspb pm_2x2 2 2 0.13 {Nqs_x qs Nqs_x}      en_b
+    Nqxpa pm_2x2 2 2 0.13 {vdd Nqx_x vdd}       sign_b
+    Nqxpb pm_2x2 2 2 0.13 {Nqx_x qx Nqx_x}      en_b
+    Imag0p pm_2  2 1 0.13 {magb0 vdd}           mag0
+    Imag1p pm_2  2 1 0.13 {magb1 vdd}           mag1
+    Imag2p pm_2  2 1 0.13 {magb2 vdd}           mag2
+    Imag3p pm_2  2 1 0.13 {magb3 vdd}           mag3
+    Imag4p pm_4  4 1 0.13 {magb4 vdd}           mag4
+    Imag5p pm_8  8 1 0.13 {magb5 vdd}           mag5
+    Ienn  nm_1   1 1 0.13 {en_b vss}            en
+    Isgn  nm_1   1 1 0.13 {sign_b vss}          sign
+    Nqsna nm_1   1 1 0.13 {qs vss}              sign
+    Nqsnb nm_1   1 1 0.13 {qs vss}              en_b
+    Nqxna nm_1   1 1 0.13 {qx vss}              sign_b
+    Nqxnb nm_1   1 1 0.13 {qx vss}              en_b
+    Imag0n nm_1  1 1 0.13 {magb0 vss}           mag0
+    Imag1n nm_1  1 1 0.13 {magb1 vss}           mag1
+    Imag2n nm_1  1 1 0.13 {magb2 vss}           mag2
+    Imag3n nm_1  1 1 0.13 {magb3 vss}           mag3
+    Imag4n nm_2  2 1 0.13 {magb4 vss}           mag4
+    Imag5n nm_4  4 1 0.13 {magb5 vss}           mag5
+    Mpd   nm_2   2 1 0.13 {ibn vss}             en_b
+    Mdio  nm_dio 2 8 0.5  {vss ibn vss ibn vss ibn vss ibn vss} ibn
+  }
+  set x 1.5
+  set pend 0
+  foreach {inst cell w nf l nets g} $devs {
+    lassign [dict get $::bb $cell] llx lly urx ury
+    if {[string match nm* $cell] && $pend == 0} { set pend $x; set x [expr {$x + 2.5}] }
+    set xc [expr {$x - $llx}]
+    set first [expr {$nf == 1 ? "D" : "D0"}]
+    set cy [lindex [dict get $term $cell $first] 0 1]
+    set y0 [expr {$CY - $cy + ($w / 2.0 - 0.07)}]
+    place $cell $inst $xc $y0
+    lassign [contacts $cell $xc $y0 $nf $l] xs yc
+    foreach cx $xs n $nets {
+      via 1 $cx [expr {$CY + 0.15}]
+      stub $n $cx [expr {[cly $n] - 0.25}] [expr {$CY + 0.4}]
+      via 2 $cx [cly $n] v h
+    }
+    set yg [gatey $cell $y0]
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] [expr {$yg + 0.45}]
+    via 1 $xc [expr {$yg + 0.2}]
+    stub $g $xc [expr {$yg - 0.05}] [expr {[chy $g] + 0.25}]
+    via 2 $xc [chy $g] v h
+    set x [expr {$x + ($urx - $llx) + 0.6}]
+  }
+  set xend [expr {$x + 0.5}]
+  # n-well over the PMOS with an n-tap on vdd, a p-tap under the NMOS on vss (M1 strips at y = CY - 1.2)
+  set yt [expr {$CY - 1.2}]
+  rect nwell 0.2 [expr {$yt - 0.6}] [expr {$pend + 0.3}] [expr {$CY + 9.0}]
+  rect nsd 0.8 [expr {$yt - 0.2}] [expr {$pend - 0.4}] [expr {$yt + 0.2}]
+  rect psd [expr {$pend + 2.0}] [expr {$yt - 0.2}] [expr {$xend - 0.5}] [expr {$yt + 0.2}]
+  hwire metal1 $yt 0.8 [expr {$pend - 0.4}] 0.42
+  hwire metal1 $yt [expr {$pend + 2.0}] [expr {$xend - 0.5}] 0.42
+  for {set tx 1.1} {$tx < $pend - 0.6} {set tx [expr {$tx + 1.0}]} { rect nsc [expr {$tx-0.08}] [expr {$yt-0.08}] [expr {$tx+0.08}] [expr {$yt+0.08}] }
+  for {set tx [expr {$pend + 2.3}]} {$tx < $xend - 0.7} {set tx [expr {$tx + 1.0}]} { rect psc [expr {$tx-0.08}] [expr {$yt-0.08}] [expr {$tx+0.08}] [expr {$yt+0.08}] }
+  # tap strips to their tracks, at the ends (clear of the device stubs)
+  via 1 0.55 $yt
+  rect metal1 0.42 [expr {$yt - 0.21}] 0.8 [expr {$yt + 0.21}]
+  stub vdd 0.55 [expr {[cly vdd] - 0.25}] [expr {$yt + 0.25}]
+  via 2 0.55 [cly vdd] v h
+  via 1 [expr {$xend - 0.3}] $yt
+  rect metal1 [expr {$xend - 0.5}] [expr {$yt - 0.21}] [expr {$xend - 0.17}] [expr {$yt + 0.21}]
+  stub vss [expr {$xend - 0.3}] [expr {[cly vss] - 0.25}] [expr {$yt + 0.25}]
+  via 2 [expr {$xend - 0.3}] [cly vss] v h
+  # nets on both sides join at the right end
+  set jx [expr {$xend + 0.5}]
+  foreach net {en_b sign_b ibn} {
+    stub $net $jx [expr {[cly $net] - 0.25}] [expr {[chy $net] + 0.25}]
+    via 2 $jx [cly $net] v h
+    via 2 $jx [chy $net] v h
+    set jx [expr {$jx + 0.6}]
+  }
+  # tracks: ports run out to the left edge (x = 0), other nets span their stubs
+  global stubs
+  foreach net [concat $ctrl_lo $ctrl_hi] side [concat [lrepeat [llength $ctrl_lo] lo] [lrepeat [llength $ctrl_hi] hi]] {
+    set yy [expr {$side eq "lo" ? [cly $net] : [chy $net]}]
+    set xs {}
+    foreach s $stubs {
+      if {[lindex $s 0] ne $net} continue
+      lassign $s - sx s1 s2
+      if {$s1 <= $yy && $yy <= $s2} { lappend xs $sx }
+    }
+    if {![llength $xs]} continue
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    if {$net in $ctrl_ports && !($net eq "ibn" && $side eq "lo") && !($net in {vdd vss} && 0)} { set xa 0 }
+    hwire metal3 $yy $xa $xb
+  }
+  checkstubs vga_ctrl
+  cellbox vga_ctrl
+}
+draw_ctrl
