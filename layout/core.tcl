@@ -654,3 +654,93 @@ proc draw_ctrl {} {
   cellbox vga_ctrl
 }
 draw_ctrl
+
+# ---- core: the array, the ppf ring at its left, the two vga_ctrl cells below its control buses ----
+# ppf outputs run on M4 then M3 to the array's gate buses, each in a unit strip's height (where no
+# M3 line of the array runs at the left); the control buses run down past the array to the
+# vga_ctrl cells. Every port is labelled on metal drawn in this cell.
+proc draw_core {} {
+  global lbus rbus busy ctrl_lo ctrl_hi
+  load core -silent
+  box values 0 0 0 0
+  place vga_array A 0 0
+  set X0 -110; set Y0 140
+  place ppf PPF $X0 $Y0
+  lassign $busy bl bh
+  # ppf outputs: E0 ip, E1 qn, E2 in, E3 qp (xschem/ppf.sch), each to its bus at a row's y
+  foreach {net ex ey ry} [list ip 16 -53 [expr {[rowy 2] + 2}] qn 53 16 [expr {[rowy 4] + 2}] \
+                               in -16 53 [expr {[rowy 5] + 2}] qp -53 -16 [expr {[rowy 1] + 2}]] {
+    set gx [expr {$X0 + $ex}]; set gy [expr {$Y0 + $ey}]
+    if {abs($gy - $ry) > 0.01} {
+      vwire metal4 $gx $gy $ry 0.3
+      via 3 $gx $ry h v
+    }
+    hwire metal3 $ry $gx [dict get $lbus $net]
+    via 3 [dict get $lbus $net] $ry h v
+  }
+  # ppf's vss (TopMetal2 over the decoupling block) to the array's left vss strap
+  set vy [expr {$Y0 - 6.5}]
+  hwire metal7 $vy [expr {$X0 - 93}] [expr {[dict get $lbus vss] + 1.5}] 3.0
+  set sx [dict get $lbus vss]
+  rect metal7 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
+  rect metal6 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
+  rect via6 [expr {$sx - 0.95}] [expr {$vy - 0.95}] [expr {$sx + 0.95}] [expr {$vy + 0.95}]
+  rect metal5 [expr {$sx - 0.8}] [expr {$vy - 0.8}] [expr {$sx + 0.8}] [expr {$vy + 0.8}]
+  rect via5 [expr {$sx - 0.31}] [expr {$vy - 0.31}] [expr {$sx + 0.31}] [expr {$vy + 0.31}]
+  rect metal4 [expr {$sx - 0.4}] [expr {$vy - 0.4}] [expr {$sx + 0.4}] [expr {$vy + 0.4}]
+  rect via4 [expr {$sx - 0.1}] [expr {$vy - 0.1}] [expr {$sx + 0.1}] [expr {$vy + 0.1}]
+  # ppf ports: rfin on Cin's top plate, vcm on the TopMetal1 ring
+  rect metal6 [expr {$X0 - 97}] [expr {$Y0 - 62}] [expr {$X0 - 93}] [expr {$Y0 - 58}]
+  lab rfin metal6 [expr {$X0 - 95}] [expr {$Y0 - 60}]
+  rect metal6 [expr {$X0 - 1}] [expr {$Y0 + 59}] [expr {$X0 + 1}] [expr {$Y0 + 61}]
+  lab vcm metal6 $X0 [expr {$Y0 + 60}]
+  # the two vga_ctrl cells below the control buses
+  set cx 320.0
+  set en_y {}
+  foreach v {i q} cy {-32.0 -62.0} {
+    place vga_ctrl C$v $cx $cy
+    foreach net [concat $ctrl_lo $ctrl_hi] side [concat [lrepeat [llength $ctrl_lo] lo] [lrepeat [llength $ctrl_hi] hi]] {
+      set yy [expr {$cy + ($side eq "lo" ? [cly $net] : [chy $net])}]
+      set bus ""
+      switch -regexp -matchvar mv -- $net {
+        {^(qs|qx)$}     { if {$side eq "lo"} { set bus ${net}_$v } }
+        {^magb(\d)$}    { set bus magb[lindex $mv 1]_$v }
+        {^mag(\d)$}     { set bus mag[lindex $mv 1]_$v }
+        {^ibn$}         { if {$side eq "hi"} { set bus ibn_$v } }
+        {^(vdd|vss)$}   { set bus $net }
+        {^sign$}        { hwire metal3 $yy [expr {$cx - 1.0}] [expr {$cx + 0.3}]
+                          lab ${v}_sign metal3 [expr {$cx - 0.7}] $yy }
+        {^en$}          { lappend en_y $yy }
+      }
+      if {$bus eq ""} continue
+      set bx [dict get $rbus $bus]
+      set w [expr {$bus in {vdd vss} ? 2.0 : 0.3}]
+      vwire metal4 $bx $bl [expr {$yy - 0.3}] $w
+      hwire metal3 $yy [expr {$bx - 0.25}] [expr {$cx + 0.3}]
+      via 3 $bx $yy h v
+      if {[regexp {^mag\d$} $net]} { lab ${v}_$net metal4 $bx [expr {$yy - 0.15}] }
+      if {$net eq "ibn"} { lab ibn_$v metal4 $bx [expr {$yy - 0.15}] }
+    }
+  }
+  # en: one M4 line joining both cells
+  set ex [expr {$cx - 2.0}]
+  vwire metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.3}] [expr {[tcl::mathfunc::max {*}$en_y] + 0.3}] 0.3
+  foreach yy $en_y { hwire metal3 $yy [expr {$ex - 0.25}] [expr {$cx + 0.3}]; via 3 $ex $yy h v }
+  lab en metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.15}]
+  # rails: vdd and vss at the bottom of the right straps, ioutp and ioutn at the top of theirs
+  foreach net {vdd vss} {
+    set bx [dict get $rbus $net]
+    lab $net metal4 $bx [expr {-62.0 + [cly $net] - 0.15}]
+  }
+  foreach net {outp outn} {
+    set bx [dict get $rbus $net]
+    rect metal4 [expr {$bx - 1}] [expr {$bh - 1}] [expr {$bx + 1}] $bh
+    lab i$net metal4 $bx [expr {$bh - 0.5}]
+  }
+  cellbox core
+}
+draw_core
+save core
+gds write core.gds
+puts "core: written [pwd]/core.gds"
+quit -noprompt
