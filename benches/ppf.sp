@@ -29,7 +29,7 @@ von ioutn 0 {vdd-0.25}
 xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 en ibn_i ibn_q vdd vss core
 .include pins.inc
 .include ../build/decoder/states.inc
-.save v(vcm) v(xdut.xvi.xu0_0.t) v(xdut.xvi.xu0_0.s) v(xdut.xvi.xu0_0.dp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
+.save v(vcm) v(xdut.xvi_xu0_0_t) v(xdut.xvi_xu0_0_s) v(xdut.xvi_xu0_0_dp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .control
 let vv = @vdd[dc]
 let qworst = -1
@@ -83,9 +83,9 @@ while n < 5
   if n = 1
     op
     let vcm_v = v(vcm)
-    let tail_v = v(xdut.xvi.xu0_0.t)
-    let pairsrc_v = v(xdut.xvi.xu0_0.s)
-    let pairdrain_v = v(xdut.xvi.xu0_0.dp)
+    let tail_v = v(xdut.xvi_xu0_0_t)
+    let pairsrc_v = v(xdut.xvi_xu0_0_s)
+    let pairdrain_v = v(xdut.xvi_xu0_0_dp)
     echo "vcm_v = $&vcm_v"
     echo "tail_v = $&tail_v"
     echo "pairsrc_v = $&pairsrc_v"

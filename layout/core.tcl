@@ -283,18 +283,19 @@ draw_unit vga_dummy 1
 # placement is I's reflected left to right. Pairs are taken from the centre outwards and each goes
 # to the bit furthest behind its share, so that every bit spreads over the whole array.
 # Each row: a bottom band of 26 lines (ibn, mag<k>, magb<k> of both VGAs), the unit strip, and a top
-# band (qs, qx of both VGAs, then ip in and qp qn between vss shields); lines are M3, their stubs
+# band (qs, qx of both VGAs, then ip, in, qp and qn, each between vss shields); lines are M3, their stubs
 # M2 run from the units. inp/inn stubs all run to the band's top, so I and Q units load their gate
 # lines alike. Buses are M4: ip in qp qn and the rails at the left, the control lines and the rails
-# at the right.
+# at the right; at the left each of ip in qp qn runs between vss shields (M4), since a 55 fF
+# coupling between the in and qp buses at 0.3 um spacing cost 2.5 deg of quadrature (ppf bench, typ).
 set NR 8
 set NC 16
-set RP 32.0                      ;# row pitch
+set RP 34.0                      ;# row pitch
 proc rowy {r} { global RP; return [expr {26.0 + $RP * $r}] }
 proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
 set botlines {ibn_i ibn_q}
 foreach k {0 1 2 3 4 5} { lappend botlines mag${k}_i magb${k}_i mag${k}_q magb${k}_q }
-set toplines {qs_i qx_i qs_q qx_q vss ip in vss qp qn vss}
+set toplines {qs_i qx_i qs_q qx_q vss ip vss in vss qp vss qn vss}
 proc boty {r net} { global botlines; return [expr {[rowy $r] - 0.75 - 0.5 * [lsearch $botlines $net]}] }
 proc topy {r k}   { global UH; return [expr {[rowy $r] + $UH + 0.75 + 0.5 * $k}] }
 
@@ -348,7 +349,7 @@ proc draw_array {} {
     for {set c -1} {$c <= $NC} {incr c} {
       set x [colx $c]; set y [rowy $r]
       if {$r == -1} { set y 0.0 }
-      if {$r == $NR} { set y [expr {[rowy [expr {$NR-1}]] + $UH + 6.0}] }
+      if {$r == $NR} { set y [expr {[topy [expr {$NR-1}] [llength $toplines]] + 0.5}] }
       set v {dummy}
       if {$r >= 0 && $r < $NR && $c >= 0 && $c < $NC} { set v [dict get $cells $r,$c] }
       if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y; continue }
@@ -369,7 +370,7 @@ proc draw_array {} {
         if {$side eq "down"} {
           vwire metal2 $sx [expr {$ly - 0.25}] $y
         } elseif {$net in {inp inn}} {
-          vwire metal2 $sx [expr {$y + $UH}] [expr {[topy $r 9] + 0.25}]
+          vwire metal2 $sx [expr {$y + $UH}] [expr {[topy $r [lsearch $toplines qn]] + 0.25}]
         } else {
           vwire metal2 $sx [expr {$y + $UH}] [expr {$ly + 0.25}]
         }
@@ -379,8 +380,10 @@ proc draw_array {} {
   }
   # buses (M4): rails 2 um wide, lines 0.3 um
   set bl [expr {[rowy 0] - 14.0}]
-  set bh [expr {[topy [expr {$NR-1}] 10] + 0.5}]
-  set lbus [dict create vss -1.5 vdd -4.5 outp -7.5 outn -10.5 ip -12.0 in -12.6 qp -13.2 qn -13.8]
+  set bh [expr {[topy [expr {$NR-1}] [expr {[llength $toplines] - 1}]] + 0.5}]
+  set lbus [dict create vss -1.5 vdd -4.5 outp -7.5 outn -10.5 ip -13.0 in -15.0 qp -17.0 qn -19.0]
+  set shields {-12.0 -14.0 -16.0 -18.0 -20.0}
+  foreach sx $shields { vwire metal4 $sx $bl $bh 0.3 }
   set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 7.5}] outn [expr {$x1 + 10.5}]]
   set j 0
   foreach net [concat {qs_i qx_i qs_q qx_q} $botlines] {
@@ -402,12 +405,13 @@ proc draw_array {} {
       }
     }
     # top band: gate lines to the left bus, qs/qx to the right, shields to both vss straps
-    foreach net $toplines k {0 1 2 3 4 5 6 7 8 9 10} {
+    set k 0
+    foreach net $toplines {
       set yy [topy $r $k]
+      incr k
       if {$net eq "vss"} {
-        hwire metal3 $yy [dict get $lbus vss] [dict get $rbus vss]
-        via 3 [dict get $lbus vss] $yy h v
-        via 3 [dict get $rbus vss] $yy h v
+        hwire metal3 $yy [expr {[lindex $shields end] - 0.25}] [dict get $rbus vss]
+        foreach sx [concat $shields [list [dict get $lbus vss] [dict get $rbus vss]]] { via 3 $sx $yy h v }
       } elseif {$net in {ip in qp qn}} {
         hwire metal3 $yy [dict get $lbus $net] $x1
         via 3 [dict get $lbus $net] $yy h v
