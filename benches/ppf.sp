@@ -9,6 +9,8 @@
 * (|20 log10 |dQ/dI||); loss_db (dI over the incident wave at 3.0 GHz, phase 8); per state
 * quad_err_sK and ratio_sK (K = 0 phase 0, 1 phase 8, 2 phase 16, 3 I-only, 4 Q-only); and at
 * phase 8 the DC nodes of unit xu0_0 of the I VGA: vcm_v, tail_v, pairsrc_v, pairdrain_v.
+* The core is simulated as the extraction of its layout (signoff/correctedphaser.toml), which is flat:
+* a net inside a unit is probed as v(xdut.xvi_xu0_0_t), the core's own nets as v(xdut.ip).
 .include ../spice/core.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
