@@ -7,6 +7,10 @@
 * ibn_i and ibn_q each take 50 uA from an ideal source, as the bias cell's mirror legs give.
 * Prints core_quad_err_deg: worst |angle(I_Q / I_I) - 90 deg| over the band, wrapped to (-180, 180];
 * core_ratio_db: worst |20 log10 |I_Q / I_I||.
+* Then, in the I-only state with the source's AC off, 1 V AC on the source that holds ioutp (then
+* ioutn): c_ioutp_ff and c_ioutn_ff = |Im(I)| / (2 pi f) at 3.0 GHz, the capacitance of each summing
+* node of the extracted core with the other node held (devices and wiring; architecture: summing-
+* node capacitance, design target 0.5 pF a side).
 .include ../spice/core.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,8 +20,8 @@ ibi vdd ibn_i 50u
 ibq vdd ibn_q 50u
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
-vop ioutp 0 {vdd-0.25}
-von ioutn 0 {vdd-0.25}
+vop ioutp 0 dc {vdd-0.25} ac 0
+von ioutn 0 dc {vdd-0.25} ac 0
 xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 en ibn_i ibn_q vdd vss core
 .include pins.inc
 .include ../build/decoder/states.inc
@@ -65,5 +69,30 @@ let core_quad_err_deg = vecmax(abs(ew))
 let core_ratio_db = vecmax(abs(db(r)))
 echo "core_quad_err_deg = $&core_quad_err_deg"
 echo "core_ratio_db = $&core_ratio_db"
+* summing-node capacitance, I-only state
+let x = io_isign * vv
+alter visg dc = $&x
+let x = io_qsign * vv
+alter vqsg dc = $&x
+let k = 0
+while k < 6
+  let x = (floor(io_imag / 2^k) - 2 * floor(io_imag / 2^(k + 1))) * vv
+  alter vim$&k dc = $&x
+  let x = (floor(io_qmag / 2^k) - 2 * floor(io_qmag / 2^(k + 1))) * vv
+  alter vqm$&k dc = $&x
+  let k = k + 1
+end
+alter @vsrc[acmag] = 0
+alter @vop[acmag] = 1
+ac lin 1 3e9 3e9
+let c_ioutp_ff = -1
+let c_ioutp_ff = abs(imag(i(vop))) / (2 * pi * 3e9) * 1e15
+echo "c_ioutp_ff = $&c_ioutp_ff"
+alter @vop[acmag] = 0
+alter @von[acmag] = 1
+ac lin 1 3e9 3e9
+let c_ioutn_ff = -1
+let c_ioutn_ff = abs(imag(i(von))) / (2 * pi * 3e9) * 1e15
+echo "c_ioutn_ff = $&c_ioutn_ff"
 .endc
 .end

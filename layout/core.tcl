@@ -75,7 +75,8 @@ proc mkdev {name gen pars} {
     }
   }
 }
-# place a device or cell with its origin at (x, y); orientation as Magic's: 0 90 180 270 clockwise
+# place a device or cell with its origin at (x, y); orientation as Magic's: 0 90 180 270 clockwise,
+# v upside down
 proc place {cell inst x y {orient 0}} {
   global bb
   lassign [dict get $bb $cell] llx lly urx ury
@@ -84,9 +85,10 @@ proc place {cell inst x y {orient 0}} {
     90  { set ox $lly; set oy [expr {-$urx}] }
     180 { set ox [expr {-$urx}]; set oy [expr {-$ury}] }
     270 { set ox [expr {-$ury}]; set oy $llx }
+    v   { set ox $llx; set oy [expr {-$ury}] }
   }
   box values [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um
-  if {$orient == 0} { getcell $cell } else { getcell $cell $orient }
+  if {$orient eq "0"} { getcell $cell } else { getcell $cell $orient }
   identify $inst
 }
 # a terminal's position in the parent: device placed at (x, y), unrotated
@@ -134,17 +136,32 @@ proc checkstubs {cell} {
 # ---- vga_unit ----------------------------------------------------------------------------------
 # One 50 uA unit (xschem/vga_unit.sch), 15.5 x 12.5 um, drawn once. Bottom to top:
 #   ptap rail (vss, M1) | row A: tail MT and steering switches MW, MWD, gates down |
-#   channel: 12 M3 tracks | row B: pairs MP MN MDP MDN and the eight cascodes, gates up.
+#   channel: M3 tracks at 7 heights | row B: pairs MP MN MDP MDN and the eight cascodes, gates up.
 # Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
 # out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
-# outp, outn, vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are
-# this unit's own (design review V2). The dummy unit has the same devices, every terminal on vss.
+# vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are this
+# unit's own (design review V2). Each cascode drain on outp or outn has a via stack at the contact
+# and an M4 jog of 1.75 um, down or up, to its summing rail (M5, drawn by the array), so that the
+# two rails are 3.5 um apart and their jogs alike; variant 1 (vga_unit_r) jogs the other way round.
+# The dummy unit has the same devices, every terminal on vss.
 set UW 15.5
 set UH 12.5
 set YA 3.5      ;# top of row A's source/drain contacts
 set YB 10.0     ;# bottom of row B's
-set trk {vss t - s ds dp dn ddp ddn outp outn vdd}
-proc ty {net} { global trk; return [expr {4.0 + 0.5 * [lsearch $trk $net]}] }
+# dp and ddp share a track height (their segments lie in the signal and the dummy half), and so do dn
+# and ddn: the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
+# filter like an active one (design review V1)
+set trk {vss t - s ds {dp ddp} {dn ddn} - - - - vdd}
+set RD 1.75     ;# a summing rail's distance from the cascode drains' via row (YB + 0.15)
+# local y of the summing rail of net n (outp or outn) in a unit of variant rv: rv 0 has outp below
+# the via row and outn above it, rv 1 the other way; the array alternates them pair by pair
+proc raily {n rv} { global YB RD; return [expr {$YB + 0.15 + (($n eq "outp") == ($rv == 0) ? -$RD : $RD)}] }
+proc ty {net} {
+  global trk
+  set i 0
+  foreach t $trk { if {$net in $t} { return [expr {4.0 + 0.5 * $i}] }; incr i }
+  error "no track $net"
+}
 
 mkdev nm_tail sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
 mkdev nm_sw   sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
@@ -201,11 +218,21 @@ proc rowB {cell inst xc w l nets gnet dummy} {
   set yv [expr {$YB + 0.15}]
   foreach x $xs n $nets {
     # the dummy's row B lands on a second vss track, where the unit has ddn
-    set yt [expr {$dummy ? [ty ddn] : [ty $n]}]
+    set yt [expr {$dummy ? [ty ddn] : ($n in {outp outn} ? 0 : [ty $n])}]
     set n [expr {$dummy ? "vss" : $n}]
     via 1 $x $yv
-    stub $n $x [expr {$yt - 0.25}] [expr {$yv + 0.25}]
-    via 2 $x $yt v h
+    if {$n in {outp outn}} {
+      # via stack at the contact, an M4 jog to the rail (M5), the same length for outp and outn
+      set yr [raily $n $::rv]
+      stub $n $x [expr {$yv - 0.3}] [expr {$yv + 0.3}]
+      via 2 $x $yv v h; via 3 $x $yv h v
+      hwire metal3 $yv [expr {$x - 0.3}] [expr {$x + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d)
+      vwire metal4 $x $yv $yr
+      via 4 $x $yr v h
+    } else {
+      stub $n $x [expr {$yt - 0.25}] [expr {$yv + 0.25}]
+      via 2 $x $yt v h
+    }
   }
   set yg [gatey $cell $y0]
   if {$dummy} {
@@ -223,8 +250,9 @@ proc ptaprail {w} {
   rect metal1 0 0.14 $w 0.56
   for {set x 0.5} {$x < $w - 0.3} {set x [expr {$x + 1.0}]} { rect psc [expr {$x-0.08}] 0.27 [expr {$x+0.08}] 0.43 }
 }
-proc draw_unit {name dummy} {
+proc draw_unit {name dummy {rv 0}} {
   global UW UH trk
+  set ::rv $rv
   load $name -silent
   box values 0 0 0 0
   ptaprail $UW
@@ -258,9 +286,9 @@ proc draw_unit {name dummy} {
   }
   # tracks: full width for the rails, own segments for the unit's nodes
   global stubs
-  foreach net [lrange $trk 0 end] {
+  foreach net [concat {*}$trk] {
     if {$net eq "-"} continue
-    if {$net in {vss outp outn vdd}} {
+    if {$net eq "vss" || ($net eq "vdd" && !$dummy)} {
       hwire metal3 [ty $net] 0 $UW
       continue
     }
@@ -273,157 +301,175 @@ proc draw_unit {name dummy} {
 }
 set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
 draw_unit vga_unit 0
+set keep $ugates
+draw_unit vga_unit_r 0 1
+set ugates $keep
 draw_unit vga_dummy 1
 
 # ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
-# 8 rows x 16 columns of units and a ring of dummy units. I units sit where row + column is even,
-# Q units where it is odd (interleaved). Every bit k >= 1 of a VGA is 2^(k-1) pairs of units placed
-# point-symmetric about the array's centre (r, c) <-> (7 - r, 15 - c), which keeps the parity. Of
-# the four centre cells, (3,7) holds I bit 0 and (3,8) Q bit 0; their mirror cells are dummies. Q's
-# placement is I's reflected left to right. Pairs are taken from the centre outwards and each goes
-# to the bit furthest behind its share, so that every bit spreads over the whole array.
-# Each row: a bottom band of 26 lines (ibn, mag<k>, magb<k> of both VGAs), the unit strip, and a top
-# band (qs, qx of both VGAs, then ip, in, qp and qn, each between vss shields); lines are M3, their stubs
-# M2 run from the units. inp/inn stubs all run to the band's top, so I and Q units load their gate
-# lines alike. Buses are M4: ip in qp qn and the rails at the left, the control lines and the rails
-# at the right; at the left each of ip in qp qn runs between vss shields (M4), since a 55 fF
-# coupling between the in and qp buses at 0.3 um spacing cost 2.5 deg of quadrature (ppf bench, typ).
+# 8 rows x 16 columns of units in a ring of dummy units. The rows go in mirrored pairs, the lower
+# row upright and the upper one upside down, so that both rows' gate sides face one band of four
+# M3 lines that they share (inp line, qs, qx, inn line; the two signal lines outermost),
+# and each row's control side faces its own 13 lines (ibn, mag<k>, magb<k>; 0.5 um pitch). Pairs by
+# VGA from the bottom: I Q Q I, so that no I line runs beside a Q line in the array, each VGA has
+# two bands of 32 cells, and both VGAs' rows are centred on the array's centre. A gate pin's M2
+# stub crosses the band to its line, and a column's upper and lower units meet on it.
+# Every bit k >= 1 of a VGA is 2^(k-1) pairs of units point-symmetric about the array's centre,
+# (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
+# the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
+# furthest behind its share, so that every bit spreads over its VGA's rows.
+# Summing rails: M5, outp and outn over every row 3.5 um apart, to M4 buses at the right; pairs 0 and 2
+# use vga_unit, pairs 1 and 3 vga_unit_r, so each rail lies above the via row in half the rows.
 set NR 8
 set NC 16
-set RP 34.0                      ;# row pitch
-proc rowy {r} { global RP; return [expr {26.0 + $RP * $r}] }
+set rowvga {i i q q q q i i}
+set SB 5.5                              ;# gate band, unit edge to unit edge
+set SA 15.0                             ;# control bands of two rows, unit edge to unit edge
+set PP [expr {2 * $UH + $SB + $SA}]     ;# pitch of the row pairs
+set YC 20.0                             ;# row 0's control edge
+# rowy: y of a row's unit origin (upright: its bottom, upside down: its top); row -1 and row 8 are
+# the dummy rows, mirror images of each other
+proc flip {r} { return [expr {$r == -1 ? 1 : ($r == 8 ? -1 : ($r % 2 ? -1 : 1))}] }
+proc rowy {r} {
+  global YC PP UH SB
+  if {$r < 0} { return [expr {$YC - 7.5 - $UH}] }
+  if {$r > 7} { return [expr {[rowy 7] + 7.5 + $UH}] }
+  return [expr {$YC + $PP * ($r / 2) + ($r % 2) * (2 * $UH + $SB)}]
+}
 proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
-set botlines {ibn_i ibn_q}
-foreach k {0 1 2 3 4 5} { lappend botlines mag${k}_i magb${k}_i mag${k}_q magb${k}_q }
-set toplines {qs_i qx_i qs_q qx_q vss ip vss in vss qp vss qn vss}
-proc boty {r net} { global botlines; return [expr {[rowy $r] - 0.75 - 0.5 * [lsearch $botlines $net]}] }
-proc topy {r k}   { global UH; return [expr {[rowy $r] + $UH + 0.75 + 0.5 * $k}] }
+# gate band, from the lower row's edge: the inp line, qs, qx, the inn line (the signal lines 4 um
+# apart); both rows' stubs reach every line
+set blines {inp qs qx inn}
+set bandd {0.75 2.5 3.0 4.75}
+set alines {ibn}
+foreach k {0 1 2 3 4 5} { lappend alines mag$k magb$k }
+proc bandy {p k} { global UH bandd; return [expr {[rowy [expr {2 * $p}]] + $UH + [lindex $bandd $k]}] }
+# the band line of a unit pin in row r
+proc bandk {r net} { global blines; return [lsearch $blines $net] }
+proc ctly {r j} { return [expr {[rowy $r] - [flip $r] * (0.75 + 0.5 * $j)}] }
+# the array's net of a unit pin of VGA g
+proc lnet {g net} {
+  switch $net {
+    inp { return [expr {$g eq "i" ? "ip" : "qp"}] }
+    inn { return [expr {$g eq "i" ? "in" : "qn"}] }
+    default { return ${net}_$g }
+  }
+}
 
 # the placement: cell (r,c) -> {vga bit} or {dummy}
 proc placement {} {
   set cells [dict create]
-  dict set cells 3,7 {i 0}
-  dict set cells 4,8 {dummy}
-  dict set cells 3,8 {q 0}
-  dict set cells 4,7 {dummy}
-  set pairs {}
-  for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 16} {incr c} {
-      if {($r + $c) % 2 || "$r,$c" eq "3,7"} continue
-      set d [expr {($r - 3.5)**2 + ($c - 7.5)**2}]
-      lappend pairs [list $d [expr {atan2($r - 3.5, $c - 7.5)}] $r $c]
+  foreach g {i q} rows {{0 1} {2 3}} {
+    set pairs {}
+    foreach r $rows {
+      for {set c 0} {$c < 16} {incr c} {
+        lappend pairs [list [expr {($r - 3.5)**2 + ($c - 7.5)**2}] [expr {atan2($r - 3.5, $c - 7.5)}] $r $c]
+      }
     }
-  }
-  set pairs [lsort -real -index 1 $pairs]
-  set pairs [lsort -real -index 0 $pairs]
-  set done {0 0 0 0 0 0}
-  set n 0
-  foreach p $pairs {
-    incr n
-    set best -1; set bestd -1e9
-    foreach k {1 2 3 4 5} {
-      set d [expr {$n * (2**($k-1)) / 31.0 - [lindex $done $k]}]
-      if {$d > $bestd + 1e-9} { set bestd $d; set best $k }
+    set pairs [lsort -real -index 0 [lsort -real -index 1 $pairs]]
+    lassign [lindex $pairs 0] - - r c
+    dict set cells $r,$c [list $g 0]
+    dict set cells [expr {7-$r}],[expr {15-$c}] {dummy}
+    set done {0 0 0 0 0 0}
+    set n 0
+    foreach p [lrange $pairs 1 end] {
+      incr n
+      set best -1; set bestd -1e9
+      foreach k {1 2 3 4 5} {
+        set d [expr {$n * (2**($k-1)) / 31.0 - [lindex $done $k]}]
+        if {$d > $bestd + 1e-9} { set bestd $d; set best $k }
+      }
+      lset done $best [expr {[lindex $done $best] + 1}]
+      lassign $p - - r c
+      dict set cells $r,$c [list $g $best]
+      dict set cells [expr {7-$r}],[expr {15-$c}] [list $g $best]
     }
-    lset done $best [expr {[lindex $done $best] + 1}]
-    lassign $p - - r c
-    dict set cells $r,$c [list i $best]
-    dict set cells [expr {7-$r}],[expr {15-$c}] [list i $best]
-  }
-  foreach key [dict keys $cells] {
-    lassign [split $key ,] r c
-    set v [dict get $cells $key]
-    if {[lindex $v 0] eq "i"} { dict set cells $r,[expr {15-$c}] [list q [lindex $v 1]] }
   }
   return $cells
 }
 
 proc draw_array {} {
-  global NR NC UW UH ugates botlines toplines
+  global NR NC UW UH ugates rowvga blines alines
   load vga_array -silent
   box values 0 0 0 0
   set cells [placement]
-  set x1 [colx 16]; set x1 [expr {$x1 + $UW}]
-  # units, dummies, and each unit's stubs out to its lines
+  set x1 [expr {[colx $NC] + $UW}]
+  # units, dummies, and each unit's gate stubs (M2) out to its lines
   for {set r -1} {$r <= $NR} {incr r} {
+    set f [flip $r]
     for {set c -1} {$c <= $NC} {incr c} {
       set x [colx $c]; set y [rowy $r]
-      if {$r == -1} { set y 0.0 }
-      if {$r == $NR} { set y [expr {[topy [expr {$NR-1}] [llength $toplines]] + 0.5}] }
       set v {dummy}
       if {$r >= 0 && $r < $NR && $c >= 0 && $c < $NC} { set v [dict get $cells $r,$c] }
-      if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y; continue }
+      if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]; continue }
       lassign $v g k
-      place vga_unit u${g}${k}_${r}_$c $x $y
+      place [expr {($r / 2) % 2 ? "vga_unit_r" : "vga_unit"}] u${g}${k}_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]
       foreach s $ugates {
         lassign $s net sx side
         set sx [expr {$x + $sx}]
-        switch $net {
-          mag  { set ly [boty $r mag${k}_$g] }
-          magb { set ly [boty $r magb${k}_$g] }
-          ibn  { set ly [boty $r ibn_$g] }
-          qs   { set ly [topy $r [lsearch $toplines qs_$g]] }
-          qx   { set ly [topy $r [lsearch $toplines qx_$g]] }
-          inp  { set ly [topy $r [lsearch $toplines [expr {$g eq "i" ? "ip" : "qp"}]]] }
-          inn  { set ly [topy $r [lsearch $toplines [expr {$g eq "i" ? "in" : "qn"}]]] }
-        }
-        if {$side eq "down"} {
-          vwire metal2 $sx [expr {$ly - 0.25}] $y
-        } elseif {$net in {inp inn}} {
-          vwire metal2 $sx [expr {$y + $UH}] [expr {[topy $r [lsearch $toplines qn]] + 0.25}]
+        if {$side eq "up"} {
+          set edge [expr {$y + $f * $UH}]
+          set ly [bandy [expr {$r / 2}] [bandk $r $net]]
         } else {
-          vwire metal2 $sx [expr {$y + $UH}] [expr {$ly + 0.25}]
+          set edge $y
+          set ly [ctly $r [lsearch $alines [expr {$net in {mag magb} ? "$net$k" : $net}]]]
         }
+        vwire metal2 $sx $edge [expr {$ly + ($ly > $edge ? 0.25 : -0.25)}]
         via 2 $sx $ly v h
       }
     }
   }
-  # buses (M4): rails 2 um wide, lines 0.3 um
-  set bl [expr {[rowy 0] - 14.0}]
-  set bh [expr {[topy [expr {$NR-1}] [expr {[llength $toplines] - 1}]] + 0.5}]
-  set lbus [dict create vss -1.5 vdd -4.5 outp -7.5 outn -10.5 ip -13.0 in -15.0 qp -17.0 qn -19.0]
-  set shields {-12.0 -14.0 -16.0 -18.0 -20.0}
-  foreach sx $shields { vwire metal4 $sx $bl $bh 0.3 }
-  set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 7.5}] outn [expr {$x1 + 10.5}]]
+  # straps and buses (M4): vss and vdd 2 um wide on both sides; outp, outn 0.5 um and the control
+  # lines 0.3 um at the right. The gate buses at the left belong to the core's trunk.
+  set bl [expr {[rowy -1] + 2.0}]
+  set bh [expr {[rowy 8] - 2.0}]
+  set lbus [dict create vss -1.5 vdd -4.5 ip -10.0 in -14.0 qp -18.0 qn -22.0]
+  set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 9.0}] outn [expr {$x1 + 13.0}]]
   set j 0
-  foreach net [concat {qs_i qx_i qs_q qx_q} $botlines] {
-    dict set rbus $net [expr {$x1 + 12.0 + 0.6 * $j}]
-    incr j
-  }
-  foreach bus [list $lbus $rbus] {
-    dict for {net bx} $bus {
-      vwire metal4 $bx $bl $bh [expr {$net in {vss vdd outp outn} ? 2.0 : 0.3}]
-    }
-  }
-  # rails of every row (the units' M3 tracks) out to both sides, three vias on each strap
-  for {set r 0} {$r < $NR} {incr r} {
-    foreach net {vss vdd outp outn} {
-      set yy [expr {[rowy $r] + [ty $net]}]
+  foreach net {qs_i qx_i qs_q qx_q} { dict set rbus $net [expr {$x1 + 17.0 + 0.6 * $j}]; incr j }
+  foreach g {i q} { foreach net $alines { dict set rbus ${net}_$g [expr {$x1 + 17.0 + 0.6 * $j}]; incr j } }
+  foreach net {vss vdd} { vwire metal4 [dict get $lbus $net] $bl $bh 2.0 }
+  dict for {net bx} $rbus { vwire metal4 $bx $bl $bh [expr {$net in {vss vdd} ? 2.0 : ($net in {outp outn} ? 0.5 : 0.3)}] }
+  for {set r -1} {$r <= $NR} {incr r} {
+    set f [flip $r]
+    # vss and vdd tracks of the row (M3) out to both straps, three vias on each
+    foreach net {vss vdd} {
+      if {$net eq "vdd" && ($r < 0 || $r >= $NR)} continue
+      set yy [expr {[rowy $r] + $f * [ty $net]}]
       hwire metal3 $yy [expr {[dict get $lbus $net] - 0.9}] [expr {[dict get $rbus $net] + 0.9}]
       foreach bx [list [dict get $lbus $net] [dict get $rbus $net]] {
         foreach dx {-0.6 0 0.6} { via 3 [expr {$bx + $dx}] $yy h v }
       }
     }
-    # top band: gate lines to the left bus, qs/qx to the right, shields to both vss straps
-    set k 0
-    foreach net $toplines {
-      set yy [topy $r $k]
-      incr k
-      if {$net eq "vss"} {
-        hwire metal3 $yy [expr {[lindex $shields end] - 0.25}] [dict get $rbus vss]
-        foreach sx [concat $shields [list [dict get $lbus vss] [dict get $rbus vss]]] { via 3 $sx $yy h v }
-      } elseif {$net in {ip in qp qn}} {
-        hwire metal3 $yy [dict get $lbus $net] $x1
-        via 3 [dict get $lbus $net] $yy h v
+    if {$r < 0 || $r >= $NR} continue
+    set g [lindex $rowvga $r]
+    # summing rails (M5) over the row, to their buses
+    foreach net {outp outn} {
+      set yy [expr {[rowy $r] + $f * [raily $net [expr {($r / 2) % 2}]]}]
+      hwire metal5 $yy [expr {[colx 0] + 0.2}] [expr {[dict get $rbus $net] + 0.25}] 0.26
+      via 4 [dict get $rbus $net] $yy v h
+    }
+    # the row's qs and qx lines, and the pair's signal lines with its lower row: signal lines run to
+    # the left, qs and qx to the right
+    foreach k [expr {$r % 2 ? {} : {0 1 2 3}}] {
+      set yy [bandy [expr {$r / 2}] $k]
+      set net [lindex $blines $k]
+      set ln [lnet $g $net]
+      if {$net in {inp inn}} {
+        hwire metal3 $yy [dict get $lbus $ln] [expr {[colx [expr {$NC - 1}]] + 12.25}]
+        via 3 [dict get $lbus $ln] $yy h v
       } else {
-        hwire metal3 $yy 0 [dict get $rbus $net]
-        via 3 [dict get $rbus $net] $yy h v
+        hwire metal3 $yy [expr {[colx 0] + 0.5}] [dict get $rbus $ln]
+        via 3 [dict get $rbus $ln] $yy h v
       }
     }
-    foreach net $botlines {
-      set yy [boty $r $net]
-      hwire metal3 $yy 0 [dict get $rbus $net]
-      via 3 [dict get $rbus $net] $yy h v
+    # the row's control lines
+    set j 0
+    foreach net $alines {
+      set yy [ctly $r $j]
+      incr j
+      hwire metal3 $yy [expr {[colx 0] + 1.3}] [dict get $rbus ${net}_$g]
+      via 3 [dict get $rbus ${net}_$g] $yy h v
     }
   }
   set ::lbus $lbus; set ::rbus $rbus; set ::busy [list $bl $bh]
@@ -660,28 +706,50 @@ proc draw_ctrl {} {
 draw_ctrl
 
 # ---- core: the array, the ppf ring at its left, the two vga_ctrl cells below its control buses ----
-# ppf outputs run on M4 then M3 to the array's gate buses, each in a unit strip's height (where no
-# M3 line of the array runs at the left); the control buses run down past the array to the
-# vga_ctrl cells. Every port is labelled on metal drawn in this cell.
+# The trunk: each ppf output leaves its side of the ring (M3 out of the ring, M4 up or down, M3 to
+# its bus at the array's left), and the four gate buses (M4, 4 um apart) span the same height. A
+# dangling M4 tail on each of ip, in and qn makes its wire as long as qp's, whose exit faces away from
+# the array, so that the four outputs carry the same wire. The control buses run down past the
+# array to the vga_ctrl cells. Every port is labelled on metal drawn in this cell.
 proc draw_core {} {
-  global lbus rbus busy ctrl_lo ctrl_hi
+  global lbus rbus busy ctrl_lo ctrl_hi NC
   load core -silent
   box values 0 0 0 0
   place vga_array A 0 0
-  set X0 -110; set Y0 140
+  set X0 -95; set Y0 [expr {([rowy 0] + [rowy 7]) / 2.0}]
   place ppf PPF $X0 $Y0
   lassign $busy bl bh
-  # ppf outputs: E0 ip, E1 qn, E2 in, E3 qp (xschem/ppf.sch), each to its bus at a row's y
-  foreach {net ex ey ry} [list ip 16 -53 [expr {[rowy 2] + 2}] qn 53 16 [expr {[rowy 4] + 2}] \
-                               in -16 53 [expr {[rowy 5] + 2}] qp -53 -16 [expr {[rowy 1] + 2}]] {
-    set gx [expr {$X0 + $ex}]; set gy [expr {$Y0 + $ey}]
-    if {abs($gy - $ry) > 0.01} {
-      vwire metal4 $gx $gy $ry 0.3
-      via 3 $gx $ry h v
-    }
-    hwire metal3 $ry $gx [dict get $lbus $net]
-    via 3 [dict get $lbus $net] $ry h v
+  # ppf outputs E0 ip, E1 qn, E2 in, E3 qp (xschem/ppf.sch), ring coordinates: the exit, the corner
+  # where M3 turns to M4 (if any), the height of the M3 run to the bus
+  set routes [list ip {16 -53} {} -73   in {-16 53} {} 73   qn {53 16} {66 16} 16   qp {-53 -16} {-65 -16} -76]
+  set len [dict create]
+  foreach {net e k ry} $routes {
+    lassign $e ex ey
+    set bx [dict get $lbus $net]
+    set ry [expr {$Y0 + $ry}]
+    set ex [expr {$X0 + $ex}]; set ey [expr {$Y0 + $ey}]
+    if {[llength $k]} {
+      set kx [expr {$X0 + [lindex $k 0]}]
+      hwire metal3 $ey $ex $kx
+      via 3 $kx $ey h v
+    } else { set kx $ex }
+    if {abs($ry - $ey) > 0.01} { vwire metal4 $kx $ey $ry 0.3; via 3 $kx $ry h v }
+    hwire metal3 $ry $kx $bx
+    via 3 $bx $ry h v
+    # wire of this net outside the array: route, and its two bands' lines from the bus to the array
+    dict set len $net [expr {abs($kx - $ex) + abs($ry - $ey) + abs($bx - $kx) + 2 * (0 - $bx)}]
+    dict set tail $net [list $kx $ry [expr {$ry > $ey ? 1 : -1}]]
   }
+  set lmax [tcl::mathfunc::max {*}[dict values $len]]
+  foreach net {ip in qp qn} {
+    lassign [dict get $tail $net] kx ry dir
+    set t [expr {$lmax - [dict get $len $net]}]
+    if {$t > 0.5} { vwire metal4 $kx $ry [expr {$ry + $dir * $t}] 0.3 }
+  }
+  # the gate buses, all over the same height
+  set ylo [expr {min($Y0 - 76, [bandy 0 0]) - 0.5}]
+  set yhi [expr {max($Y0 + 73, [bandy 3 3]) + 0.5}]
+  foreach net {ip in qp qn} { vwire metal4 [dict get $lbus $net] $ylo $yhi 0.3 }
   # ppf's vss (TopMetal2 over the decoupling block) to the array's left vss strap
   set vy [expr {$Y0 - 6.5}]
   hwire metal7 $vy [expr {$X0 - 93}] [expr {[dict get $lbus vss] + 1.5}] 3.0
@@ -699,7 +767,7 @@ proc draw_core {} {
   rect metal6 [expr {$X0 - 1}] [expr {$Y0 + 59}] [expr {$X0 + 1}] [expr {$Y0 + 61}]
   lab vcm metal6 $X0 [expr {$Y0 + 60}]
   # the two vga_ctrl cells below the control buses
-  set cx 320.0
+  set cx 325.0
   set en_y {}
   foreach v {i q} cy {-32.0 -62.0} {
     place vga_ctrl C$v $cx $cy
