@@ -140,10 +140,11 @@ proc checkstubs {cell} {
 # Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
 # out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
 # vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are this
-# unit's own (design review V2). Each cascode drain on outp or outn has a via stack at the contact
-# and an M4 jog of 1.75 um, down or up, to its summing rail (M5, drawn by the array), so that the
-# two rails are 3.5 um apart and their jogs alike; variant 1 (vga_unit_r) jogs the other way round.
-# The dummy unit has the same devices, every terminal on vss.
+# unit's own (design review V2). Each cascode drain on outp or outn has a via stack (M1 to M4) at
+# the gate-side end of its contact, 0.95 um into the 1.36 um strip, as near the gate band as the
+# gate's own pad allows; the array draws the M4 jogs from there to the summing rails (M5) that a
+# mirrored row pair shares over its gate band. The dummy unit has the same devices, every terminal
+# on vss.
 set UW 15.5
 set UH 12.5
 set YA 3.5      ;# top of row A's source/drain contacts
@@ -152,10 +153,7 @@ set YB 10.0     ;# bottom of row B's
 # and ddn: the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
 # filter like an active one (design review V1)
 set trk {vss t - s ds {dp ddp} {dn ddn} - - - - vdd}
-set RD 1.75     ;# a summing rail's distance from the cascode drains' via row (YB + 0.15)
-# local y of the summing rail of net n (outp or outn) in a unit of variant rv: rv 0 has outp below
-# the via row and outn above it, rv 1 the other way; the array alternates them pair by pair
-proc raily {n rv} { global YB RD; return [expr {$YB + 0.15 + (($n eq "outp") == ($rv == 0) ? -$RD : $RD)}] }
+set YO [expr {$YB + 0.95}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
 proc ty {net} {
   global trk
   set i 0
@@ -220,16 +218,16 @@ proc rowB {cell inst xc w l nets gnet dummy} {
     # the dummy's row B lands on a second vss track, where the unit has ddn
     set yt [expr {$dummy ? [ty ddn] : ($n in {outp outn} ? 0 : [ty $n])}]
     set n [expr {$dummy ? "vss" : $n}]
-    via 1 $x $yv
     if {$n in {outp outn}} {
-      # via stack at the contact, an M4 jog to the rail (M5), the same length for outp and outn
-      set yr [raily $n $::rv]
-      stub $n $x [expr {$yv - 0.3}] [expr {$yv + 0.3}]
-      via 2 $x $yv v h; via 3 $x $yv h v
-      hwire metal3 $yv [expr {$x - 0.3}] [expr {$x + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d)
-      vwire metal4 $x $yv $yr
-      via 4 $x $yr v h
+      # via stack at the contact's gate-side end, up to an M4 pad; the array jogs on to the rail
+      set yo $::YO
+      via 1 $x $yo
+      stub $n $x [expr {$yo - 0.3}] [expr {$yo + 0.3}]
+      via 2 $x $yo v h; via 3 $x $yo h v
+      hwire metal3 $yo [expr {$x - 0.3}] [expr {$x + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d)
+      lappend ::uouts [list $n $x $yo]
     } else {
+      via 1 $x $yv
       stub $n $x [expr {$yt - 0.25}] [expr {$yv + 0.25}]
       via 2 $x $yt v h
     }
@@ -252,7 +250,6 @@ proc ptaprail {w} {
 }
 proc draw_unit {name dummy {rv 0}} {
   global UW UH trk
-  set ::rv $rv
   load $name -silent
   box values 0 0 0 0
   ptaprail $UW
@@ -260,14 +257,24 @@ proc draw_unit {name dummy {rv 0}} {
   rowA nm_sw   MW  1.6   1.5 2 0.13 {s t s} mag $dummy
   rowA nm_tail MT  6.57  2   8 0.5  {vss t vss t vss t vss t vss} ibn $dummy
   rowA nm_sw   MWD 11.5  1.5 2 0.13 {ds t ds} magb $dummy
-  # row B, left to right: signal half then dummy half, mirror images of each other
+  # row B, left to right: signal half then dummy half. The signal half's drains go outp outn | outn
+  # outp, mirror-alike about the pair, so that inp's and inn's stubs each couple to outp as much as
+  # to outn (outp drains at the left and outn at the right fed 3.8 fF of the input lines through to
+  # the summing current and cost 0.9 deg of quadrature); each cascode's drain is its outer contact,
+  # so outp and outn stacks are 1.76 um apart rather than 1.25 (coupling of the two summing nodes).
+  # Variant rv 1 (vga_unit_r) puts outn outermost instead, the array alternates them pair by pair,
+  # so that ioutp and ioutn see the same neighbours (outp outermost alone made ioutp 7% the larger)
   set i 0
-  foreach {inst cell nets g} {
-    MCa  nm_casc {outp dp}  qs   MCc  nm_casc {outn dp}  qx   MP   nm_pair {dp s}    inp
-    MN   nm_pair {s dn}     inn  MCb  nm_casc {dn outn}  qs   MCd  nm_casc {dn outp}  qx
-    MCDa nm_casc {vdd ddp}  qs   MCDc nm_casc {vdd ddp}  qx   MDP  nm_pair {ddp ds}   inp
+  set sig [expr {$rv ? {
+    MCc  nm_casc {outn dp}  qx   MCa  nm_casc {dp outp}  qs   MP   nm_pair {dp s}    inp
+    MN   nm_pair {s dn}     inn  MCd  nm_casc {outp dn}  qx   MCb  nm_casc {dn outn}  qs
+  } : {
+    MCa  nm_casc {outp dp}  qs   MCc  nm_casc {dp outn}  qx   MP   nm_pair {dp s}    inp
+    MN   nm_pair {s dn}     inn  MCb  nm_casc {outn dn}  qs   MCd  nm_casc {dn outp}  qx
+  }}]
+  foreach {inst cell nets g} [concat $sig {    MCDa nm_casc {vdd ddp}  qs   MCDc nm_casc {vdd ddp}  qx   MDP  nm_pair {ddp ds}   inp
     MDN  nm_pair {ds ddn}   inn  MCDb nm_casc {ddn vdd}  qs   MCDd nm_casc {ddn vdd}  qx
-  } {
+  }] {
     set w [expr {$cell eq "nm_casc" ? 1.5 : 1.2}]
     rowB $cell $inst [expr {0.75 + 1.25 * $i}] $w 0.13 $nets $g $dummy
     incr i
@@ -300,10 +307,13 @@ proc draw_unit {name dummy {rv 0}} {
   cellbox $name
 }
 set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
+set uouts {}    ;# the unit's summing-node stacks: net, x, y of the M4 pad
 draw_unit vga_unit 0
-set keep $ugates
+set keep [list $ugates $uouts]
+set ugates {}; set uouts {}
 draw_unit vga_unit_r 0 1
-set ugates $keep
+set uouts_r $uouts; set ugates_r $ugates
+lassign $keep ugates uouts
 draw_unit vga_dummy 1
 
 # ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
@@ -318,8 +328,11 @@ draw_unit vga_dummy 1
 # (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
 # the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
 # furthest behind its share, so that every bit spreads over its VGA's rows.
-# Summing rails: M5, outp and outn over every row 3.5 um apart, to M4 buses at the right; pairs 0 and 2
-# use vga_unit, pairs 1 and 3 vga_unit_r, so each rail lies above the via row in half the rows.
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, outp over the qs line
+# and outn over the qx line (1.5 um apart, over quiet lines rather than the signal lines), to M4
+# buses at the right. Each cascode drain's stack jogs on M4 from its pad across the band's edge to
+# its rail: the lower row's outp and the upper row's outn jogs are the short ones (3.55 um), the
+# others 5.05 um, so both nets carry the same wire.
 set NR 8
 set NC 16
 set rowvga {i i q q q q i i}
@@ -341,6 +354,8 @@ proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
 # apart); both rows' stubs reach every line
 set blines {inp qs qx inn}
 set bandd {0.75 2.5 3.0 4.75}
+set raild {outp 2.0 outn 3.5}   ;# the summing rails, from the lower row's edge, over the gaps beside qs and qx
+proc raily {p net} { global UH raild; return [expr {[rowy [expr {2 * $p}]] + $UH + [dict get $raild $net]}] }
 set alines {ibn}
 foreach k {0 1 2 3 4 5} { lappend alines mag$k magb$k }
 proc bandy {p k} { global UH bandd; return [expr {[rowy [expr {2 * $p}]] + $UH + [lindex $bandd $k]}] }
@@ -403,8 +418,16 @@ proc draw_array {} {
       if {$r >= 0 && $r < $NR && $c >= 0 && $c < $NC} { set v [dict get $cells $r,$c] }
       if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]; continue }
       lassign $v g k
-      place [expr {($r / 2) % 2 ? "vga_unit_r" : "vga_unit"}] u${g}${k}_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]
-      foreach s $ugates {
+      set rv [expr {($r / 2) % 2}]
+      place [expr {$rv ? "vga_unit_r" : "vga_unit"}] u${g}${k}_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]
+      foreach s [expr {$rv ? $::uouts_r : $::uouts}] {
+        lassign $s net sx sy
+        set sx [expr {$x + $sx}]
+        set ry [raily [expr {$r / 2}] $net]
+        vwire metal4 $sx [expr {$y + $f * $sy}] $ry
+        via 4 $sx $ry v h
+      }
+      foreach s [expr {$rv ? $::ugates_r : $ugates}] {
         lassign $s net sx side
         set sx [expr {$x + $sx}]
         if {$side eq "up"} {
@@ -443,9 +466,9 @@ proc draw_array {} {
     }
     if {$r < 0 || $r >= $NR} continue
     set g [lindex $rowvga $r]
-    # summing rails (M5) over the row, to their buses
-    foreach net {outp outn} {
-      set yy [expr {[rowy $r] + $f * [raily $net [expr {($r / 2) % 2}]]}]
+    # summing rails (M5) over the pair's gate band, to their buses
+    foreach net [expr {$r % 2 ? {} : {outp outn}}] {
+      set yy [raily [expr {$r / 2}] $net]
       hwire metal5 $yy [expr {[colx 0] + 0.2}] [expr {[dict get $rbus $net] + 0.25}] 0.26
       via 4 [dict get $rbus $net] $yy v h
     }
