@@ -1,0 +1,841 @@
+# core.tcl: draws the cell `core` of correctedphaser in Magic (IHP SG13G2) and writes
+# build/layout/core.gds. Run from the project's root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# Devices come from the kit's generators (sg13g2::*_draw), one cell a size; the wiring is drawn here.
+# Layers: devices and their contacts M1; vertical stubs M2; horizontal tracks and lines M3;
+# vertical buses M4. Every via is 0.2 um square with its metals 0.26 um wide or more.
+units microns
+snap internal
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out/probe
+cd $out
+
+set TW 0.26   ;# width of a stub (M2) or track (M3, M4)
+set TP 0.5    ;# track pitch
+set OV 0.15   ;# a stub runs this far past the via at its end (directional enclosure 0.045 and more)
+
+# ---- primitives ------------------------------------------------------------------------------
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc rect {layer x1 y1 x2 y2} {
+  box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
+  paint $layer
+}
+# via between metal n and n+1 at (x, y): 0.2 um cut; each metal 0.26 x 0.5, long along its
+# direction (v or h), so that it encloses the cut by 0.03 across and 0.15 along
+proc pad {layer x y dir} {
+  if {$dir eq "v"} { rect $layer [expr {$x-0.13}] [expr {$y-0.25}] [expr {$x+0.13}] [expr {$y+0.25}]
+  } else {           rect $layer [expr {$x-0.25}] [expr {$y-0.13}] [expr {$x+0.25}] [expr {$y+0.13}] }
+}
+set cuts {}   ;# vias of the cell being drawn: a second cut on the same track within 0.41 um is left out
+proc via {n x y {dlo v} {dhi v}} {
+  global cuts
+  foreach c $cuts {
+    lassign $c cn cx cy
+    if {$cn == $n && abs($cy - $y) < 0.01 && abs($cx - $x) < 0.41} return
+  }
+  lappend cuts [list $n $x $y]
+  pad metal$n $x $y $dlo
+  pad metal[expr {$n + 1}] $x $y $dhi
+  rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+# vertical wire on `layer` at x from y1 to y2, horizontal wire at y from x1 to x2
+proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
+proc hwire {layer y x1 x2 {w 0.26}} { rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
+proc lab {name layer x y} {
+  box values [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
+  label $name FreeSans 0.2 0 0 0 c $layer
+  port make
+}
+
+# ---- devices: one generated cell for each size, its terminals read from the generator's labels
+set bb [dict create]    ;# cell -> bounding box
+set term [dict create]  ;# cell -> {label {x y} ...}
+proc mkdev {name gen pars} {
+  global bb term
+  foreach pass {probe real} {
+    set cell [expr {$pass eq "probe" ? "probe/$name" : $name}]
+    load $cell -silent
+    box values 0 0 0 0
+    set p [sg13g2::${gen}_defaults]
+    foreach {k v} $pars { dict set p $k $v }
+    dict set p doports [expr {$pass eq "probe"}]
+    sg13g2::${gen}_draw $p
+    select top cell
+    dict set bb $name [box values]
+    if {$pass eq "probe"} {
+      save probe/$name
+      set f [open probe/$name.mag]; set txt [read $f]; close $f
+      set t [dict create]
+      set u 0.01
+      if {[regexp -line {^magscale (\d+) (\d+)$} $txt - ma mb]} { set u [expr {0.01 * $ma / $mb}] }
+      foreach {- x1 y1 x2 y2 nm} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $txt] {
+        dict lappend t $nm [list [expr {($x1+$x2)*$u/2}] [expr {($y1+$y2)*$u/2}]]
+      }
+      dict set term $name $t
+    }
+  }
+}
+# place a device or cell with its origin at (x, y); orientation as Magic's: 0 90 180 270 clockwise,
+# v upside down
+proc place {cell inst x y {orient 0}} {
+  global bb
+  lassign [dict get $bb $cell] llx lly urx ury
+  switch $orient {
+    0   { set ox $llx; set oy $lly }
+    90  { set ox $lly; set oy [expr {-$urx}] }
+    180 { set ox [expr {-$urx}]; set oy [expr {-$ury}] }
+    270 { set ox [expr {-$ury}]; set oy $llx }
+    v   { set ox $llx; set oy [expr {-$ury}] }
+  }
+  box values [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um [r5 [expr {$x + $ox}]]um [r5 [expr {$y + $oy}]]um
+  if {$orient eq "0"} { getcell $cell } else { getcell $cell $orient }
+  identify $inst
+}
+# a terminal's position in the parent: device placed at (x, y), unrotated
+proc tpos {cell nm x y} {
+  global term
+  lassign [lindex [dict get $term $cell $nm] 0] tx ty
+  return [list [expr {$x + $tx}] [expr {$y + $ty}]]
+}
+proc cellbox {cell} {
+  global bb
+  load $cell
+  select top cell
+  dict set bb $cell [box values]
+}
+
+# ---- stub bookkeeping: every M2 stub of a cell is checked against the others -----------------
+set stubs {}
+proc stub {net x y1 y2} {
+  global stubs
+  vwire metal2 $x $y1 $y2
+  lappend stubs [list $net $x [expr {min($y1,$y2)}] [expr {max($y1,$y2)}]]
+}
+proc checkstubs {cell} {
+  global stubs TW
+  set n [llength $stubs]
+  for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $stubs $i] na xa a1 a2
+    for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+      lassign [lindex $stubs $j] nb xb b1 b2
+      set near [expr {abs($xa-$xb) < $TW + 0.21 && $a1 < $b2 + 0.21 && $b1 < $a2 + 0.21}]
+      if {$near && $na eq $nb && $a1 < $b2 - 0.3 && $b1 < $a2 - 0.3} {
+        # the same net close by: bridge the two over their common height
+        rect metal2 [expr {min($xa,$xb) - $TW/2}] [expr {max($a1,$b1)}] [expr {max($xa,$xb) + $TW/2}] [expr {min($a2,$b2)}]
+        continue
+      }
+      if {$near} {
+        error "$cell: M2 stubs of $na at $xa ($a1..$a2) and $nb at $xb ($b1..$b2) too close"
+      }
+    }
+  }
+  set stubs {}
+  set ::cuts {}
+}
+
+# ---- vga_unit ----------------------------------------------------------------------------------
+# One 50 uA unit (xschem/vga_unit.sch), 15.5 x 12.5 um, drawn once. Bottom to top:
+#   ptap rail (vss, M1) | row A: tail MT and steering switches MW, MWD, gates down |
+#   channel: M3 tracks at 7 heights | row B: pairs MP MN MDP MDN and the eight cascodes, gates up.
+# Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
+# out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
+# vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are this
+# unit's own (design review V2). Each cascode drain on outp or outn has a via stack (M1 to M4) at
+# the gate-side end of its contact, 0.95 um into the 1.36 um strip, as near the gate band as the
+# gate's own pad allows; the array draws the M4 jogs from there to the summing rails (M5) that a
+# mirrored row pair shares over its gate band. The dummy unit has the same devices, every terminal
+# on vss.
+set UW 15.5
+set UH 12.5
+set YA 3.5      ;# top of row A's source/drain contacts
+set YB 10.0     ;# bottom of row B's
+# dp and ddp share a track height (their segments lie in the signal and the dummy half), and so do dn
+# and ddn: the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
+# filter like an active one (design review V1)
+set trk {vss t - s ds {dp ddp} {dn ddn} - - - - vdd}
+set YO [expr {$YB + 0.95}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
+proc ty {net} {
+  global trk
+  set i 0
+  foreach t $trk { if {$net in $t} { return [expr {4.0 + 0.5 * $i}] }; incr i }
+  error "no track $net"
+}
+
+mkdev nm_tail sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_sw   sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_pair sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_casc sg13_lv_nmos {w 1.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+
+# a device's contacts: list of x (left to right) and the y of their centre; its gates' pads
+proc contacts {cell x0 y0 nf l} {
+  global term
+  set t [dict get $term $cell]
+  set first [expr {$nf == 1 ? "D" : "D0"}]
+  lassign [lindex [dict get $t $first] 0] cx cy
+  set xs {}
+  for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {$x0 + $cx + $i * ($l + 0.38)}] }
+  return [list $xs [expr {$y0 + $cy}]]
+}
+proc gatey {cell y0} {
+  global term
+  return [expr {$y0 + [lindex [dict get $term $cell G] 0 1]}]
+}
+# row A device (gates down): strips' tops at YA; nets of its contacts left to right
+proc rowA {cell inst xc w nf l nets gnet dummy} {
+  global YA UH
+  global term
+  set cy [lindex [dict get $term $cell [expr {$nf == 1 ? "D" : "D0"}]] 0 1]
+  set y0 [expr {$YA - $cy - ($w / 2.0 - 0.07)}]
+  place $cell $inst $xc $y0
+  lassign [contacts $cell $xc $y0 $nf $l] xs yc
+  set yv [expr {$YA - 0.15}]
+  foreach x $xs n $nets {
+    set n [expr {$dummy ? "vss" : $n}]
+    via 1 $x $yv
+    stub $n $x [expr {$yv - 0.25}] [expr {[ty $n] + 0.25}]
+    via 2 $x [ty $n] v h
+  }
+  set yg [gatey $cell $y0]
+  if {$dummy} {
+    vwire metal1 $xc 0.5 [expr {$yg + 0.08}]
+  } else {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.45}] [expr {$xc + 0.13}] [expr {$yg + 0.08}]
+    via 1 $xc [expr {$yg - 0.2}]
+    stub $gnet $xc 0 [expr {$yg - 0.2}]
+    lappend ::ugates [list $gnet $xc down]
+  }
+}
+# row B device (gates up): strips' bottoms at YB
+proc rowB {cell inst xc w l nets gnet dummy} {
+  global YB UH
+  global term
+  set cy [lindex [dict get $term $cell D] 0 1]
+  set y0 [expr {$YB - $cy + ($w / 2.0 - 0.07)}]
+  place $cell $inst $xc $y0
+  lassign [contacts $cell $xc $y0 1 $l] xs yc
+  set yv [expr {$YB + 0.15}]
+  foreach x $xs n $nets {
+    # the dummy's row B lands on a second vss track, where the unit has ddn
+    set yt [expr {$dummy ? [ty ddn] : ($n in {outp outn} ? 0 : [ty $n])}]
+    set n [expr {$dummy ? "vss" : $n}]
+    if {$n in {outp outn}} {
+      # via stack at the contact's gate-side end, up to an M4 pad; the array jogs on to the rail
+      set yo $::YO
+      via 1 $x $yo
+      stub $n $x [expr {$yo - 0.3}] [expr {$yo + 0.3}]
+      via 2 $x $yo v h; via 3 $x $yo h v
+      hwire metal3 $yo [expr {$x - 0.3}] [expr {$x + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d)
+      lappend ::uouts [list $n $x $yo]
+    } else {
+      via 1 $x $yv
+      stub $n $x [expr {$yt - 0.25}] [expr {$yv + 0.25}]
+      via 2 $x $yt v h
+    }
+  }
+  set yg [gatey $cell $y0]
+  if {$dummy} {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] 12.3
+  } else {
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] [expr {$yg + 0.45}]
+    via 1 $xc [expr {$yg + 0.2}]
+    stub $gnet $xc [expr {$yg + 0.2}] $UH
+    lappend ::ugates [list $gnet $xc up]
+  }
+}
+# ptap rail along the bottom, full width
+proc ptaprail {w} {
+  rect psd 0 0.15 $w 0.55
+  rect metal1 0 0.14 $w 0.56
+  for {set x 0.5} {$x < $w - 0.3} {set x [expr {$x + 1.0}]} { rect psc [expr {$x-0.08}] 0.27 [expr {$x+0.08}] 0.43 }
+}
+proc draw_unit {name dummy {rv 0}} {
+  global UW UH trk
+  load $name -silent
+  box values 0 0 0 0
+  ptaprail $UW
+  # row A: MW (mag), MT (ibn), MWD (magb); MT's outer contacts on vss, MW's and MWD's middle on t
+  rowA nm_sw   MW  1.6   1.5 2 0.13 {s t s} mag $dummy
+  rowA nm_tail MT  6.57  2   8 0.5  {vss t vss t vss t vss t vss} ibn $dummy
+  rowA nm_sw   MWD 11.5  1.5 2 0.13 {ds t ds} magb $dummy
+  # row B, left to right: signal half then dummy half. The signal half's drains go outp outn | outn
+  # outp, mirror-alike about the pair, so that inp's and inn's stubs each couple to outp as much as
+  # to outn (outp drains at the left and outn at the right fed 3.8 fF of the input lines through to
+  # the summing current and cost 0.9 deg of quadrature); each cascode's drain is its outer contact,
+  # so outp and outn stacks are 1.76 um apart rather than 1.25 (coupling of the two summing nodes).
+  # Variant rv 1 (vga_unit_r) puts outn outermost instead, the array alternates them pair by pair,
+  # so that ioutp and ioutn see the same neighbours (outp outermost alone made ioutp 7% the larger)
+  set i 0
+  set sig [expr {$rv ? {
+    MCc  nm_casc {outn dp}  qx   MCa  nm_casc {dp outp}  qs   MP   nm_pair {dp s}    inp
+    MN   nm_pair {s dn}     inn  MCd  nm_casc {outp dn}  qx   MCb  nm_casc {dn outn}  qs
+  } : {
+    MCa  nm_casc {outp dp}  qs   MCc  nm_casc {dp outn}  qx   MP   nm_pair {dp s}    inp
+    MN   nm_pair {s dn}     inn  MCb  nm_casc {outn dn}  qs   MCd  nm_casc {dn outp}  qx
+  }}]
+  foreach {inst cell nets g} [concat $sig {    MCDa nm_casc {vdd ddp}  qs   MCDc nm_casc {vdd ddp}  qx   MDP  nm_pair {ddp ds}   inp
+    MDN  nm_pair {ds ddn}   inn  MCDb nm_casc {ddn vdd}  qs   MCDd nm_casc {ddn vdd}  qx
+  }] {
+    set w [expr {$cell eq "nm_casc" ? 1.5 : 1.2}]
+    rowB $cell $inst [expr {0.75 + 1.25 * $i}] $w 0.13 $nets $g $dummy
+    incr i
+  }
+  # vss stub from the ptap rail to the vss track
+  via 1 0.3 0.35
+  stub vss 0.3 0.1 [expr {[ty vss] + 0.25}]
+  via 2 0.3 [ty vss] v h
+  if {$dummy} {
+    # row B's gates: one M1 bar on vss, down to the vss track
+    rect metal1 0.17 12.04 [expr {$UW - 0.4}] 12.3
+    via 1 0.3 12.0
+    vwire metal2 0.3 [ty vss] 12.25
+    via 2 0.3 [ty ddn] v h
+    hwire metal3 [ty ddn] 0.17 [expr {$UW - 0.4}]
+  }
+  # tracks: full width for the rails, own segments for the unit's nodes
+  global stubs
+  foreach net [concat {*}$trk] {
+    if {$net eq "-"} continue
+    if {$net eq "vss" || ($net eq "vdd" && !$dummy)} {
+      hwire metal3 [ty $net] 0 $UW
+      continue
+    }
+    set xs {}
+    foreach s $stubs { if {!$dummy && [lindex $s 0] eq $net} { lappend xs [lindex $s 1] } }
+    if {[llength $xs]} { hwire metal3 [ty $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] }
+  }
+  checkstubs $name
+  cellbox $name
+}
+set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
+set uouts {}    ;# the unit's summing-node stacks: net, x, y of the M4 pad
+draw_unit vga_unit 0
+set keep [list $ugates $uouts]
+set ugates {}; set uouts {}
+draw_unit vga_unit_r 0 1
+set uouts_r $uouts; set ugates_r $ugates
+lassign $keep ugates uouts
+draw_unit vga_dummy 1
+
+# ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
+# 8 rows x 16 columns of units in a ring of dummy units. The rows go in mirrored pairs, the lower
+# row upright and the upper one upside down, so that both rows' gate sides face one band of four
+# M3 lines that they share (inp line, qs, qx, inn line; the two signal lines outermost),
+# and each row's control side faces its own 13 lines (ibn, mag<k>, magb<k>; 0.5 um pitch). Pairs by
+# VGA from the bottom: I Q Q I, so that no I line runs beside a Q line in the array, each VGA has
+# two bands of 32 cells, and both VGAs' rows are centred on the array's centre. A gate pin's M2
+# stub crosses the band to its line, and a column's upper and lower units meet on it.
+# Every bit k >= 1 of a VGA is 2^(k-1) pairs of units point-symmetric about the array's centre,
+# (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
+# the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
+# furthest behind its share, so that every bit spreads over its VGA's rows.
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, outp over the qs line
+# and outn over the qx line (1.5 um apart, over quiet lines rather than the signal lines), to M4
+# buses at the right. Each cascode drain's stack jogs on M4 from its pad across the band's edge to
+# its rail: the lower row's outp and the upper row's outn jogs are the short ones (3.55 um), the
+# others 5.05 um, so both nets carry the same wire.
+set NR 8
+set NC 16
+set rowvga {i i q q q q i i}
+set SB 5.5                              ;# gate band, unit edge to unit edge
+set SA 15.0                             ;# control bands of two rows, unit edge to unit edge
+set PP [expr {2 * $UH + $SB + $SA}]     ;# pitch of the row pairs
+set YC 20.0                             ;# row 0's control edge
+# rowy: y of a row's unit origin (upright: its bottom, upside down: its top); row -1 and row 8 are
+# the dummy rows, mirror images of each other
+proc flip {r} { return [expr {$r == -1 ? 1 : ($r == 8 ? -1 : ($r % 2 ? -1 : 1))}] }
+proc rowy {r} {
+  global YC PP UH SB
+  if {$r < 0} { return [expr {$YC - 7.5 - $UH}] }
+  if {$r > 7} { return [expr {[rowy 7] + 7.5 + $UH}] }
+  return [expr {$YC + $PP * ($r / 2) + ($r % 2) * (2 * $UH + $SB)}]
+}
+proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
+# gate band, from the lower row's edge: the inp line, qs, qx, the inn line (the signal lines 4 um
+# apart); both rows' stubs reach every line
+set blines {inp qs qx inn}
+set bandd {0.75 2.5 3.0 4.75}
+set raild {outp 2.0 outn 3.5}   ;# the summing rails, from the lower row's edge, over the gaps beside qs and qx
+proc raily {p net} { global UH raild; return [expr {[rowy [expr {2 * $p}]] + $UH + [dict get $raild $net]}] }
+set alines {ibn}
+foreach k {0 1 2 3 4 5} { lappend alines mag$k magb$k }
+proc bandy {p k} { global UH bandd; return [expr {[rowy [expr {2 * $p}]] + $UH + [lindex $bandd $k]}] }
+# the band line of a unit pin in row r
+proc bandk {r net} { global blines; return [lsearch $blines $net] }
+proc ctly {r j} { return [expr {[rowy $r] - [flip $r] * (0.75 + 0.5 * $j)}] }
+# the array's net of a unit pin of VGA g
+proc lnet {g net} {
+  switch $net {
+    inp { return [expr {$g eq "i" ? "ip" : "qp"}] }
+    inn { return [expr {$g eq "i" ? "in" : "qn"}] }
+    default { return ${net}_$g }
+  }
+}
+
+# the placement: cell (r,c) -> {vga bit} or {dummy}
+proc placement {} {
+  set cells [dict create]
+  foreach g {i q} rows {{0 1} {2 3}} {
+    set pairs {}
+    foreach r $rows {
+      for {set c 0} {$c < 16} {incr c} {
+        lappend pairs [list [expr {($r - 3.5)**2 + ($c - 7.5)**2}] [expr {atan2($r - 3.5, $c - 7.5)}] $r $c]
+      }
+    }
+    set pairs [lsort -real -index 0 [lsort -real -index 1 $pairs]]
+    lassign [lindex $pairs 0] - - r c
+    dict set cells $r,$c [list $g 0]
+    dict set cells [expr {7-$r}],[expr {15-$c}] {dummy}
+    set done {0 0 0 0 0 0}
+    set n 0
+    foreach p [lrange $pairs 1 end] {
+      incr n
+      set best -1; set bestd -1e9
+      foreach k {1 2 3 4 5} {
+        set d [expr {$n * (2**($k-1)) / 31.0 - [lindex $done $k]}]
+        if {$d > $bestd + 1e-9} { set bestd $d; set best $k }
+      }
+      lset done $best [expr {[lindex $done $best] + 1}]
+      lassign $p - - r c
+      dict set cells $r,$c [list $g $best]
+      dict set cells [expr {7-$r}],[expr {15-$c}] [list $g $best]
+    }
+  }
+  return $cells
+}
+
+proc draw_array {} {
+  global NR NC UW UH ugates rowvga blines alines
+  load vga_array -silent
+  box values 0 0 0 0
+  set cells [placement]
+  set x1 [expr {[colx $NC] + $UW}]
+  # units, dummies, and each unit's gate stubs (M2) out to its lines
+  for {set r -1} {$r <= $NR} {incr r} {
+    set f [flip $r]
+    for {set c -1} {$c <= $NC} {incr c} {
+      set x [colx $c]; set y [rowy $r]
+      set v {dummy}
+      if {$r >= 0 && $r < $NR && $c >= 0 && $c < $NC} { set v [dict get $cells $r,$c] }
+      if {$v eq "dummy"} { place vga_dummy d_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]; continue }
+      lassign $v g k
+      set rv [expr {($r / 2) % 2}]
+      place [expr {$rv ? "vga_unit_r" : "vga_unit"}] u${g}${k}_${r}_$c $x $y [expr {$f > 0 ? 0 : "v"}]
+      foreach s [expr {$rv ? $::uouts_r : $::uouts}] {
+        lassign $s net sx sy
+        set sx [expr {$x + $sx}]
+        set ry [raily [expr {$r / 2}] $net]
+        vwire metal4 $sx [expr {$y + $f * $sy}] $ry
+        via 4 $sx $ry v h
+      }
+      foreach s [expr {$rv ? $::ugates_r : $ugates}] {
+        lassign $s net sx side
+        set sx [expr {$x + $sx}]
+        if {$side eq "up"} {
+          set edge [expr {$y + $f * $UH}]
+          set ly [bandy [expr {$r / 2}] [bandk $r $net]]
+        } else {
+          set edge $y
+          set ly [ctly $r [lsearch $alines [expr {$net in {mag magb} ? "$net$k" : $net}]]]
+        }
+        vwire metal2 $sx $edge [expr {$ly + ($ly > $edge ? 0.25 : -0.25)}]
+        via 2 $sx $ly v h
+      }
+    }
+  }
+  # straps and buses (M4): vss and vdd 2 um wide on both sides; outp, outn 0.5 um and the control
+  # lines 0.3 um at the right. The gate buses at the left belong to the core's trunk.
+  set bl [expr {[rowy -1] + 2.0}]
+  set bh [expr {[rowy 8] - 2.0}]
+  set lbus [dict create vss -1.5 vdd -4.5 ip -10.0 in -14.0 qp -18.0 qn -22.0]
+  set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 9.0}] outn [expr {$x1 + 13.0}]]
+  set j 0
+  foreach net {qs_i qx_i qs_q qx_q} { dict set rbus $net [expr {$x1 + 17.0 + 0.6 * $j}]; incr j }
+  foreach g {i q} { foreach net $alines { dict set rbus ${net}_$g [expr {$x1 + 17.0 + 0.6 * $j}]; incr j } }
+  foreach net {vss vdd} { vwire metal4 [dict get $lbus $net] $bl $bh 2.0 }
+  dict for {net bx} $rbus { vwire metal4 $bx $bl $bh [expr {$net in {vss vdd} ? 2.0 : ($net in {outp outn} ? 0.5 : 0.3)}] }
+  for {set r -1} {$r <= $NR} {incr r} {
+    set f [flip $r]
+    # vss and vdd tracks of the row (M3) out to both straps, three vias on each
+    foreach net {vss vdd} {
+      if {$net eq "vdd" && ($r < 0 || $r >= $NR)} continue
+      set yy [expr {[rowy $r] + $f * [ty $net]}]
+      hwire metal3 $yy [expr {[dict get $lbus $net] - 0.9}] [expr {[dict get $rbus $net] + 0.9}]
+      foreach bx [list [dict get $lbus $net] [dict get $rbus $net]] {
+        foreach dx {-0.6 0 0.6} { via 3 [expr {$bx + $dx}] $yy h v }
+      }
+    }
+    if {$r < 0 || $r >= $NR} continue
+    set g [lindex $rowvga $r]
+    # summing rails (M5) over the pair's gate band, to their buses
+    foreach net [expr {$r % 2 ? {} : {outp outn}}] {
+      set yy [raily [expr {$r / 2}] $net]
+      hwire metal5 $yy [expr {[colx 0] + 0.2}] [expr {[dict get $rbus $net] + 0.25}] 0.26
+      via 4 [dict get $rbus $net] $yy v h
+    }
+    # the row's qs and qx lines, and the pair's signal lines with its lower row: signal lines run to
+    # the left, qs and qx to the right
+    foreach k [expr {$r % 2 ? {} : {0 1 2 3}}] {
+      set yy [bandy [expr {$r / 2}] $k]
+      set net [lindex $blines $k]
+      set ln [lnet $g $net]
+      if {$net in {inp inn}} {
+        hwire metal3 $yy [dict get $lbus $ln] [expr {[colx [expr {$NC - 1}]] + 12.25}]
+        via 3 [dict get $lbus $ln] $yy h v
+      } else {
+        hwire metal3 $yy [expr {[colx 0] + 0.5}] [dict get $rbus $ln]
+        via 3 [dict get $rbus $ln] $yy h v
+      }
+    }
+    # the row's control lines
+    set j 0
+    foreach net $alines {
+      set yy [ctly $r $j]
+      incr j
+      hwire metal3 $yy [expr {[colx 0] + 1.3}] [dict get $rbus ${net}_$g]
+      via 3 [dict get $rbus ${net}_$g] $yy h v
+    }
+  }
+  set ::lbus $lbus; set ::rbus $rbus; set ::busy [list $bl $bh]
+  set ::cuts {}
+  cellbox vga_array
+}
+draw_array
+
+# ---- ppf: the polyphase filter as a four-fold ring ----------------------------------------------
+# One phase cell (xschem/ppf.sch, phase k: R1_k, C1_k, R2_k, C2_k) is drawn in the ring's own
+# coordinates for phase 0 (the bottom side) and placed four times, turned by 90 degrees each, so that
+# every phase has the same wiring. Phase k owns two corner pads, A_k (in_k: R1_k's input and the top
+# plate of C1_(k-1)) and B_k (m_k); its own top plates run on TopMetal1 to the next phase's pads.
+# Its output (R2_k and the bottom plate of C2_k) is an M3 line below it, left at E_k.
+# A_0 is in0 (Cin and Rb), A_1..A_3 are vcm.
+proc stack {x y {lo 1} {hi 6}} {
+  for {set n $lo} {$n < $hi} {incr n} {
+    if {$n < 5} {
+      rect metal$n [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+      rect metal[expr {$n+1}] [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
+      rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    } else {
+      rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+      rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+      rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+    }
+  }
+}
+mkdev rp_r1  rppd {w 4 l 1.28 bar 0 guard 0 vias 0}
+mkdev rp_r2  rppd {w 4 l 2.05 bar 0 guard 0 vias 0}
+mkdev rp_rb  rppd {w 1 l 3.6 bar 0 guard 0 vias 0}
+mkdev cm_c1  cap_cmim {w 20.3 l 20.3}
+mkdev cm_c2  cap_cmim {w 14.1 l 14.1}
+mkdev cm_dec cap_cmim {w 40.8 l 40.8}
+mkdev cm_in  cap_cmim {w 51.6 l 51.6}
+set PA {-50 -50}    ;# A_0
+set PB {-32 -50}    ;# B_0
+set PE {16 -53}     ;# E_0, the output's exit
+proc draw_phase {} {
+  global PA PB term
+  load ppf_phase -silent
+  box values 0 0 0 0
+  lassign $PA ax ay; lassign $PB bx by
+  stack $ax $ay
+  stack $bx $by
+  # R1 and R2 along the bottom (turned to run left to right), on one M1 line through B
+  set r1 [lindex [dict get $term rp_r1 R1] 0 1]
+  set r2 [lindex [dict get $term rp_r2 R1] 0 1]
+  place rp_r1 R1 -41 -50 90
+  place rp_r2 R2 -23 -50 90
+  hwire metal1 -50 $ax [expr {-41 - $r1 + 0.1}] 0.5
+  hwire metal1 -50 [expr {-41 + $r1 - 0.1}] [expr {-23 - $r2 + 0.1}] 0.5
+  # the output: R2's right contact, an M3 line at y = -53, the bottom plate of C2
+  hwire metal1 -50 [expr {-23 + $r2 - 0.1}] -19 0.5
+  stack -19 -50 1 3
+  vwire metal3 -19 -50 -53 0.5
+  hwire metal3 -53 -19 16.25 0.5
+  # C1 at (-8, -35): top plate (TM1) down to y = -50 and on to A_1 = (50, -50); bottom plate
+  # (M5) to B
+  place cm_c1 C1 -8 -35
+  vwire metal6 -8 -40 -50 2.0
+  hwire metal6 -50 -9 50 2.0
+  rect metal5 -32.5 -40.5 -18 -39.5
+  vwire metal5 -32 -40.5 -50 1.0
+  # C2 at (16, -37): top plate along y = -32 to B_1 = (50, -32); bottom plate down to the M3 line
+  place cm_c2 C2 16 -37
+  hwire metal6 -32 16 50 2.0
+  vwire metal5 16 -44 -53 1.0
+  stack 16 -53 3 5
+  cellbox ppf_phase
+}
+draw_phase
+
+# ppf: the ring, Rb and Cin at A_0's corner, vcm on TopMetal1 round three sides, the four vcm
+# decoupling capacitors (40.8 um, under the kit's 75 um MIM.g limit, design review V3) in a block at
+# the left. Ports of the cell: rfin (Cin's top plate), the exits E_k (M4), vcm (the TM1 ring), and
+# vss (a TopMetal2 pad over the decoupling block).
+set PPFX 0; set PPFY 0
+proc draw_ppf {} {
+  global term
+  load ppf -silent
+  box values 0 0 0 0
+  foreach k {0 1 2 3} o {0 270 180 90} { place ppf_phase P$k 0 0 $o }
+  # Rb from A_0 to vcm, left of the corner
+  set rb [lindex [dict get $term rp_rb R1] 0 1]
+  place rp_rb Rb -60 -34
+  vwire metal1 -60 [expr {-34 - $rb + 0.1}] -50.25 0.5
+  hwire metal1 -50 -60.25 -50 0.5
+  vwire metal1 -60 [expr {-34 + $rb - 0.1}] -29 0.5
+  stack -60 -29
+  # vcm ring (TM1): left side from Rb up, top, right side down to A_1; stubs from A_1, A_2, A_3
+  vwire metal6 -60 -30 67 2.0
+  hwire metal6 60 -61 61 2.0
+  vwire metal6 60 61 -51 2.0
+  hwire metal6 -50 50 61 2.0
+  hwire metal6 50 50 61 2.0
+  hwire metal6 50 -61 -50 2.0
+  # Cin at the corner below-left; its bottom plate (M5) to A_0
+  place cm_in Cin -95 -60
+  hwire metal5 -50 -69 -50 1.0
+  # decoupling block: tops (vcm) to the ring, bottoms (vss) joined on M5
+  foreach {x y} {-90 20 -90 66 -136 20 -136 66} { place cm_dec Cdec_${x}_$y $x $y }
+  foreach y {20 66} { hwire metal6 $y -118 -60 2.0; hwire metal5 [expr {$y - 15}] -116 -110 1.0 }
+  foreach x {-90 -136} { vwire metal5 [expr {$x + 15}] 40 46 1.0 }
+  vwire metal5 -90 -1 -6 1.0
+  rect metal5 -91.5 -8 -88.5 -5
+  rect metal6 -92 -8.5 -88 -4.5
+  rect via5 -90.31 -6.81 -89.69 -6.19
+  rect metal7 -93 -9.5 -87 -3.5
+  rect via6 -90.95 -7.45 -89.05 -5.55
+  cellbox ppf
+}
+draw_ppf
+
+# ---- vga_ctrl: one row of devices, PMOS at the left in one n-well ------------------------------
+# Source and drain stubs run down to tracks below the row, gate stubs up to tracks above it; a net
+# on both (en_b, sign_b, ibn) joins at the right end. Every port's track runs out at the left edge.
+mkdev pm_2   sg13_lv_pmos {w 2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_4   sg13_lv_pmos {w 4 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_8   sg13_lv_pmos {w 8 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev pm_2x2 sg13_lv_pmos {w 2 l 0.13 nf 2 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_1   sg13_lv_nmos {w 1 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_2   sg13_lv_nmos {w 2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_4   sg13_lv_nmos {w 4 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_dio sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+set ctrl_lo {vdd vss en_b ibn sign_b Nqs_x Nqx_x qs qx magb0 magb1 magb2 magb3 magb4 magb5}
+set ctrl_hi {en en_b sign sign_b ibn mag0 mag1 mag2 mag3 mag4 mag5}
+set ctrl_ports {sign mag5 mag4 mag3 mag2 mag1 mag0 en ibn qs qx magb5 magb4 magb3 magb2 magb1 magb0 vdd vss}
+set CY 9.0   ;# bottom of every device's source/drain contacts
+proc cly {net} { global ctrl_lo CY; return [expr {$CY - 2.0 - 0.5 * [lsearch $ctrl_lo $net]}] }
+proc chy {net} { global ctrl_hi CY; return [expr {$CY + 9.0 + 0.5 * [lsearch $ctrl_hi $net]}] }
+proc draw_ctrl {} {
+  global term CY ctrl_lo ctrl_hi ctrl_ports
+  load vga_ctrl -silent
+  box values 0 0 0 0
+  # inst cell w nf l contact-nets gate
+  set devs {
+    Ienp  pm_2   2 1 0.13 {en_b vdd}            en
+    Isgp  pm_2   2 1 0.13 {sign_b vdd}          sign
+    Nqspa pm_2x2 2 2 0.13 {vdd Nqs_x vdd}       sign
+    Nqspb pm_2x2 2 2 0.13 {Nqs_x qs Nqs_x}      en_b
+    Nqxpa pm_2x2 2 2 0.13 {vdd Nqx_x vdd}       sign_b
+    Nqxpb pm_2x2 2 2 0.13 {Nqx_x qx Nqx_x}      en_b
+    Imag0p pm_2  2 1 0.13 {magb0 vdd}           mag0
+    Imag1p pm_2  2 1 0.13 {magb1 vdd}           mag1
+    Imag2p pm_2  2 1 0.13 {magb2 vdd}           mag2
+    Imag3p pm_2  2 1 0.13 {magb3 vdd}           mag3
+    Imag4p pm_4  4 1 0.13 {magb4 vdd}           mag4
+    Imag5p pm_8  8 1 0.13 {magb5 vdd}           mag5
+    Ienn  nm_1   1 1 0.13 {en_b vss}            en
+    Isgn  nm_1   1 1 0.13 {sign_b vss}          sign
+    Nqsna nm_1   1 1 0.13 {qs vss}              sign
+    Nqsnb nm_1   1 1 0.13 {qs vss}              en_b
+    Nqxna nm_1   1 1 0.13 {qx vss}              sign_b
+    Nqxnb nm_1   1 1 0.13 {qx vss}              en_b
+    Imag0n nm_1  1 1 0.13 {magb0 vss}           mag0
+    Imag1n nm_1  1 1 0.13 {magb1 vss}           mag1
+    Imag2n nm_1  1 1 0.13 {magb2 vss}           mag2
+    Imag3n nm_1  1 1 0.13 {magb3 vss}           mag3
+    Imag4n nm_2  2 1 0.13 {magb4 vss}           mag4
+    Imag5n nm_4  4 1 0.13 {magb5 vss}           mag5
+    Mpd   nm_2   2 1 0.13 {ibn vss}             en_b
+    Mdio  nm_dio 2 8 0.5  {vss ibn vss ibn vss ibn vss ibn vss} ibn
+  }
+  set x 1.5
+  set pend 0
+  foreach {inst cell w nf l nets g} $devs {
+    lassign [dict get $::bb $cell] llx lly urx ury
+    if {[string match nm* $cell] && $pend == 0} { set pend $x; set x [expr {$x + 2.5}] }
+    set xc [expr {$x - $llx}]
+    set first [expr {$nf == 1 ? "D" : "D0"}]
+    set cy [lindex [dict get $term $cell $first] 0 1]
+    set y0 [expr {$CY - $cy + ($w / 2.0 - 0.07)}]
+    place $cell $inst $xc $y0
+    lassign [contacts $cell $xc $y0 $nf $l] xs yc
+    foreach cx $xs n $nets {
+      via 1 $cx [expr {$CY + 0.15}]
+      stub $n $cx [expr {[cly $n] - 0.25}] [expr {$CY + 0.4}]
+      via 2 $cx [cly $n] v h
+    }
+    set yg [gatey $cell $y0]
+    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] [expr {$yg + 0.45}]
+    via 1 $xc [expr {$yg + 0.2}]
+    stub $g $xc [expr {$yg - 0.05}] [expr {[chy $g] + 0.25}]
+    via 2 $xc [chy $g] v h
+    set x [expr {$x + ($urx - $llx) + 0.6}]
+  }
+  set xend [expr {$x + 0.5}]
+  # n-well over the PMOS with an n-tap on vdd, a p-tap under the NMOS on vss (M1 strips at y = CY - 1.2)
+  set yt [expr {$CY - 1.2}]
+  rect nwell 0.2 [expr {$yt - 0.6}] [expr {$pend + 0.3}] [expr {$CY + 9.0}]
+  rect nsd 0.8 [expr {$yt - 0.2}] [expr {$pend - 0.4}] [expr {$yt + 0.2}]
+  rect psd [expr {$pend + 2.0}] [expr {$yt - 0.2}] [expr {$xend - 0.5}] [expr {$yt + 0.2}]
+  hwire metal1 $yt 0.8 [expr {$pend - 0.4}] 0.42
+  hwire metal1 $yt [expr {$pend + 2.0}] [expr {$xend - 0.5}] 0.42
+  for {set tx 1.1} {$tx < $pend - 0.6} {set tx [expr {$tx + 1.0}]} { rect nsc [expr {$tx-0.08}] [expr {$yt-0.08}] [expr {$tx+0.08}] [expr {$yt+0.08}] }
+  for {set tx [expr {$pend + 2.3}]} {$tx < $xend - 0.7} {set tx [expr {$tx + 1.0}]} { rect psc [expr {$tx-0.08}] [expr {$yt-0.08}] [expr {$tx+0.08}] [expr {$yt+0.08}] }
+  # tap strips to their tracks, at the ends (clear of the device stubs)
+  via 1 0.55 $yt
+  rect metal1 0.42 [expr {$yt - 0.21}] 0.8 [expr {$yt + 0.21}]
+  stub vdd 0.55 [expr {[cly vdd] - 0.25}] [expr {$yt + 0.25}]
+  via 2 0.55 [cly vdd] v h
+  via 1 [expr {$xend - 0.3}] $yt
+  rect metal1 [expr {$xend - 0.5}] [expr {$yt - 0.21}] [expr {$xend - 0.17}] [expr {$yt + 0.21}]
+  stub vss [expr {$xend - 0.3}] [expr {[cly vss] - 0.25}] [expr {$yt + 0.25}]
+  via 2 [expr {$xend - 0.3}] [cly vss] v h
+  # nets on both sides join at the right end
+  set jx [expr {$xend + 0.5}]
+  foreach net {en_b sign_b ibn} {
+    stub $net $jx [expr {[cly $net] - 0.25}] [expr {[chy $net] + 0.25}]
+    via 2 $jx [cly $net] v h
+    via 2 $jx [chy $net] v h
+    set jx [expr {$jx + 0.6}]
+  }
+  # tracks: ports run out to the left edge (x = 0), other nets span their stubs
+  global stubs
+  foreach net [concat $ctrl_lo $ctrl_hi] side [concat [lrepeat [llength $ctrl_lo] lo] [lrepeat [llength $ctrl_hi] hi]] {
+    set yy [expr {$side eq "lo" ? [cly $net] : [chy $net]}]
+    set xs {}
+    foreach s $stubs {
+      if {[lindex $s 0] ne $net} continue
+      lassign $s - sx s1 s2
+      if {$s1 <= $yy && $yy <= $s2} { lappend xs $sx }
+    }
+    if {![llength $xs]} continue
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+    set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+    if {$net in $ctrl_ports && !($net eq "ibn" && $side eq "lo") && !($net in {vdd vss} && 0)} { set xa 0 }
+    hwire metal3 $yy $xa $xb
+  }
+  checkstubs vga_ctrl
+  cellbox vga_ctrl
+}
+draw_ctrl
+
+# ---- core: the array, the ppf ring at its left, the two vga_ctrl cells below its control buses ----
+# The trunk: each ppf output leaves its side of the ring (M3 out of the ring, M4 up or down, M3 to
+# its bus at the array's left), and the four gate buses (M4, 4 um apart) span the same height. A
+# dangling M4 tail on each of ip, in and qn makes its wire as long as qp's, whose exit faces away from
+# the array, so that the four outputs carry the same wire. The control buses run down past the
+# array to the vga_ctrl cells. Every port is labelled on metal drawn in this cell.
+proc draw_core {} {
+  global lbus rbus busy ctrl_lo ctrl_hi NC
+  load core -silent
+  box values 0 0 0 0
+  place vga_array A 0 0
+  set X0 -95; set Y0 [expr {([rowy 0] + [rowy 7]) / 2.0}]
+  place ppf PPF $X0 $Y0
+  lassign $busy bl bh
+  # ppf outputs E0 ip, E1 qn, E2 in, E3 qp (xschem/ppf.sch), ring coordinates: the exit, the corner
+  # where M3 turns to M4 (if any), the height of the M3 run to the bus
+  set routes [list ip {16 -53} {} -73   in {-16 53} {} 73   qn {53 16} {66 16} 16   qp {-53 -16} {-65 -16} -76]
+  set len [dict create]
+  foreach {net e k ry} $routes {
+    lassign $e ex ey
+    set bx [dict get $lbus $net]
+    set ry [expr {$Y0 + $ry}]
+    set ex [expr {$X0 + $ex}]; set ey [expr {$Y0 + $ey}]
+    if {[llength $k]} {
+      set kx [expr {$X0 + [lindex $k 0]}]
+      hwire metal3 $ey $ex $kx
+      via 3 $kx $ey h v
+    } else { set kx $ex }
+    if {abs($ry - $ey) > 0.01} { vwire metal4 $kx $ey $ry 0.3; via 3 $kx $ry h v }
+    hwire metal3 $ry $kx $bx
+    via 3 $bx $ry h v
+    # wire of this net outside the array: route, and its two bands' lines from the bus to the array
+    dict set len $net [expr {abs($kx - $ex) + abs($ry - $ey) + abs($bx - $kx) + 2 * (0 - $bx)}]
+    dict set tail $net [list $kx $ry [expr {$ry > $ey ? 1 : -1}]]
+  }
+  set lmax [tcl::mathfunc::max {*}[dict values $len]]
+  foreach net {ip in qp qn} {
+    lassign [dict get $tail $net] kx ry dir
+    set t [expr {$lmax - [dict get $len $net]}]
+    if {$t > 0.5} { vwire metal4 $kx $ry [expr {$ry + $dir * $t}] 0.3 }
+  }
+  # the gate buses, all over the same height
+  set ylo [expr {min($Y0 - 76, [bandy 0 0]) - 0.5}]
+  set yhi [expr {max($Y0 + 73, [bandy 3 3]) + 0.5}]
+  foreach net {ip in qp qn} { vwire metal4 [dict get $lbus $net] $ylo $yhi 0.3 }
+  # ppf's vss (TopMetal2 over the decoupling block) to the array's left vss strap
+  set vy [expr {$Y0 - 6.5}]
+  hwire metal7 $vy [expr {$X0 - 93}] [expr {[dict get $lbus vss] + 1.5}] 3.0
+  set sx [dict get $lbus vss]
+  rect metal7 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
+  rect metal6 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
+  rect via6 [expr {$sx - 0.95}] [expr {$vy - 0.95}] [expr {$sx + 0.95}] [expr {$vy + 0.95}]
+  rect metal5 [expr {$sx - 0.8}] [expr {$vy - 0.8}] [expr {$sx + 0.8}] [expr {$vy + 0.8}]
+  rect via5 [expr {$sx - 0.31}] [expr {$vy - 0.31}] [expr {$sx + 0.31}] [expr {$vy + 0.31}]
+  rect metal4 [expr {$sx - 0.4}] [expr {$vy - 0.4}] [expr {$sx + 0.4}] [expr {$vy + 0.4}]
+  rect via4 [expr {$sx - 0.1}] [expr {$vy - 0.1}] [expr {$sx + 0.1}] [expr {$vy + 0.1}]
+  # ppf ports: rfin on Cin's top plate, vcm on the TopMetal1 ring
+  rect metal6 [expr {$X0 - 97}] [expr {$Y0 - 62}] [expr {$X0 - 93}] [expr {$Y0 - 58}]
+  lab rfin metal6 [expr {$X0 - 95}] [expr {$Y0 - 60}]
+  rect metal6 [expr {$X0 - 1}] [expr {$Y0 + 59}] [expr {$X0 + 1}] [expr {$Y0 + 61}]
+  lab vcm metal6 $X0 [expr {$Y0 + 60}]
+  # the two vga_ctrl cells below the control buses
+  set cx 325.0
+  set en_y {}
+  foreach v {i q} cy {-32.0 -62.0} {
+    place vga_ctrl C$v $cx $cy
+    foreach net [concat $ctrl_lo $ctrl_hi] side [concat [lrepeat [llength $ctrl_lo] lo] [lrepeat [llength $ctrl_hi] hi]] {
+      set yy [expr {$cy + ($side eq "lo" ? [cly $net] : [chy $net])}]
+      set bus ""
+      switch -regexp -matchvar mv -- $net {
+        {^(qs|qx)$}     { if {$side eq "lo"} { set bus ${net}_$v } }
+        {^magb(\d)$}    { set bus magb[lindex $mv 1]_$v }
+        {^mag(\d)$}     { set bus mag[lindex $mv 1]_$v }
+        {^ibn$}         { if {$side eq "hi"} { set bus ibn_$v } }
+        {^(vdd|vss)$}   { set bus $net }
+        {^sign$}        { hwire metal3 $yy [expr {$cx - 1.0}] [expr {$cx + 0.3}]
+                          lab ${v}_sign metal3 [expr {$cx - 0.7}] $yy }
+        {^en$}          { lappend en_y $yy }
+      }
+      if {$bus eq ""} continue
+      set bx [dict get $rbus $bus]
+      set w [expr {$bus in {vdd vss} ? 2.0 : 0.3}]
+      vwire metal4 $bx $bl [expr {$yy - 0.3}] $w
+      hwire metal3 $yy [expr {$bx - 0.25}] [expr {$cx + 0.3}]
+      via 3 $bx $yy h v
+      if {[regexp {^mag\d$} $net]} { lab ${v}_$net metal4 $bx [expr {$yy - 0.15}] }
+      if {$net eq "ibn"} { lab ibn_$v metal4 $bx [expr {$yy - 0.15}] }
+    }
+  }
+  # en: one M4 line joining both cells
+  set ex [expr {$cx - 2.0}]
+  vwire metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.3}] [expr {[tcl::mathfunc::max {*}$en_y] + 0.3}] 0.3
+  foreach yy $en_y { hwire metal3 $yy [expr {$ex - 0.25}] [expr {$cx + 0.3}]; via 3 $ex $yy h v }
+  lab en metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.15}]
+  # rails: vdd and vss at the bottom of the right straps, ioutp and ioutn at the top of theirs
+  foreach net {vdd vss} {
+    set bx [dict get $rbus $net]
+    lab $net metal4 $bx [expr {-62.0 + [cly $net] - 0.15}]
+  }
+  foreach net {outp outn} {
+    set bx [dict get $rbus $net]
+    rect metal4 [expr {$bx - 1}] [expr {$bh - 1}] [expr {$bx + 1}] $bh
+    lab i$net metal4 $bx [expr {$bh - 0.5}]
+  }
+  cellbox core
+}
+draw_core
+save core
+gds write core.gds
+puts "core: written [pwd]/core.gds"
+quit -noprompt
