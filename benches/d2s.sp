@@ -1,71 +1,197 @@
-* d2s: gain and common-mode rejection of the d2s, loaded by the real sf into 50 ohm.
-* The d2s inputs sit on the real sumload (its CMFB sets the DC at vdd - Ib*Rref, about vdd - 0.25 V).
-* VGA stand-in (to be replaced by the real core when corners are closed): a DC sink of 33 x 50 uA on each summing node and
-* 0.2 pF a side; the AC drive is a current injected into the summing nodes, differential in one run and
-* common-mode in the other. From the node voltages of both runs, out = Adm vd + Acm vc is solved
-* exactly for Adm and Acm (vd = v(inp) - v(inn), vc = (v(inp) + v(inn))/2), so any residual
-* differential part of the common-mode run is not counted as common mode.
-* Prints cmrr_db (worst over 2.8..3.2 GHz of 20 log10 |Adm/Acm|), gain_db (20 log10 |Adm| at 3.0 GHz),
-* sf_gain_db (rfout over the sf input at 3.0 GHz, 50 ohm load) and the headroom nodes.
-.param dmi=1m
-.param cmi=0
+* d2s: gain, common-mode rejection and DC operating point of the d2s inside the whole chain
+* (spice/phaser.sp: ppf, 2 x 63 vga_unit, sumload, d2s, sf into 50 ohm, bias from IBIAS = 50 uA).
+* Design review V5: the real VGAs load the summing nodes (no stand-in sink or capacitor).
+* rfin is terminated in 50 ohm with no source. The AC drive is a current injected into the summing
+* nodes (xdut.sp, xdut.sn), differential in one run and common-mode in the other. From the node
+* voltages of both runs, out = Adm vd + Acm vc is solved exactly for Adm and Acm (vd = v(sp) - v(sn),
+* vc = (v(sp) + v(sn))/2), so any residual differential part of the common-mode run is not counted
+* as common mode. The d2s input is the summing node itself, so Adm includes its coupling capacitors.
+* States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
+* in Icarus): phase 0, 8, 16, 24, 40, I-only and Q-only (K = 0..6 in the per-state names).
+* Design review V4: the VGA pair offsets under mismatch, flipped by the sign bits, move the summing
+* node's DC differential with the state; the d2s output's DC operating point must not follow it.
+* Prints, worst over the states: cmrr_db (min over 2.8..3.2 GHz of 20 log10 |Adm/Acm|), gain_db
+* (min over the states of 20 log10 |Adm| at 3.0 GHz), sf_gain_db (min of rfout over the sf input at
+* 3.0 GHz, 50 ohm load); per state d2s_out_sK (the d2s output's DC, V) and sum_dc_sK (summing-node
+* DC differential, mV); d2s_op_spread_mv (max minus min of the d2s output's DC over the states) and
+* sum_dc_spread_mv; and at phase 8 the headroom nodes vin_cm_v, d2s_g_v, d2s_t1_v, d2s_t2_v,
+* d2s_o1_v, d2s_out_v, sf_src_v, sf_gate_v.
+.include ../spice/phaser.sp
 
 vsup vdd 0 dc {vdd}
+iib 0 ibias dc 50u
 ven en 0 dc {vdd}
-iibl 0 ibl dc 50u
-iibd 0 ibd dc 50u
-iibs 0 ibs dc 50u
-xsl inp inn en ibl vdd 0 sumload
-xdut inp inn out en ibd vdd 0 d2s
-xsf out rfout en ibs vdd 0 sf
-rload rfout 0 50
-* VGA stand-in
-ivgap inp 0 dc 1.65m
-ivgan inn 0 dc 1.65m
-cvgap inp 0 0.2p
-cvgan inn 0 0.2p
-* AC drive into the summing nodes
-iacp 0 inp dc 0 ac {dmi/2 + cmi}
-iacn 0 inn dc 0 ac {-dmi/2 + cmi}
+rs rfin 0 50
+rl rfout 0 50
+xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
+.include pins.inc
+* AC drive into the summing nodes (values set in the control section)
+iacp 0 xdut.sp dc 0 ac 0
+iacn 0 xdut.sn dc 0 ac 0
 
+.include ../build/decoder/states.inc
 .control
-op
-let vin_cm_v = (v(inp) + v(inn)) / 2
-let d2s_t1_v = v(xdut.t1)
-let d2s_t2_v = v(xdut.t2)
-let d2s_o1_v = v(xdut.o1p)
-let sf_src_v = v(xsf.src)
-let sf_gate_v = v(xsf.g)
-ac lin 9 2.8e9 3.2e9
-let vd1 = v(inp) - v(inn)
-let vc1 = (v(inp) + v(inn)) / 2
-let o1 = v(out)
-let sfg = db(v(rfout) / v(out))
-alterparam dmi=0
-alterparam cmi=1m
-reset
-ac lin 9 2.8e9 3.2e9
-let vd2 = v(inp) - v(inn)
-let vc2 = (v(inp) + v(inn)) / 2
-let o2 = v(out)
-let det = ac1.vd1 * vc2 - vd2 * ac1.vc1
-let adm = (ac1.o1 * vc2 - o2 * ac1.vc1) / det
-let acm = (ac1.vd1 * o2 - vd2 * ac1.o1) / det
-let cmrr = db(adm / acm)
-let gdm = db(adm)
-let sfgain = ac1.sfg
-* measured under other names and printed once each, so that each figure has one value a run
-meas ac m_cmrr min cmrr from=2.8e9 to=3.2e9
-meas ac m_gain find gdm at=3e9
-meas ac m_sfgain find sfgain at=3e9
-echo "cmrr_db = $&m_cmrr"
-echo "gain_db = $&m_gain"
-echo "sf_gain_db = $&m_sfgain"
-echo "vin_cm_v = $&op1.vin_cm_v"
-echo "d2s_t1_v = $&op1.d2s_t1_v"
-echo "d2s_t2_v = $&op1.d2s_t2_v"
-echo "d2s_o1_v = $&op1.d2s_o1_v"
-echo "sf_src_v = $&op1.sf_src_v"
-echo "sf_gate_v = $&op1.sf_gate_v"
+let vv = @vsup[dc]
+let cworst = 1000
+let gworst = 1000
+let sworst = 1000
+let omax = -1000
+let omin = 1000
+let smax = -1000
+let smin = 1000
+* results kept in the const plot across the per-state plots (every one starts at -1)
+let vin_cm_v = -1
+let d2s_g_v = -1
+let d2s_t1_v = -1
+let d2s_t2_v = -1
+let d2s_o1_v = -1
+let d2s_out_v = -1
+let sf_src_v = -1
+let sf_gate_v = -1
+let n = 0
+while n < 7
+  if n = 0
+    let sis = st_isign[0]
+    let sim = st_imag[0]
+    let sqs = st_qsign[0]
+    let sqm = st_qmag[0]
+  end
+  if n = 1
+    let sis = st_isign[8]
+    let sim = st_imag[8]
+    let sqs = st_qsign[8]
+    let sqm = st_qmag[8]
+  end
+  if n = 2
+    let sis = st_isign[16]
+    let sim = st_imag[16]
+    let sqs = st_qsign[16]
+    let sqm = st_qmag[16]
+  end
+  if n = 3
+    let sis = st_isign[24]
+    let sim = st_imag[24]
+    let sqs = st_qsign[24]
+    let sqm = st_qmag[24]
+  end
+  if n = 4
+    let sis = st_isign[40]
+    let sim = st_imag[40]
+    let sqs = st_qsign[40]
+    let sqm = st_qmag[40]
+  end
+  if n = 5
+    let sis = io_isign
+    let sim = io_imag
+    let sqs = io_qsign
+    let sqm = io_qmag
+  end
+  if n = 6
+    let sis = qo_isign
+    let sim = qo_imag
+    let sqs = qo_qsign
+    let sqm = qo_qmag
+  end
+  let x = sis * vv
+  alter visg dc = $&x
+  let x = sqs * vv
+  alter vqsg dc = $&x
+  let k = 0
+  while k < 6
+    let x = (floor(sim / 2^k) - 2 * floor(sim / 2^(k + 1))) * vv
+    alter vim$&k dc = $&x
+    let x = (floor(sqm / 2^k) - 2 * floor(sqm / 2^(k + 1))) * vv
+    alter vqm$&k dc = $&x
+    let k = k + 1
+  end
+  * DC operating point of this state
+  op
+  let od = v(xdut.d2o)
+  let sd = (v(xdut.sp) - v(xdut.sn)) * 1e3
+  echo "d2s_out_s$&n = $&od"
+  echo "sum_dc_s$&n = $&sd"
+  if od gt omax
+    let omax = od
+  end
+  if od lt omin
+    let omin = od
+  end
+  if sd gt smax
+    let smax = sd
+  end
+  if sd lt smin
+    let smin = sd
+  end
+  if n = 1
+    let vin_cm_v = (v(xdut.sp) + v(xdut.sn)) / 2
+    let d2s_g_v = (v(xdut.xd2s.gp) + v(xdut.xd2s.gn)) / 2
+    let d2s_t1_v = v(xdut.xd2s.t1)
+    let d2s_t2_v = v(xdut.xd2s.t2)
+    let d2s_o1_v = v(xdut.xd2s.o1p)
+    let d2s_out_v = v(xdut.d2o)
+    let sf_src_v = v(xdut.xsf.src)
+    let sf_gate_v = v(xdut.xsf.g)
+  end
+  destroy
+  * differential drive
+  alter iacp ac = 0.5m
+  alter iacn ac = -0.5m
+  ac lin 9 2.8e9 3.2e9
+  let vd1 = v(xdut.sp) - v(xdut.sn)
+  let vc1 = (v(xdut.sp) + v(xdut.sn)) / 2
+  let o1 = v(xdut.d2o)
+  let sfg = db(v(rfout) / v(xdut.d2o))
+  set p1 = $curplot
+  * common-mode drive
+  alter iacp ac = 1m
+  alter iacn ac = 1m
+  ac lin 9 2.8e9 3.2e9
+  let vd2 = v(xdut.sp) - v(xdut.sn)
+  let vc2 = (v(xdut.sp) + v(xdut.sn)) / 2
+  let o2 = v(xdut.d2o)
+  let det = {$p1}.vd1 * vc2 - vd2 * {$p1}.vc1
+  let adm = ({$p1}.o1 * vc2 - o2 * {$p1}.vc1) / det
+  let acm = ({$p1}.vd1 * o2 - vd2 * {$p1}.o1) / det
+  let cmrr = db(adm / acm)
+  let gdm = db(adm)
+  * point 5 of 9 is 3.0 GHz
+  let c = vecmin(cmrr)
+  let g = gdm[4]
+  let s = {$p1}.sfg[4]
+  echo "cmrr_s$&n = $&c"
+  echo "gain_s$&n = $&g"
+  if c lt cworst
+    let cworst = c
+  end
+  if g lt gworst
+    let gworst = g
+  end
+  if s lt sworst
+    let sworst = s
+  end
+  destroy
+  destroy
+  alter iacp ac = 0
+  alter iacn ac = 0
+  let n = n + 1
+end
+let cmrr_db = cworst
+let gain_db = gworst
+let sf_gain_db = sworst
+let d2s_op_spread_mv = (omax - omin) * 1e3
+let sum_dc_spread_mv = smax - smin
+echo "cmrr_db = $&cmrr_db"
+echo "gain_db = $&gain_db"
+echo "sf_gain_db = $&sf_gain_db"
+echo "d2s_op_spread_mv = $&d2s_op_spread_mv"
+echo "sum_dc_spread_mv = $&sum_dc_spread_mv"
+echo "vin_cm_v = $&vin_cm_v"
+echo "d2s_g_v = $&d2s_g_v"
+echo "d2s_t1_v = $&d2s_t1_v"
+echo "d2s_t2_v = $&d2s_t2_v"
+echo "d2s_o1_v = $&d2s_o1_v"
+echo "d2s_out_v = $&d2s_out_v"
+echo "sf_src_v = $&sf_src_v"
+echo "sf_gate_v = $&sf_gate_v"
 .endc
 .end

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {d2s: active differential to single-ended converter. Ports: inp inn out en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
-T {Stage 1: resistor-loaded NMOS pair (gain about 1.4 at 3 GHz, rejects the input common mode by 2 gm Zt). d2s 4.25 mA in all (budget 5).} -200 -320 0 0 0.2 0.2 {}
-T {Stage 2: NMOS pair with a PMOS mirror, single-ended out (rejects the common mode again); out drives the sf input.} -200 -295 0 0 0.2 0.2 {}
-T {Input common mode vdd - 0.25 V (0.80 V at slow_cold): tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
+T {Input: AC-coupled from the summing nodes (CCP/CCN, bottom plates on gp/gn), biased from vbi through RBP/RBN (design review V4: the summing node's state-dependent DC offset stays out).} -200 -320 0 0 0.2 0.2 {}
+T {Stage 1: resistor-loaded NMOS pair (gain about 1.4 at 3 GHz, rejects the input common mode by 2 gm Zt). d2s 4.5 mA in all (budget 5).} -200 -345 0 0 0.2 0.2 {}
+T {Stage 2: NMOS pair with a PMOS mirror, single-ended out (rejects the common mode again), RO across the mirror bounds its DC gain; out drives the sf input (AC-coupled there).} -200 -295 0 0 0.2 0.2 {}
+T {Input bias vbi = vdd - 200 uA x RBI, about vdd - 0.1 V, set here and not by the summing node (vdd - 0.25 V): tail 1 sits 0.12 V higher (0.36 V at slow_hot); tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -20 0 0 {name=p3 lab=out}
@@ -46,12 +47,12 @@ C {lab_pin.sym} 620 430 0 0 {name=l19 lab=s1}
 C {lab_pin.sym} 620 400 0 0 {name=l20 lab=vss}
 T {input pair 50u (was 30u): the gm gained outweighs the capacitance added to the summing node, d2s +1.3 dB at slow_hot with tail 1 and R1 as below (signoff sim ac); about 85 fF a side on the summing node, Miller included (scratch AC run, not committed, typ); 60u gave 0.2 dB more for about 20 fF more} 540 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M1A l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 200 0 0 {name=l21 lab=inp}
+C {lab_pin.sym} 580 200 0 0 {name=l21 lab=gp}
 C {lab_pin.sym} 620 170 0 0 {name=l22 lab=o1n}
 C {lab_pin.sym} 620 230 0 0 {name=l23 lab=t1}
 C {lab_pin.sym} 620 200 0 0 {name=l24 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M1B l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l25 lab=inn}
+C {lab_pin.sym} 780 200 0 0 {name=l25 lab=gn}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=t1}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
@@ -116,3 +117,37 @@ T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives on
 T {MD 2u/0.5u: ibn diode at the tails' L, so the 30x and 60x copies are made by width} 140 300 0 0 0.15 0.15 {}
 T {MSW 1u: pulls ibn to vss with en = 0; carries no current in use, so the smallest device} 360 300 0 0 0.15 0.15 {}
 T {MOFF 1u: holds the mirror gate at vdd with en = 0; no current in use, so the smallest device} 1540 -60 0 0 0.15 0.15 {}
+T {CCP/CCN 36 um square, 1.94 pF each: against the pair's 85 fF gate load they lose 0.38 dB; 45 um gained 0.12 dB but needs RB 2.2k for the same time constant, which cost the summing node 0.07 dB (scratch AC runs, not committed, slow_hot). Top plate on the summing node, bottom plate on the gate side, so the bottom plate's parasitic is not on the summing node.} 1940 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CCP model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l69 lab=inp}
+C {lab_pin.sym} 2000 30 0 0 {name=l70 lab=gp}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CCN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -30 0 0 {name=l71 lab=inn}
+C {lab_pin.sym} 2200 30 0 0 {name=l72 lab=gn}
+T {RBP/RBN 3.4k (1u x 13u) to vbi: gate time constant RB x (CC + Cg) about 7 ns at typ, 8.5 ns with rppd and cmim both at wcs (budget 10 ns); high-pass corner about 23 MHz; 3.4k a side costs the summing node 0.08 dB at 3 GHz} 1940 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RBP w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 170 0 0 {name=l73 lab=gp}
+C {lab_pin.sym} 2000 230 0 0 {name=l74 lab=vbi}
+C {sg13g2_pr/rppd.sym} 2200 200 0 0 {name=RBN w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 170 0 0 {name=l75 lab=gn}
+C {lab_pin.sym} 2200 230 0 0 {name=l76 lab=vbi}
+T {RBI 0.48k (4u x 7.1u) from vdd: vbi = vdd - 0.1 V with 200 uA; vdd - 0.25 V (the summing node's level) left tail 1 at 0.24 V and cost 0.6 dB and 7 dB of CMRR at slow_hot, vdd - 0.05 V gained only 0.08 dB more (scratch AC runs, not committed). Low enough that the gates' common-mode time constant, (RB + 2 RBI)(CC + Cg), is about 9 ns. With en = 0 no current: vbi, gp and gn rest at vdd like the summing nodes, so CC holds no charge in power-down} 2340 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RBI w=4e-6 l=7.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 2400 30 0 0 {name=l78 lab=vbi}
+T {MBI 8u/0.5u ng=4: 4 x the ibn diode MD at its L, 200 uA for vbi} 2340 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 200 0 0 {name=MBI l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 200 0 0 {name=l79 lab=ibn}
+C {lab_pin.sym} 2420 170 0 0 {name=l80 lab=vbi}
+C {lab_pin.sym} 2420 230 0 0 {name=l81 lab=sbi}
+C {lab_pin.sym} 2420 200 0 0 {name=l82 lab=vss}
+T {MSB 8u: foot switch of MBI, scaled with its leg like MS0, MS1, MS2} 2340 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MSB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2380 600 0 0 {name=l83 lab=en}
+C {lab_pin.sym} 2420 570 0 0 {name=l84 lab=sbi}
+C {lab_pin.sym} 2420 630 0 0 {name=l85 lab=vss}
+C {lab_pin.sym} 2420 600 0 0 {name=l86 lab=vss}
+T {RO 4k (1u x 15u) from out to the mirror's diode node dd: no current at balance (out = dd); bounds stage 2's DC gain at 4.7 (5.7 with the bare mirror, whose L=0.13u devices set it), costs 0.33 dB at 3 GHz; 2k cost 0.63 dB (scratch AC runs, not committed, typ). With en = 0, out rests at vdd through RO and MOFF instead of floating} 1740 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RO w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -30 0 0 {name=l87 lab=out}
+C {lab_pin.sym} 1800 30 0 0 {name=l88 lab=dd}
