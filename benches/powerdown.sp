@@ -1,7 +1,17 @@
-* powerdown: supply current with en low and the bench bias current off, from a transient.
+* powerdown: supply current with en low and the bench bias current off, from a long transient.
 * The chain runs enabled at phase 8 (decoder's table) until 50 ns; then en falls and IBIAS goes to
 * zero together. The decoder's gated clock holds its magnitudes (so the pins keep phase 8) while
-* en_a is 0. Average over 1.5..2.0 us, after the floating nodes have settled.
+* en_a is 0. Design review V6: nodes with no DC path in power-down (the sf's source node behind its
+* 5.4 pF Cout, the tails between off devices) drift on leakage long after en falls: the sf's source
+* node, the slowest of those watched, settles about 25 us after en falls at fast_hot (the current
+* read 1.26 uA at 1.7 us and 1.50 uA from 25 us on, in a 4 ms version of this deck, signoff sim at fast_hot). So the run
+* is 2 ms long with a coarse step (at most 20 us: once en has fallen the current is a sum of
+* leakages with no fast dynamics), and the average is taken over its last quarter, 1.5 to 2 ms.
+* Prints idd_ua (mean vdd current over the window), slow_node_v (the sf's source node, the slowest
+* of the floating nodes, at the end of the run) and slow_node_dv_mv (its change over the window),
+* and the change over the window of the other floating nodes watched: dv_d2s_t2_mv, dv_load_tail_mv,
+* dv_vga_tail_mv, dv_vga_drain_mv (unit xu5_0 of the I VGA), dv_sf_foot_mv; idd_dv_pct is the
+* change of the current between the window's first and last tenth (50 us each), in percent of idd.
 * Not counted here: the decoder's own sleep current (the decoder is not routed yet; see pending).
 .include ../spice/phaser.sp
 .include ../build/decoder/states.inc
@@ -32,10 +42,41 @@ while k < 6
   alter vqm$&k dc = $&x
   let k = k + 1
 end
-save i(vsup)
-tran 1n 2u
-meas tran idd_avg avg i(vsup) from=1.5u to=2u
+save i(vsup) v(xdut.xsf.src) v(xdut.xsf.sfo) v(xdut.xd2s.t2) v(xdut.xload.tail) v(xdut.xcore.xvi.xu5_0.t) v(xdut.xcore.xvi.xu5_0.dp)
+* coarse step after the en edge: at most 20 us
+tran 1u 2m 0 20u
+meas tran idd_avg avg i(vsup) from=1.5m to=2m
+meas tran ia avg i(vsup) from=1.5m to=1.55m
+meas tran ib avg i(vsup) from=1.95m to=2m
+meas tran src_a find v(xdut.xsf.src) at=1.5m
+meas tran src_b find v(xdut.xsf.src) at=2m
+meas tran t2_a find v(xdut.xd2s.t2) at=1.5m
+meas tran t2_b find v(xdut.xd2s.t2) at=2m
+meas tran lt_a find v(xdut.xload.tail) at=1.5m
+meas tran lt_b find v(xdut.xload.tail) at=2m
+meas tran vt_a find v(xdut.xcore.xvi.xu5_0.t) at=1.5m
+meas tran vt_b find v(xdut.xcore.xvi.xu5_0.t) at=2m
+meas tran vd_a find v(xdut.xcore.xvi.xu5_0.dp) at=1.5m
+meas tran vd_b find v(xdut.xcore.xvi.xu5_0.dp) at=2m
+meas tran sf_a find v(xdut.xsf.sfo) at=1.5m
+meas tran sf_b find v(xdut.xsf.sfo) at=2m
 let idd_ua = -idd_avg * 1e6
+let idd_dv_pct = 100 * (ib - ia) / idd_avg
+let slow_node_v = src_b
+let slow_node_dv_mv = (src_b - src_a) * 1e3
+let dv_d2s_t2_mv = (t2_b - t2_a) * 1e3
+let dv_load_tail_mv = (lt_b - lt_a) * 1e3
+let dv_vga_tail_mv = (vt_b - vt_a) * 1e3
+let dv_vga_drain_mv = (vd_b - vd_a) * 1e3
+let dv_sf_foot_mv = (sf_b - sf_a) * 1e3
 echo "idd_ua = $&idd_ua"
+echo "idd_dv_pct = $&idd_dv_pct"
+echo "slow_node_v = $&slow_node_v"
+echo "slow_node_dv_mv = $&slow_node_dv_mv"
+echo "dv_d2s_t2_mv = $&dv_d2s_t2_mv"
+echo "dv_load_tail_mv = $&dv_load_tail_mv"
+echo "dv_vga_tail_mv = $&dv_vga_tail_mv"
+echo "dv_vga_drain_mv = $&dv_vga_drain_mv"
+echo "dv_sf_foot_mv = $&dv_sf_foot_mv"
 .endc
 .end
