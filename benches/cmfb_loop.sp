@@ -1,68 +1,146 @@
-* cmfb_loop: stability of sumload's common-mode feedback, loop broken at the error amplifier output.
-* Method: the amplifier output net (xdut.eo, which drives the PMOS load gates and CC) is forced through
-* a 1 F capacitor from an AC source, so the DC point is the closed loop's own. With the loop live the
-* source supplies I1 = V (Y + gm_e H); with the return path killed (both summing nodes held at AC ground
-* by 1 F) it supplies I0 = V Y, Y being everything hanging on eo. The loop gain broken at the amplifier's
-* output current is T = I1/I0 - 1, loading included. A series L/C break needs a cut inside the cell,
-* which a deck cannot make; forcing the net needs none.
-* VGA stand-in (to be replaced by the real core when corners are closed): a DC sink of nu x 50 uA on each summing node
-* (nu = 33: 66 units in all) and 0.2 pF a side for the VGA output capacitance. The real d2s and sf hang on
-* the nodes. Prints pm_deg, ugf_mhz, vocm_v (DC output common mode), pload_vsd_v (PMOS load Vsd) and
-* dc_loop_gain_db (at 10 kHz).
-.param nu=33
-.param ckill=1e-18
+* cmfb_loop: stability of sumload's common-mode feedback inside the whole chain (spice/phaser.sp:
+* ppf, 2 x 63 vga_unit, sumload, d2s, sf into 50 ohm, bias from IBIAS = 50 uA), loop broken at the
+* error amplifier output. Design review V5: the real VGAs load the summing nodes, and the state sets
+* their DC current (55 units at phase 0, 16 and I-only, 78 at phase 8).
+* Method: the amplifier output net (xdut.xload.eo, which drives the PMOS load gates and CC) is forced
+* through a 1 F capacitor from an AC source, so the DC point is the closed loop's own. With the loop
+* live the source supplies I1 = V (Y + gm_e H); with the return path killed (both summing nodes held
+* at AC ground by 1 F) it supplies I0 = V Y, Y being everything hanging on eo. The loop gain broken at
+* the amplifier's output current is T = I1/I0 - 1, loading included. The break is in this deck only
+* (two capacitors and a source on inner nets); the product has no switch for it.
+* States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
+* in Icarus): phase 0, 8, 16 and I-only (K = 0..3 in the per-state names). In this table phase 0 and
+* I-only are the same weights (55, 0); both are run, as the design review names both.
+* Prints pm_deg (worst over the states), ugf_mhz (at the worst state), per state pm_sK and ugf_sK,
+* dc_loop_gain_db (lowest, at 10 kHz), vocm_v and vocm_err_mv (DC output common mode, and its
+* distance from the reference, the worst state's), pload_vsd_v (PMOS load Vsd, lowest).
+.include ../spice/phaser.sp
 
 vsup vdd 0 dc {vdd}
+iib 0 ibias dc 50u
 ven en 0 dc {vdd}
-* 50 uA into each block's ibn, as the bias cell's PMOS mirror legs deliver it
-iibl 0 ibl dc 50u
-iibd 0 ibd dc 50u
-iibs 0 ibs dc 50u
-xdut outp outn en ibl vdd 0 sumload
-xd2s outp outn d2o en ibd vdd 0 d2s
-xsf d2o rfout en ibs vdd 0 sf
-rload rfout 0 50
-* VGA stand-in
-ivgap outp 0 dc {nu*50u}
-ivgan outn 0 dc {nu*50u}
-cvgap outp 0 0.2p
-cvgan outn 0 0.2p
+rs rfin 0 50
+rl rfout 0 50
+xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
+.include pins.inc
 * loop break: force the amplifier output through 1 F
-cbrk xdut.eo brk 1
+cbrk xdut.xload.eo brk 1
 vbrk brk 0 dc 0 ac 1
-* return path killed only in the second run
-ckillp outp 0 {ckill}
-ckilln outn 0 {ckill}
+* return path: killed (1 F) only in the second run of each state
+ckillp xdut.sp 0 1e-18
+ckilln xdut.sn 0 1e-18
 
+.include ../build/decoder/states.inc
 .control
-op
-let vocm_v = (v(outp) + v(outn)) / 2
-let vsdp = v(vdd) - v(outp)
-let vsdn = v(vdd) - v(outn)
-let pload_vsd_v = vsdp
-if vsdn < vsdp
-  let pload_vsd_v = vsdn
+let vv = @vsup[dc]
+* results kept in the const plot (every one starts at -1 or a value that fails)
+let pm_deg = 1000
+let ugf_mhz = -1
+let dc_loop_gain_db = 1000
+let vocm_v = -1
+let vocm_err_mv = -1000
+let verr_abs = -1
+let pload_vsd_v = 1000
+let n = 0
+while n < 4
+  if n = 0
+    let sis = st_isign[0]
+    let sim = st_imag[0]
+    let sqs = st_qsign[0]
+    let sqm = st_qmag[0]
+  end
+  if n = 1
+    let sis = st_isign[8]
+    let sim = st_imag[8]
+    let sqs = st_qsign[8]
+    let sqm = st_qmag[8]
+  end
+  if n = 2
+    let sis = st_isign[16]
+    let sim = st_imag[16]
+    let sqs = st_qsign[16]
+    let sqm = st_qmag[16]
+  end
+  if n = 3
+    let sis = io_isign
+    let sim = io_imag
+    let sqs = io_qsign
+    let sqm = io_qmag
+  end
+  let x = sis * vv
+  alter visg dc = $&x
+  let x = sqs * vv
+  alter vqsg dc = $&x
+  let k = 0
+  while k < 6
+    let x = (floor(sim / 2^k) - 2 * floor(sim / 2^(k + 1))) * vv
+    alter vim$&k dc = $&x
+    let x = (floor(sqm / 2^k) - 2 * floor(sqm / 2^(k + 1))) * vv
+    alter vqm$&k dc = $&x
+    let k = k + 1
+  end
+  op
+  let cm = (v(xdut.sp) + v(xdut.sn)) / 2
+  let em = (cm - v(xdut.xload.vref)) * 1e3
+  let vsdp = v(vdd) - v(xdut.sp)
+  let vsdn = v(vdd) - v(xdut.sn)
+  if vsdp lt pload_vsd_v
+    let pload_vsd_v = vsdp
+  end
+  if vsdn lt pload_vsd_v
+    let pload_vsd_v = vsdn
+  end
+  if abs(em) gt verr_abs
+    let verr_abs = abs(em)
+    let vocm_err_mv = em
+    let vocm_v = cm
+  end
+  destroy
+  alter ckillp = 1e-18
+  alter ckilln = 1e-18
+  ac dec 20 1e4 1e10
+  let ylive = -i(vbrk)
+  set p1 = $curplot
+  alter ckillp = 1
+  alter ckilln = 1
+  ac dec 20 1e4 1e10
+  let ydead = -i(vbrk)
+  let tl = {$p1}.ylive / ydead - 1
+  let tdb = db(tl)
+  let tph = 180 / pi * cph(tl)
+  let ugf = -1
+  let phu = -1000
+  let g0 = 1000
+  meas ac ugf when tdb=0
+  meas ac phu find tph when tdb=0
+  meas ac g0 find tdb at=1e4
+  let pm = 180 + phu
+  let pm = pm - 360 * floor((pm + 180) / 360)
+  let um = ugf / 1e6
+  echo "pm_s$&n = $&pm"
+  echo "ugf_s$&n = $&um"
+  if ugf lt 0
+    * no unity crossing found: the row must not pass on a stale value
+    let pm = -1000
+  end
+  if pm lt pm_deg
+    let pm_deg = pm
+    let ugf_mhz = um
+  end
+  if g0 lt dc_loop_gain_db
+    let dc_loop_gain_db = g0
+  end
+  destroy
+  destroy
+  let n = n + 1
 end
-let vocm_err_mv = (vocm_v - v(xdut.vref)) * 1e3
-ac dec 40 1e4 1e10
-let ylive = -i(vbrk)
-alterparam ckill=1
-reset
-ac dec 40 1e4 1e10
-let ydead = -i(vbrk)
-let tl = ac1.ylive / ydead - 1
-let tdb = db(tl)
-let tph = 180 / pi * cph(tl)
-meas ac ugf when tdb=0
-meas ac phu find tph when tdb=0
-meas ac g0 find tdb at=1e4
-let pm_deg = 180 + phu
-let ugf_mhz = ugf / 1e6
+alter ckillp = 1e-18
+alter ckilln = 1e-18
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
-echo "dc_loop_gain_db = $&g0"
-echo "vocm_v = $&op1.vocm_v"
-echo "pload_vsd_v = $&op1.pload_vsd_v"
-echo "vocm_err_mv = $&op1.vocm_err_mv"
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
+echo "vocm_v = $&vocm_v"
+echo "vocm_err_mv = $&vocm_err_mv"
+echo "pload_vsd_v = $&pload_vsd_v"
 .endc
 .end
