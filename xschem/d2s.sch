@@ -124,14 +124,14 @@ C {lab_pin.sym} 2000 30 0 0 {name=l70 lab=gp}
 C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CCN model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -30 0 0 {name=l71 lab=inn}
 C {lab_pin.sym} 2200 30 0 0 {name=l72 lab=gn}
-T {RBP/RBN 3.4k (1u x 13u) to vbi: gate time constant RB x (CC + Cg) about 7 ns at typ, 8.5 ns with rppd and cmim both at wcs (budget 10 ns); high-pass corner about 23 MHz; 3.4k a side costs the summing node 0.08 dB at 3 GHz} 1940 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RBP w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RBP/RBN 3.0k (1u x 11.3u) to vbi: differential time constant RB x (CC + Cg) 6.4 ns at typ, 7.7 ns at slow_hot; common-mode (RB + 2 RBI)(CC + Cg) 7.9 ns at typ, 9.6 ns at slow_hot (budget 10 ns; 3.4k gave 10.7 ns there); high-pass corner about 25 MHz; time constants from scratch AC runs of the whole chain (not committed, four corners); 3.4k cost the summing node 0.11 dB at 3 GHz at slow_hot (signoff sim ac)} 1940 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 200 0 0 {name=RBP w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 170 0 0 {name=l73 lab=gp}
 C {lab_pin.sym} 2000 230 0 0 {name=l74 lab=vbi}
-C {sg13g2_pr/rppd.sym} 2200 200 0 0 {name=RBN w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 200 0 0 {name=RBN w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 170 0 0 {name=l75 lab=gn}
 C {lab_pin.sym} 2200 230 0 0 {name=l76 lab=vbi}
-T {RBI 0.48k (4u x 7.1u) from vdd: vbi = vdd - 0.1 V with 200 uA; vdd - 0.25 V (the summing node's level) left tail 1 at 0.24 V and cost 0.6 dB and 7 dB of CMRR at slow_hot, vdd - 0.05 V gained only 0.08 dB more (scratch AC runs, not committed). Low enough that the gates' common-mode time constant, (RB + 2 RBI)(CC + Cg), is about 9 ns. With en = 0 no current: vbi, gp and gn rest at vdd like the summing nodes, so CC holds no charge in power-down} 2340 -190 0 0 0.2 0.2 {}
+T {RBI 0.48k (4u x 7.1u) from vdd: vbi = vdd - 0.1 V with 200 uA; vdd - 0.25 V (the summing node's level) left tail 1 at 0.24 V and cost 0.6 dB and 7 dB of CMRR at slow_hot, vdd - 0.05 V gained only 0.08 dB more (scratch AC runs, not committed). Low enough that the gates' common-mode time constant, (RB + 2 RBI)(CC + Cg), stays under 10 ns (see RBP/RBN). With en = 0 no current: vbi, gp and gn rest at vdd like the summing nodes, so CC holds no charge in power-down} 2340 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RBI w=4e-6 l=7.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l78 lab=vbi}
