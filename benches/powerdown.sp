@@ -10,7 +10,8 @@
 * Prints idd_ua (mean vdd current over the window), slow_node_v (the sf's source node, the slowest
 * of the floating nodes, at the end of the run) and slow_node_dv_mv (its change over the window),
 * and the change over the window of the other floating nodes watched: dv_d2s_t2_mv, dv_load_tail_mv,
-* dv_vga_tail_mv, dv_vga_drain_mv (unit xu5_0 of the I VGA), dv_sf_foot_mv; idd_dv_pct is the
+* dv_sf_foot_mv (no node inside core is probed, so that the deck runs on the extracted core too; in
+* the 4 ms run below a VGA unit's tail and pair drain had settled within 2 us); idd_dv_pct is the
 * change of the current between the window's first and last tenth (50 us each), in percent of idd.
 * Not counted here: the decoder's own sleep current (the decoder is not routed yet; see pending).
 .include ../spice/phaser.sp
@@ -42,7 +43,7 @@ while k < 6
   alter vqm$&k dc = $&x
   let k = k + 1
 end
-save i(vsup) v(xdut.xsf.src) v(xdut.xsf.sfo) v(xdut.xd2s.t2) v(xdut.xload.tail) v(xdut.xcore.xvi.xu5_0.t) v(xdut.xcore.xvi.xu5_0.dp)
+save i(vsup) v(xdut.xsf.src) v(xdut.xsf.sfo) v(xdut.xd2s.t2) v(xdut.xload.tail)
 * coarse step after the en edge: at most 20 us
 tran 1u 2m 0 20u
 meas tran idd_avg avg i(vsup) from=1.5m to=2m
@@ -54,10 +55,6 @@ meas tran t2_a find v(xdut.xd2s.t2) at=1.5m
 meas tran t2_b find v(xdut.xd2s.t2) at=2m
 meas tran lt_a find v(xdut.xload.tail) at=1.5m
 meas tran lt_b find v(xdut.xload.tail) at=2m
-meas tran vt_a find v(xdut.xcore.xvi.xu5_0.t) at=1.5m
-meas tran vt_b find v(xdut.xcore.xvi.xu5_0.t) at=2m
-meas tran vd_a find v(xdut.xcore.xvi.xu5_0.dp) at=1.5m
-meas tran vd_b find v(xdut.xcore.xvi.xu5_0.dp) at=2m
 meas tran sf_a find v(xdut.xsf.sfo) at=1.5m
 meas tran sf_b find v(xdut.xsf.sfo) at=2m
 let idd_ua = -idd_avg * 1e6
@@ -66,8 +63,6 @@ let slow_node_v = src_b
 let slow_node_dv_mv = (src_b - src_a) * 1e3
 let dv_d2s_t2_mv = (t2_b - t2_a) * 1e3
 let dv_load_tail_mv = (lt_b - lt_a) * 1e3
-let dv_vga_tail_mv = (vt_b - vt_a) * 1e3
-let dv_vga_drain_mv = (vd_b - vd_a) * 1e3
 let dv_sf_foot_mv = (sf_b - sf_a) * 1e3
 echo "idd_ua = $&idd_ua"
 echo "idd_dv_pct = $&idd_dv_pct"
@@ -75,8 +70,6 @@ echo "slow_node_v = $&slow_node_v"
 echo "slow_node_dv_mv = $&slow_node_dv_mv"
 echo "dv_d2s_t2_mv = $&dv_d2s_t2_mv"
 echo "dv_load_tail_mv = $&dv_load_tail_mv"
-echo "dv_vga_tail_mv = $&dv_vga_tail_mv"
-echo "dv_vga_drain_mv = $&dv_vga_drain_mv"
 echo "dv_sf_foot_mv = $&dv_sf_foot_mv"
 .endc
 .end
