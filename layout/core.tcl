@@ -134,28 +134,33 @@ proc checkstubs {cell} {
 }
 
 # ---- vga_unit ----------------------------------------------------------------------------------
-# One 50 uA unit (xschem/vga_unit.sch), 15.5 x 12.5 um, drawn once. Bottom to top:
+# One 50 uA unit (xschem/vga_unit.sch), 12.5 x 12.5 um (15.5 um wide when every cascode had its own
+# diffusion), drawn once. Bottom to top:
 #   ptap rail (vss, M1) | row A: tail MT and steering switches MW, MWD, gates down |
-#   channel: M3 tracks at 7 heights | row B: pairs MP MN MDP MDN and the eight cascodes, gates up.
+#   channel: M3 tracks | row B: pairs MP MN MDP MDN and four strips of two cascodes, gates up.
 # Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
 # out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
 # vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are this
-# unit's own (design review V2). Each cascode drain on outp or outn has a via stack (M1 to M4) at
-# the gate-side end of its contact, 0.95 um into the 1.36 um strip, as near the gate band as the
-# gate's own pad allows; the array draws the M4 jogs from there to the summing rails (M5) that a
+# unit's own (design review V2). Each strip's shared drain on outp or outn has one via stack (M1 to
+# M4) at the gate-side end of its contact, 0.95 um into the 1.5 um strip, as near the gate band as
+# the gates' own pads allow; the array draws the M4 jog from there to the summing rails (M5) that a
 # mirrored row pair shares over its gate band. The dummy unit has the same devices, every terminal
 # on vss.
-set UW 15.5
+set UW 12.5
 set UH 12.5
 set YA 3.5      ;# top of row A's source/drain contacts
 set YB 10.0     ;# bottom of row B's
 # dp and ddp share a track height (their segments lie in the signal and the dummy half), and so do dn
-# and ddn: the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
+# and ddn (dn 1 um above dp): the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
 # filter like an active one (design review V1)
-set trk {vss t - s ds {dp ddp} {dn ddn} - - - - vdd}
+set trk {vss t - s ds - {dp ddp} - {dn ddn} - - vdd}
+set trkswap 0
 set YO [expr {$YB + 0.95}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
 proc ty {net} {
   global trk
+  # the mirrored variant (vga_unit_r) has dp and dn on each other's height, so that over a VGA both
+  # carry the same stubs
+  if {$::trkswap && $net in {dp ddp dn ddn}} { set net [dict get {dp dn ddp ddn dn dp ddn ddp} $net] }
   set i 0
   foreach t $trk { if {$net in $t} { return [expr {4.0 + 0.5 * $i}] }; incr i }
   error "no track $net"
@@ -164,7 +169,9 @@ proc ty {net} {
 mkdev nm_tail sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
 mkdev nm_sw   sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
 mkdev nm_pair sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
-mkdev nm_casc sg13_lv_nmos {w 1.5 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+# two cascodes on one diffusion strip with their drain shared (outer contact | gate | shared drain |
+# gate | outer contact); two gates, not joined, so that LVS sees two devices of 1.5/0.13 um each
+mkdev nm_cas2 sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 
 # a device's contacts: list of x (left to right) and the y of their centre; its gates' pads
 proc contacts {cell x0 y0 nf l} {
@@ -178,7 +185,8 @@ proc contacts {cell x0 y0 nf l} {
 }
 proc gatey {cell y0} {
   global term
-  return [expr {$y0 + [lindex [dict get $term $cell G] 0 1]}]
+  set g [expr {[dict exists $term $cell G] ? "G" : "G0"}]
+  return [expr {$y0 + [lindex [dict get $term $cell $g] 0 1]}]
 }
 # row A device (gates down): strips' tops at YA; nets of its contacts left to right
 proc rowA {cell inst xc w nf l nets gnet dummy} {
@@ -205,21 +213,22 @@ proc rowA {cell inst xc w nf l nets gnet dummy} {
     lappend ::ugates [list $gnet $xc down]
   }
 }
-# row B device (gates up): strips' bottoms at YB
-proc rowB {cell inst xc w l nets gnet dummy} {
+# row B device (gates up): strips' bottoms at YB; nf 1 (a signal or dummy pair device) or nf 2 (two
+# cascodes sharing their middle contact); gnets: one gate net per finger, left to right
+proc rowB {cell inst xc w nf l nets gnets dummy} {
   global YB UH
   global term
-  set cy [lindex [dict get $term $cell D] 0 1]
+  set cy [lindex [dict get $term $cell [expr {$nf == 1 ? "D" : "D0"}]] 0 1]
   set y0 [expr {$YB - $cy + ($w / 2.0 - 0.07)}]
   place $cell $inst $xc $y0
-  lassign [contacts $cell $xc $y0 1 $l] xs yc
+  lassign [contacts $cell $xc $y0 $nf $l] xs yc
   set yv [expr {$YB + 0.15}]
   foreach x $xs n $nets {
     # the dummy's row B lands on a second vss track, where the unit has ddn
     set yt [expr {$dummy ? [ty ddn] : ($n in {outp outn} ? 0 : [ty $n])}]
     set n [expr {$dummy ? "vss" : $n}]
     if {$n in {outp outn}} {
-      # via stack at the contact's gate-side end, up to an M4 pad; the array jogs on to the rail
+      # via stack on the shared drain, up to an M4 pad; the array jogs on to the rail
       set yo $::YO
       via 1 $x $yo
       stub $n $x [expr {$yo - 0.3}] [expr {$yo + 0.3}]
@@ -233,13 +242,19 @@ proc rowB {cell inst xc w l nets gnet dummy} {
     }
   }
   set yg [gatey $cell $y0]
-  if {$dummy} {
-    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] 12.3
-  } else {
-    rect metal1 [expr {$xc - 0.13}] [expr {$yg - 0.08}] [expr {$xc + 0.13}] [expr {$yg + 0.45}]
-    via 1 $xc [expr {$yg + 0.2}]
-    stub $gnet $xc [expr {$yg + 0.2}] $UH
-    lappend ::ugates [list $gnet $xc up]
+  set i 0
+  foreach g $gnets {
+    # gate i lies between contacts i and i+1
+    set gx [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
+    incr i
+    if {$dummy} {
+      rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] 12.3
+    } else {
+      rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] [expr {$yg + 0.45}]
+      via 1 $gx [expr {$yg + 0.2}]
+      stub $g $gx [expr {$yg + 0.2}] $UH
+      lappend ::ugates [list $g $gx up]
+    }
   }
 }
 # ptap rail along the bottom, full width
@@ -250,6 +265,7 @@ proc ptaprail {w} {
 }
 proc draw_unit {name dummy {rv 0}} {
   global UW UH trk
+  set ::trkswap $rv
   load $name -silent
   box values 0 0 0 0
   ptaprail $UW
@@ -257,27 +273,38 @@ proc draw_unit {name dummy {rv 0}} {
   rowA nm_sw   MW  1.6   1.5 2 0.13 {s t s} mag $dummy
   rowA nm_tail MT  6.57  2   8 0.5  {vss t vss t vss t vss t vss} ibn $dummy
   rowA nm_sw   MWD 11.5  1.5 2 0.13 {ds t ds} magb $dummy
-  # row B, left to right: signal half then dummy half. The signal half's drains go outp outn | outn
-  # outp, mirror-alike about the pair, so that inp's and inn's stubs each couple to outp as much as
-  # to outn (outp drains at the left and outn at the right fed 3.8 fF of the input lines through to
-  # the summing current and cost 0.9 deg of quadrature); each cascode's drain is its outer contact,
-  # so outp and outn stacks are 1.76 um apart rather than 1.25 (coupling of the two summing nodes).
-  # Variant rv 1 (vga_unit_r) puts outn outermost instead, the array alternates them pair by pair,
-  # so that ioutp and ioutn see the same neighbours (outp outermost alone made ioutp 7% the larger)
-  set i 0
+  # row B, left to right: signal half then dummy half. Each pair of cascodes that shares a drain net
+  # is one strip with that drain in the middle (MCa/MCd on outp, MCb/MCc on outn; the dummy cascodes
+  # MCDa/MCDd and MCDb/MCDc on vdd, paired as the signal ones, so that ddp and ddn reach both dummy
+  # strips as dp and dn reach both signal strips: with MCDa/MCDc paired, ddp was 1 fF below dp and the
+  # filter's quadrature moved with the state): one drain contact a net instead of two. The signal half is strip, MP, MN,
+  # strip; variant rv 0 (vga_unit) has the outp strip at the left, rv 1 (vga_unit_r) is its mirror
+  # image about the pair with outp and outn swapped, and the array alternates them pair by pair, so
+  # that each input line's stubs couple to outp as much as to outn over a VGA, and ioutp and ioutn
+  # see the same neighbours. The dummy half repeats the signal half's spacing (design review V1), 0.7 um
+  # further on, clear of the signal half's dp contact (dp and ddp on one track height). dp and dn
+  # both reach both strips, so their segments overlap: their tracks are 1 um apart (at 0.5 um they
+  # coupled by 1.7 fF, doubled dp's capacitance and cost 1.3 to 1.8 deg of core quadrature).
   set sig [expr {$rv ? {
-    MCc  nm_casc {outn dp}  qx   MCa  nm_casc {dp outp}  qs   MP   nm_pair {dp s}    inp
-    MN   nm_pair {s dn}     inn  MCd  nm_casc {outp dn}  qx   MCb  nm_casc {dn outn}  qs
+    MCcb nm_cas2 2 {dp outn dn}  {qx qs}  0.9
+    MP   nm_pair 1 {dp s}        inp      2.3
+    MN   nm_pair 1 {s dn}        inn      3.55
+    MCda nm_cas2 2 {dn outp dp}  {qx qs}  4.95
   } : {
-    MCa  nm_casc {outp dp}  qs   MCc  nm_casc {dp outn}  qx   MP   nm_pair {dp s}    inp
-    MN   nm_pair {s dn}     inn  MCb  nm_casc {outn dn}  qs   MCd  nm_casc {dn outp}  qx
+    MCad nm_cas2 2 {dp outp dn}  {qs qx}  0.9
+    MP   nm_pair 1 {dp s}        inp      2.3
+    MN   nm_pair 1 {s dn}        inn      3.55
+    MCbc nm_cas2 2 {dn outn dp}  {qs qx}  4.95
   }}]
-  foreach {inst cell nets g} [concat $sig {    MCDa nm_casc {vdd ddp}  qs   MCDc nm_casc {vdd ddp}  qx   MDP  nm_pair {ddp ds}   inp
-    MDN  nm_pair {ds ddn}   inn  MCDb nm_casc {ddn vdd}  qs   MCDd nm_casc {ddn vdd}  qx
-  }] {
-    set w [expr {$cell eq "nm_casc" ? 1.5 : 1.2}]
-    rowB $cell $inst [expr {0.75 + 1.25 * $i}] $w 0.13 $nets $g $dummy
-    incr i
+  set dum {
+    MCDad nm_cas2 2 {ddp vdd ddn} {qs qx}  7.25
+    MDP   nm_pair 1 {ddp ds}      inp      8.65
+    MDN   nm_pair 1 {ds ddn}      inn      9.9
+    MCDbc nm_cas2 2 {ddn vdd ddp} {qs qx}  11.3
+  }
+  foreach {inst cell nf nets g x} [concat $sig $dum] {
+    set w [expr {$cell eq "nm_cas2" ? 1.5 : 1.2}]
+    rowB $cell $inst $x $w $nf 0.13 $nets $g $dummy
   }
   # vss stub from the ptap rail to the vss track
   via 1 0.3 0.35
@@ -286,7 +313,7 @@ proc draw_unit {name dummy {rv 0}} {
   if {$dummy} {
     # row B's gates: one M1 bar on vss, down to the vss track
     rect metal1 0.17 12.04 [expr {$UW - 0.4}] 12.3
-    via 1 0.3 12.0
+    via 1 0.3 12.17 h v
     vwire metal2 0.3 [ty vss] 12.25
     via 2 0.3 [ty ddn] v h
     hwire metal3 [ty ddn] 0.17 [expr {$UW - 0.4}]
@@ -315,6 +342,9 @@ draw_unit vga_unit_r 0 1
 set uouts_r $uouts; set ugates_r $ugates
 lassign $keep ugates uouts
 draw_unit vga_dummy 1
+# the signal lines run to the last column's furthest signal gate stub
+set sigx 0
+foreach s [concat $ugates $ugates_r] { lassign $s net sx; if {$net in {inp inn}} { set sigx [expr {max($sigx, $sx)}] } }
 
 # ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
 # 8 rows x 16 columns of units in a ring of dummy units. The rows go in mirrored pairs, the lower
@@ -328,11 +358,11 @@ draw_unit vga_dummy 1
 # (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
 # the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
 # furthest behind its share, so that every bit spreads over its VGA's rows.
-# Summing rails: one M5 pair over each gate band, shared by the band's two rows, outp over the qs line
-# and outn over the qx line (1.5 um apart, over quiet lines rather than the signal lines), to M4
-# buses at the right. Each cascode drain's stack jogs on M4 from its pad across the band's edge to
-# its rail: the lower row's outp and the upper row's outn jogs are the short ones (3.55 um), the
-# others 5.05 um, so both nets carry the same wire.
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, over the qs and qx
+# lines (1.5 um apart, over quiet lines rather than the signal lines), to M4 buses at the right; outp
+# lies over qs in pairs 0 and 2 and over qx in pairs 1 and 3 (raily). Each shared drain's stack jogs
+# on M4 from its pad across the band's edge to its rail, one jog a net a unit; a column's two jogs of
+# one net meet on the rail, and the short (3.55 um) and long (5.05 um) ones fall to both nets alike.
 set NR 8
 set NC 16
 set rowvga {i i q q q q i i}
@@ -355,7 +385,13 @@ proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
 set blines {inp qs qx inn}
 set bandd {0.75 2.5 3.0 4.75}
 set raild {outp 2.0 outn 3.5}   ;# the summing rails, from the lower row's edge, over the gaps beside qs and qx
-proc raily {p net} { global UH raild; return [expr {[rowy [expr {2 * $p}]] + $UH + [dict get $raild $net]}] }
+# the rails' order alternates pair by pair (outp nearer the inp line in pairs 0 and 2, outn in pairs 1
+# and 3), so that over each VGA's two pairs every signal line couples to ioutp as much as to ioutn
+proc raily {p net} {
+  global UH raild
+  if {$p % 2} { set net [expr {$net eq "outp" ? "outn" : "outp"}] }
+  return [expr {[rowy [expr {2 * $p}]] + $UH + [dict get $raild $net]}]
+}
 set alines {ibn}
 foreach k {0 1 2 3 4 5} { lappend alines mag$k magb$k }
 proc bandy {p k} { global UH bandd; return [expr {[rowy [expr {2 * $p}]] + $UH + [lindex $bandd $k]}] }
@@ -479,7 +515,7 @@ proc draw_array {} {
       set net [lindex $blines $k]
       set ln [lnet $g $net]
       if {$net in {inp inn}} {
-        hwire metal3 $yy [dict get $lbus $ln] [expr {[colx [expr {$NC - 1}]] + 12.25}]
+        hwire metal3 $yy [dict get $lbus $ln] [expr {[colx [expr {$NC - 1}]] + $::sigx + 0.25}]
         via 3 [dict get $lbus $ln] $yy h v
       } else {
         hwire metal3 $yy [expr {[colx 0] + 0.5}] [dict get $rbus $ln]
@@ -790,7 +826,7 @@ proc draw_core {} {
   rect metal6 [expr {$X0 - 1}] [expr {$Y0 + 59}] [expr {$X0 + 1}] [expr {$Y0 + 61}]
   lab vcm metal6 $X0 [expr {$Y0 + 60}]
   # the two vga_ctrl cells below the control buses
-  set cx 325.0
+  set cx [expr {[dict get $rbus outn] + 33.0}]
   set en_y {}
   foreach v {i q} cy {-32.0 -62.0} {
     place vga_ctrl C$v $cx $cy
