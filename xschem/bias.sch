@@ -15,8 +15,9 @@ C {opin.sym} -400 -320 0 0 {name=p8 lab=ibn_s}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {bias: IBIAS (50 uA from the bench) into an NMOS diode, one NMOS leg into a PMOS diode, a PMOS mirror leg of 50 uA out of each ibn pin,} -400 -900 0 0 0.25 0.25 {}
-T {and VCM from a replica of the VGA slice stack: signal device diode-connected at unit density, on a copy of the on-switch and a resistor tail drop.} -400 -870 0 0 0.25 0.25 {}
-T {en = 0: ibias node to vss, PMOS mirror gate to vdd, replica switch off and vcm pulled to vss. No self-biased loop: no start-up.} -400 -840 0 0 0.25 0.25 {}
+T {and VCM from a replica of the VGA slice stack: signal device diode-connected at unit density, on a copy of the on-switch and a resistor tail drop,} -400 -870 0 0 0.25 0.25 {}
+T {placed so that the unit tail node and the signal pair's Vds each clear their floor by at least 3 sigma of their mismatch spread at slow_cold (design review V7).} -400 -840 0 0 0.25 0.25 {}
+T {en = 0: ibias node to vss, PMOS mirror gate to vdd, replica switch off and vcm pulled to vss. No self-biased loop: no start-up.} -400 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Ienp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -28,36 +29,36 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=en_b}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN0 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN0 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
-T {IBIAS diode 4/2 um: strong inversion and long L, so that the legs copy 50 uA within 2% at a drain of 0.75 V} 840 40 0 0 0.15 0.15 {}
+T {IBIAS diode 8/4 um: strong inversion and long L, so that the legs copy 50 uA within 2% at a drain of 0.75 V; 8/4 rather than 4/2 halves the legs' current mismatch (VCM spread 4.2 to 2.1 mV sigma at slow_cold)} 840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNpd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=en_b}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
 T {en = 0: NMOS mirror gate to vss} 1240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN1 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN1 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
-T {1:1 leg, 50 uA into the PMOS diode} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1:1 leg, 50 uA into the PMOS diode (8/4 um, as MN0)} 1640 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=pgv}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
-T {1:1 leg, 50 uA into the low-density PMOS diode of the VCM feed} 2040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP0v l=0.5u w=128u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2:1 leg, 100 uA into the low-density PMOS diode of the VCM feed: twice the current slews the feed gate twice as fast at wake-up} 2040 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP0v l=0.5u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=pgv}
 C {lab_pin.sym} 2420 30 0 0 {name=l27 lab=pgv}
 C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=vdd}
-T {PMOS diode of the VCM feed, 128/0.5 um a 50 uA: Vdsat about 0.09 V, vcm sits 0.13 V below vdd at slow_cold} 2440 40 0 0 0.15 0.15 {}
+T {PMOS diode of the VCM feed, 256/0.5 um at 100 uA (128/0.5 um a 50 uA, weak inversion): the feed works down to about 0.09 V below vdd, where vcm sits at slow_cold} 2440 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPpuv l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=en}
@@ -106,28 +107,28 @@ C {lab_pin.sym} 2380 250 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 2420 280 0 0 {name=l59 lab=ibn_s}
 C {lab_pin.sym} 2420 250 0 0 {name=l60 lab=vdd}
 T {50 uA out of ibn_s (1:1)} 2440 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 250 0 0 {name=MPV l=0.5u w=1024u ng=128 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 250 0 0 {name=MPV l=0.5u w=1536u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 220 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2780 250 0 0 {name=l62 lab=pgv}
 C {lab_pin.sym} 2820 280 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 2820 250 0 0 {name=l64 lab=vdd}
-T {replica feed, 8 x 50 uA (128/0.5 um each)} 2840 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MRS l=0.13u w=19.2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica feed, 12 x 50 uA (128/0.5 um each), 6:1 to MP0v: 600 uA lowers the VCM output impedance to 0.50-0.66 kohm (tau 5.0-6.6 ns with 10 pF); about 505 uA at slow_cold, where the feed is near triode} 2840 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MRS l=0.13u w=28.8u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=vcm}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=vcm}
 C {lab_pin.sym} 20 530 0 0 {name=l67 lab=rs}
 C {lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
-T {replica signal device: 8 x 2 fingers of the VGA 1.2/0.13 um unit device, 25 uA a finger (unit density), diode-connected} 40 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MRW l=0.13u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica signal device: 12 x 2 fingers of the VGA 1.2/0.13 um unit device, 25 uA a finger (unit density), diode-connected} 40 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MRW l=0.13u w=36u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l69 lab=rs}
 C {lab_pin.sym} 380 500 0 0 {name=l70 lab=en}
 C {lab_pin.sym} 420 530 0 0 {name=l71 lab=rt}
 C {lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
-T {copy of the on steering switch (3/0.13 um a unit), gate en: replica off when en = 0} 440 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=2e-6 l=4.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {copy of the on steering switch (12 x 3/0.13 um, one a unit), gate en: replica off when en = 0} 440 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=6.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l73 lab=rt}
 C {lab_pin.sym} 800 530 0 0 {name=l74 lab=vss}
-T {tail drop: about 0.24 V at 400 uA (rppd 2 um x 4.4 um, about 600 ohm); 25 mV above the VGA tail target because the real signal device works at Vds 0.2-0.3 V (lower drain, higher Vgs than the diode)} 840 540 0 0 0.15 0.15 {}
+T {tail drop: rppd 4 um x 6.75 um (about 450 ohm), 0.25-0.27 V over the corners. Placed for slow_cold, the tightest corner: there the tail and the pair share about 49 mV above their floors (0.20 V, 0.10 V), and this drop leaves the unit tail 18 mV (3.4 sigma of 5.7 mV) and the pair 31 mV (mean 25 mV, 3.2 sigma of 7.8 mV); the tail sits 20-25 mV below the drop, since the real signal device works at Vds 0.2-0.3 V. 4 um wide for a 0.5% match.} 840 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVpd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l75 lab=vcm}
 C {lab_pin.sym} 1180 500 0 0 {name=l76 lab=en_b}
