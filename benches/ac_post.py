@@ -3,14 +3,26 @@
 
 Reads what benches/ac.sp wrote in its run folder ($SIGNOFF_DIR, else the current folder):
 ac_states.txt (64 states x 5 frequencies), ac_mute.txt (mute), ac_zsum.txt (summing-node
-impedance at 3.0 GHz). Prints "name = number" lines and writes ac_table.txt, the 64-state table.
+impedance at 3.0 GHz, states 0 to 16), ac_op.raw and ac_op_state.txt (the operating point at the
+45-degree state, every node, and the state's signs and magnitudes). Prints "name = number" lines
+and writes ac_table.txt, the 64-state table.
 
 Definitions (specification, "The IP"; design review R1):
   phase error e(n, f) = wrap(arg S21(n, f) - arg S21(0, f) - 5.625 deg * n), wrapped to (-180, 180];
   its mean over the 64 states is removed at each frequency, the rms is taken over the states, and
   the worst frequency is printed. Gain error likewise on 20 log10 |S21|. Mean S21 is the mean
   magnitude over the states at 3.0 GHz.
-Exits non-zero when a file is missing or holds other than 64 states x 5 frequencies.
+Headroom (design review R6 and V7), at the 45-degree state, for each unit's conducting pair (the
+signal pair when the unit's magnitude bit is on, the dummy pair when it is parked):
+  tail: tail node t less its 0.20 V floor (unit source Vdsat <= 0.12 V plus the steering switch);
+  pair: min(drain) - common source of the conducting pair less 0.10 V (Vdsat at unit density);
+  casc: the smaller Vds of the two conducting cascodes (to the summing nodes, or to vdd for the
+        dummy pair) less 0.10 V.
+  headroom_*_v is the worst over ROW_UNITS (bits 0, 3 and 5 of both VGAs: a unit with mismatch of
+  its own, each, in every sample); headroom_*_all_v the worst over all 126 units; headroom_*_sd_mv
+  the spread (standard deviation) over the units whose signal pair conducts (bits 0, 1, 2, 5: 78
+  units), which in a mismatch sample is the within-chip mismatch spread.
+Exits non-zero when a file is missing, holds other than the expected states, or lacks a node.
 """
 import math
 import os
@@ -20,6 +32,12 @@ import numpy as np
 
 FREQS = np.array([2.8e9, 2.9e9, 3.0e9, 3.1e9, 3.2e9])
 LSB_DEG = 360.0 / 64
+ZSUM_STATES = 17                      # states 0..16: every (|wI|, |wQ|) pair of the 64 states
+TAIL_FLOOR, PAIR_FLOOR, CASC_FLOOR = 0.20, 0.10, 0.10
+BITS = 6
+ROW_UNITS = [("xvi", "xu0_0"), ("xvi", "xu3_0"), ("xvi", "xu5_0"),
+             ("xvq", "xu0_0"), ("xvq", "xu3_0"), ("xvq", "xu5_0")]
+ALL_UNITS = [(vga, f"xu{b}_{j}") for vga in ("xvi", "xvq") for b in range(BITS) for j in range(2 ** b)]
 
 
 def wrap(deg):
@@ -57,6 +75,72 @@ def read(path):
     return out
 
 
+def read_raw(path):
+    """ASCII raw file of one operating point (ngspice 'write' with filetype=ascii): name -> value."""
+    if not os.path.exists(path):
+        sys.exit(f"ac_post: {path} missing")
+    lines = open(path).read().split("\n")
+    try:
+        i, j = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        sys.exit(f"ac_post: {path}: no Variables or Values section")
+    names = [ln.split("\t")[2] for ln in lines[i + 1:j]]
+    vals = [ln.split() for ln in lines[j + 1:] if ln.strip()]
+    if len(vals) != len(names):
+        sys.exit(f"ac_post: {path}: {len(vals)} values for {len(names)} variables (one point expected)")
+    out = {}
+    for name, v in zip(names, vals):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        out[name] = float(v[-1])
+    return out
+
+
+def read_state(path):
+    if not os.path.exists(path):
+        sys.exit(f"ac_post: {path} missing")
+    st = {}
+    for line in open(path):
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            st[words[0]] = float(words[2])
+    for key in ("op_isign", "op_imag", "op_qsign", "op_qmag", "op_vdd"):
+        if key not in st:
+            sys.exit(f"ac_post: {path}: no {key}")
+    return st
+
+
+def headroom(folder):
+    """Margins of each unit at the 45-degree state: {(vga, unit): (tail, pair, casc, signal_pair_on)}."""
+    op = read_raw(os.path.join(folder, "ac_op.raw"))
+    st = read_state(os.path.join(folder, "ac_op_state.txt"))
+
+    def v(node):
+        if node not in op:
+            sys.exit(f"ac_post: ac_op.raw has no node {node}")
+        return op[node]
+
+    vsp, vsn, vdd = v("xdut.sp"), v("xdut.sn"), v("vdd")
+    out = {}
+    for vga, unit in ALL_UNITS:
+        mag = int(round(st["op_imag" if vga == "xvi" else "op_qmag"]))
+        sign = int(round(st["op_isign" if vga == "xvi" else "op_qsign"]))
+        bit = int(unit[2:unit.index("_")])
+        on = (mag >> bit) & 1 == 1
+        pre = f"xdut.xcore.{vga}.{unit}."
+        t = v(pre + "t")
+        if on:
+            dp, dn, src = v(pre + "dp"), v(pre + "dn"), v(pre + "s")
+            # sign 0: dp to outp (sp), dn to outn (sn); sign 1 crossed
+            tops = (vsp, vsn) if sign == 0 else (vsn, vsp)
+        else:
+            dp, dn, src = v(pre + "ddp"), v(pre + "ddn"), v(pre + "ds")
+            tops = (vdd, vdd)
+        out[(vga, unit)] = (t - TAIL_FLOOR, min(dp, dn) - src - PAIR_FLOOR,
+                            min(tops[0] - dp, tops[1] - dn) - CASC_FLOOR, on)
+    return out
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     st = read(os.path.join(folder, "ac_states.txt"))
@@ -85,8 +169,8 @@ def main():
     mute_below = min(20 * math.log10(abs(s21[:, k]).mean() / abs(mu["s21"][k])) for k in range(len(FREQS)))
 
     z = read(os.path.join(folder, "ac_zsum.txt"))
-    if len(z["zsum"]) != n_states:
-        sys.exit(f"ac_post: ac_zsum.txt holds {len(z['zsum'])} rows, not {n_states}")
+    if len(z["zsum"]) != ZSUM_STATES or not (np.rint(z["st"].real) == np.arange(ZSUM_STATES)).all():
+        sys.exit(f"ac_post: ac_zsum.txt holds {len(z['zsum'])} rows, not states 0..{ZSUM_STATES - 1}")
     zmag = 20 * np.log10(abs(z["zsum"]))
     zarg = np.degrees(np.angle(z["zsum"]))
 
@@ -95,6 +179,11 @@ def main():
     vsum = st["vsum"].reshape(n_states, len(FREQS))[0, i3]
     vd2s = st["vd2s"].reshape(n_states, len(FREQS))[0, i3]
     vout = s21[0, i3] / 2
+
+    hr = headroom(folder)
+    rows = np.array([hr[u][:3] for u in ROW_UNITS])
+    every = np.array([hr[u][:3] for u in ALL_UNITS])
+    active = np.array([hr[u][:3] for u in ALL_UNITS if hr[u][3]])
 
     figures = {
         "phase_err_rms_deg": prms.max(),
@@ -109,6 +198,16 @@ def main():
         "gain_sf_db": 20 * math.log10(abs(vout / vd2s)),
         "zsum_spread_db": zmag.max() - zmag.min(),
         "zsum_spread_deg": wrap(zarg - zarg[0]).max() - wrap(zarg - zarg[0]).min(),
+        "tail_v": rows[:, 0].min() + TAIL_FLOOR,
+        "headroom_tail_v": rows[:, 0].min(),
+        "headroom_pair_v": rows[:, 1].min(),
+        "headroom_casc_v": rows[:, 2].min(),
+        "headroom_tail_all_v": every[:, 0].min(),
+        "headroom_pair_all_v": every[:, 1].min(),
+        "headroom_casc_all_v": every[:, 2].min(),
+        "headroom_tail_sd_mv": 1e3 * active[:, 0].std(ddof=1),
+        "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
+        "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
