@@ -112,7 +112,7 @@ C {lab_pin.sym} 2820 220 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2780 250 0 0 {name=l62 lab=pgv}
 C {lab_pin.sym} 2820 280 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 2820 250 0 0 {name=l64 lab=vdd}
-T {replica feed, 12 x 50 uA (128/0.5 um each), 6:1 to MP0v: 600 uA lowers the VCM output impedance to 0.50-0.66 kohm (tau 5.0-6.6 ns with 10 pF); about 505 uA at slow_cold, where the feed is near triode} 2840 290 0 0 0.15 0.15 {}
+T {replica feed, 12 x 50 uA (128/0.5 um each), 6:1 to MP0v: 600 uA lowers the VCM output impedance from 0.85-0.91 to 0.49-0.62 kohm (tau 5.0-6.4 ns with the 9-11 pF decoupling over the corners); about 505 uA at slow_cold, where the feed is near triode} 2840 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MRS l=0.13u w=28.8u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l65 lab=vcm}
 C {lab_pin.sym} -20 500 0 0 {name=l66 lab=vcm}
@@ -125,10 +125,14 @@ C {lab_pin.sym} 380 500 0 0 {name=l70 lab=en}
 C {lab_pin.sym} 420 530 0 0 {name=l71 lab=rt}
 C {lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
 T {copy of the on steering switch (12 x 3/0.13 um, one a unit), gate en: replica off when en = 0} 440 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=6.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 470 0 0 {name=l73 lab=rt}
-C {lab_pin.sym} 800 530 0 0 {name=l74 lab=vss}
-T {tail drop: rppd 4 um x 6.75 um (about 450 ohm), 0.25-0.27 V over the corners. Placed for slow_cold, the tightest corner: there the tail and the pair share about 49 mV above their floors (0.20 V, 0.10 V), and this drop leaves the unit tail 18 mV (3.4 sigma of 5.7 mV) and the pair 31 mV (mean 25 mV, 3.2 sigma of 7.8 mV); the tail sits 20-25 mV below the drop, since the real signal device works at Vds 0.2-0.3 V. 4 um wide for a 0.5% match.} 840 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 530 0 0 {name=l74 lab=rth}
+T {tail drop, rppd part: 4 x 4 um (about 280 ohm, +170 ppm/K), in series with RH} 840 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=RH w=10.5e-6 l=0.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 470 0 0 {name=l79 lab=rth}
+C {lab_pin.sym} 1600 530 0 0 {name=l80 lab=vss}
+T {tail drop, rhigh part: 10.5 x 0.96 um (about 140 ohm, -2300 ppm/K). RT + RH drop 0.22-0.25 V over the corners. The mix cancels the drift of the tail margin between slow_cold and slow_hot (one tail drop of rppd alone gave 18 mV at slow_cold and 32 mV at slow_hot, and at slow_hot the pair Vds it took cost 0.47 dB of mean S21). The drop is placed for the tightest corner: at slow_cold the tail and the pair share about 48 mV above their floors (0.20 V, 0.10 V); this leaves the unit tail 19 mV (3.4 sigma of 5.6 mV) and the pair 29 mV (3.9 sigma of 7.5 mV), and 19-21 mV of tail at slow_hot and fast_hot (3.2-3.6 sigma); the tail sits 25-40 mV below the drop, since the real signal device works at Vds 0.2-0.3 V.} 1640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVpd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l75 lab=vcm}
 C {lab_pin.sym} 1180 500 0 0 {name=l76 lab=en_b}
