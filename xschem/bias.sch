@@ -132,7 +132,7 @@ T {tail drop, rppd part: 4 x 4 um (about 280 ohm, +170 ppm/K), in series with RH
 C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=RH w=10.5e-6 l=0.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 470 0 0 {name=l79 lab=rth}
 C {lab_pin.sym} 1600 530 0 0 {name=l80 lab=vss}
-T {tail drop, rhigh part: 10.5 x 0.96 um (about 140 ohm, -2300 ppm/K). RT + RH drop 0.22-0.25 V over the corners. The mix cancels the drift of the tail margin between slow_cold and slow_hot (one tail drop of rppd alone gave 18 mV at slow_cold and 32 mV at slow_hot, and at slow_hot the pair Vds it took cost 0.47 dB of mean S21). The drop is placed for the tightest corner: at slow_cold the tail and the pair share about 48 mV above their floors (0.20 V, 0.10 V); this leaves the unit tail 19 mV (3.4 sigma of 5.6 mV) and the pair 29 mV (3.9 sigma of 7.5 mV), and 19-21 mV of tail at slow_hot and fast_hot (3.2-3.6 sigma); the tail sits 25-40 mV below the drop, since the real signal device works at Vds 0.2-0.3 V.} 1640 540 0 0 0.15 0.15 {}
+T {tail drop, rhigh part: 10.5 x 0.96 um (about 140 ohm, -2300 ppm/K). RT + RH drop 0.22-0.25 V over the corners. The mix cancels the drift of the tail margin between slow_cold and slow_hot (one tail drop of rppd alone gave 18 mV at slow_cold and 32 mV at slow_hot, and at slow_hot the pair Vds it took cost 0.47 dB of mean S21). The drop is placed for the tightest corner: at slow_cold the tail and the pair share about 48 mV above their floors (0.20 V, 0.10 V); this leaves the unit tail 19 mV (3.5 sigma of 5.5 mV) and the pair 28.5 mV (3.6 sigma of 7.8 mV; sigma over the units of 8 fixed-seed samples of the ac bench), and 19-21 mV of tail at slow_hot and fast_hot (3.2-3.6 sigma in scratch DC runs); the tail sits 2-33 mV below the drop (fast_hot to slow_cold), since the real signal device works at Vds 0.2-0.3 V, below the replica's Vds = Vgs.} 1640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVpd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l75 lab=vcm}
 C {lab_pin.sym} 1180 500 0 0 {name=l76 lab=en_b}
