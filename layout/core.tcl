@@ -139,9 +139,7 @@ proc checkstubs {cell} {
 #   ptap rail (vss, M1) | row A: tail MT and steering switches MW, MWD, gates down |
 #   channel: M3 tracks | row B: pairs MP MN MDP MDN and four strips of two cascodes, gates up.
 # Source and drain stubs (M2) run from row A up and from row B down to their track; gate stubs run
-# out of the cell, down (ibn, mag, magb) or up (inp, inn), to the array's lines; the cascodes' gate
-# stubs end on the row's qs and qx lines (M3, drawn by the array) inside the cell, above the strips'
-# gate pads. The tracks
+# out of the cell, down (ibn, mag, magb) or up (inp, inn, qs, qx), to the array's lines. The tracks
 # vdd and vss run the full width and join across a row; t, s, ds, dp, dn, ddp and ddn are this
 # unit's own (design review V2). Each strip's shared drain on outp or outn has one via stack (M1 to
 # M4) at the gate-side end of its contact, 0.95 um into the 1.5 um strip, as near the gate band as
@@ -158,17 +156,6 @@ set YB 10.0     ;# bottom of row B's
 set trk {vss t - s ds - {dp ddp} - {dn ddn} - - vdd}
 set trkswap 0
 set YO [expr {$YB + 0.95}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
-# the cascode gates' row lines (M3, drawn by the array over the whole row) above the strips' gate
-# pads, inside the unit, so that the gate band holds only the signal lines: one 0.5 um over the gate
-# vias, the other 0.5 um above it, nearer the band. Which is nearer alternates with the variant (qx in
-# vga_unit, qs in vga_unit_r), so that each signal line couples to qs as much as to qx over a VGA
-# (with qx always nearer, inp coupled 28 fF to qx and 5 fF to qs, inn 25 and 8 fF; alternated, 18
-# and 15 fF each)
-proc qy {net rv} {
-  global YB
-  if {$rv} { set net [dict get {qs qx qx qs} $net] }
-  return [expr {$YB + ($net eq "qs" ? 1.65 : 2.15)}]
-}
 proc ty {net} {
   global trk
   # the mirrored variant (vga_unit_r) has dp and dn on each other's height, so that over a VGA both
@@ -245,8 +232,8 @@ proc rowB {cell inst xc w nf l nets gnets dummy} {
       set yo $::YO
       via 1 $x $yo
       stub $n $x [expr {$yo - 0.3}] [expr {$yo + 0.3}]
-      via 2 $x $yo v v; via 3 $x $yo v v
-      vwire metal3 $x [expr {$yo - 0.3}] [expr {$yo + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d), upright: clear of the qs line
+      via 2 $x $yo v h; via 3 $x $yo h v
+      hwire metal3 $yo [expr {$x - 0.3}] [expr {$x + 0.3}]   ;# M2 and M3 pads of 0.156 um2 (M2.d, M3.d)
       lappend ::uouts [list $n $x $yo]
     } else {
       via 1 $x $yv
@@ -265,17 +252,8 @@ proc rowB {cell inst xc w nf l nets gnets dummy} {
     } else {
       rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] [expr {$yg + 0.45}]
       via 1 $gx [expr {$yg + 0.2}]
-      if {$g in {qs qx}} {
-        # a cascode gate: up to its row line (M3) just above the strips, drawn by the array
-        set yq [qy $g $::trkswap]
-        # the stub is the via's M2 (its end 0.05 past the cut), clear of the drain stack's M2 below
-        stub $g $gx [expr {$yg + 0.2 - 0.35}] [expr {max($yq + 0.3, $yg + 0.55)}]
-        rect via2 [expr {$gx - 0.1}] [expr {$yq - 0.1}] [expr {$gx + 0.1}] [expr {$yq + 0.1}]
-        pad metal3 $gx $yq h
-      } else {
-        stub $g $gx [expr {$yg + 0.2}] $UH
-        lappend ::ugates [list $g $gx up]
-      }
+      stub $g $gx [expr {$yg + 0.2}] $UH
+      lappend ::ugates [list $g $gx up]
     }
   }
 }
@@ -370,9 +348,8 @@ foreach s [concat $ugates $ugates_r] { lassign $s net sx; if {$net in {inp inn}}
 
 # ---- vga_array: both VGAs as one common-centroid array of vga_unit ------------------------------
 # 8 rows x 16 columns of units in a ring of dummy units. The rows go in mirrored pairs, the lower
-# row upright and the upper one upside down, so that both rows' gate sides face one band of two
-# M3 lines that they share (the inp line and the inn line, 4 um apart; each row's qs and qx lines
-# lie inside its units),
+# row upright and the upper one upside down, so that both rows' gate sides face one band of four
+# M3 lines that they share (inp line, qs, qx, inn line; the two signal lines outermost),
 # and each row's control side faces its own 13 lines (ibn, mag<k>, magb<k>; 0.5 um pitch). Pairs by
 # VGA from the bottom: I Q Q I, so that no I line runs beside a Q line in the array, each VGA has
 # two bands of 32 cells, and both VGAs' rows are centred on the array's centre. A gate pin's M2
@@ -381,12 +358,14 @@ foreach s [concat $ugates $ugates_r] { lassign $s net sx; if {$net in {inp inn}}
 # (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
 # the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
 # furthest behind its share, so that every bit spreads over its VGA's rows.
-# Summing rails: one M5 pair over each gate band, shared by the band's two rows, 3 um apart between
-# the signal lines (0.5 um from each; at 1.5 um apart the rails coupled ioutp to ioutn by 55 fF, at
-# 3 um by 35 fF), to M4 buses at the right; outp lies nearer the inp line in pairs 0 and 2 and nearer
-# the inn line in pairs 1 and 3 (raily). Each shared drain's stack jogs on M4 from its pad across the
-# band's edge to its rail, one jog a net a unit; a column's two jogs of one net meet on the rail, and
-# the short (2.8 um) and long (5.8 um) ones fall to both nets alike.
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, 3 um apart: 0.5 um
+# inside the signal lines, 1.25 um outside qs and qx (1.5 um apart over the gaps beside qs and qx, the
+# rails coupled ioutp to ioutn by 55 fF; 3 um apart, by 34 fF), to M4 buses at the right; outp lies
+# nearer the inp line in pairs 0 and 2 and nearer the inn line in pairs 1 and 3 (raily). Each shared
+# drain's stack jogs on M4 from its pad across the band's edge to its rail, one jog a net a unit; a
+# column's two jogs of one net meet on the rail, and the short (2.8 um) and long (5.8 um) ones fall
+# to both nets alike. qs and qx stay in the band: drawn as row lines inside the units instead, they
+# left the summing node as it is and raised the core's quadrature error from 0.34-0.48 to 0.37-0.53 deg.
 set NR 8
 set NC 16
 set rowvga {i i q q q q i i}
@@ -404,10 +383,10 @@ proc rowy {r} {
   return [expr {$YC + $PP * ($r / 2) + ($r % 2) * (2 * $UH + $SB)}]
 }
 proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
-# gate band, from the lower row's edge: the inp line and the inn line, 4 um apart; both rows' stubs
-# reach both lines
-set blines {inp inn}
-set bandd {0.75 4.75}
+# gate band, from the lower row's edge: the inp line, qs, qx, the inn line (the signal lines 4 um
+# apart); both rows' stubs reach every line
+set blines {inp qs qx inn}
+set bandd {0.75 2.5 3.0 4.75}
 set raild {outp 1.25 outn 4.25}   ;# the summing rails, from the lower row's edge
 # the rails' order alternates pair by pair (outp nearer the inp line in pairs 0 and 2, outn in pairs 1
 # and 3), so that over each VGA's two pairs every signal line couples to ioutp as much as to ioutn
@@ -540,14 +519,9 @@ proc draw_array {} {
       hwire metal5 $yy [expr {[colx 0] + 0.2}] [expr {[dict get $rbus $net] + 0.25}] 0.26
       via 4 [dict get $rbus $net] $yy v h
     }
-    # the row's cascode gate lines (M3) inside its units, over the strips' gate pads, to their buses
-    # at the right; the pair's signal lines, with its lower row, to the gate buses at the left
-    foreach net {qs qx} {
-      set yy [expr {[rowy $r] + $f * [qy $net [expr {($r / 2) % 2}]]}]
-      hwire metal3 $yy [expr {[colx 0] + 0.3}] [dict get $rbus ${net}_$g]
-      via 3 [dict get $rbus ${net}_$g] $yy h v
-    }
-    foreach k [expr {$r % 2 ? {} : {0 1}}] {
+    # the row's qs and qx lines, and the pair's signal lines with its lower row: signal lines run to
+    # the left, qs and qx to the right
+    foreach k [expr {$r % 2 ? {} : {0 1 2 3}}] {
       set yy [bandy [expr {$r / 2}] $k]
       set net [lindex $blines $k]
       set ln [lnet $g $net]
@@ -844,7 +818,7 @@ proc draw_core {} {
   }
   # the gate buses, all over the same height
   set ylo [expr {min($Y0 - 76, [bandy 0 0]) - 0.5}]
-  set yhi [expr {max($Y0 + 73, [bandy 3 1]) + 0.5}]
+  set yhi [expr {max($Y0 + 73, [bandy 3 3]) + 0.5}]
   foreach net {ip in qp qn} { vwire metal4 [dict get $lbus $net] $ylo $yhi 0.3 }
   # ppf's vss (TopMetal2 over the decoupling block) to the array's left vss strap
   set vy [expr {$Y0 - 6.5}]
