@@ -358,13 +358,13 @@ foreach s [concat $ugates $ugates_r] { lassign $s net sx; if {$net in {inp inn}}
 # (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
 # the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
 # furthest behind its share, so that every bit spreads over its VGA's rows.
-# Summing rails: one M5 pair over each gate band, shared by the band's two rows, 3 um apart: 0.5 um
-# inside the signal lines, 1.25 um outside qs and qx (1.5 um apart over the gaps beside qs and qx, the
-# rails coupled ioutp to ioutn by 55 fF; 3 um apart, by 34 fF), to M4 buses at the right; outp lies
-# nearer the inp line in pairs 0 and 2 and nearer the inn line in pairs 1 and 3 (raily). Each shared
-# drain's stack jogs on M4 from its pad across the band's edge to its rail, one jog a net a unit; a
-# column's two jogs of one net meet on the rail, and the short (2.8 um) and long (5.8 um) ones fall
-# to both nets alike. qs and qx stay in the band: drawn as row lines inside the units instead, they
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, 5 um apart at the
+# band's edges, 0.25 um out from the units and 0.5 um outside the signal lines (1.5 um apart over the
+# gaps beside qs and qx, the rails coupled ioutp to ioutn by 55 fF; 3 um apart, by 34 fF; 5 um apart,
+# by 27 fF), to M4 buses at the right; outp lies by the inp line in pairs 0 and 2 and by the inn line
+# in pairs 1 and 3 (raily). Each shared drain's stack jogs on M4 from its pad across the band's edge
+# to its rail, one jog a net a unit; a column's two jogs of one net meet on the rail, and the short
+# (1.8 um) and long (6.8 um) ones fall to both nets alike. qs and qx stay in the band: drawn as row lines inside the units instead, they
 # left the summing node as it is and raised the core's quadrature error from 0.34-0.48 to 0.37-0.53 deg.
 set NR 8
 set NC 16
@@ -387,7 +387,7 @@ proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
 # apart); both rows' stubs reach every line
 set blines {inp qs qx inn}
 set bandd {0.75 2.5 3.0 4.75}
-set raild {outp 1.25 outn 4.25}   ;# the summing rails, from the lower row's edge
+set raild {outp 0.25 outn 5.25}   ;# the summing rails, from the lower row's edge
 # the rails' order alternates pair by pair (outp nearer the inp line in pairs 0 and 2, outn in pairs 1
 # and 3), so that over each VGA's two pairs every signal line couples to ioutp as much as to ioutn
 proc raily {p net} {
