@@ -358,11 +358,14 @@ foreach s [concat $ugates $ugates_r] { lassign $s net sx; if {$net in {inp inn}}
 # (r, c) <-> (7 - r, 15 - c), which keeps each VGA in its own rows; bit 0 is the VGA's cell nearest
 # the centre, its partner a dummy. Pairs are taken from the centre outwards and each goes to the bit
 # furthest behind its share, so that every bit spreads over its VGA's rows.
-# Summing rails: one M5 pair over each gate band, shared by the band's two rows, over the qs and qx
-# lines (1.5 um apart, over quiet lines rather than the signal lines), to M4 buses at the right; outp
-# lies over qs in pairs 0 and 2 and over qx in pairs 1 and 3 (raily). Each shared drain's stack jogs
-# on M4 from its pad across the band's edge to its rail, one jog a net a unit; a column's two jogs of
-# one net meet on the rail, and the short (3.55 um) and long (5.05 um) ones fall to both nets alike.
+# Summing rails: one M5 pair over each gate band, shared by the band's two rows, 5 um apart at the
+# band's edges, 0.25 um out from the units and 0.5 um outside the signal lines (1.5 um apart over the
+# gaps beside qs and qx, the rails coupled ioutp to ioutn by 55 fF; 3 um apart, by 34 fF; 5 um apart,
+# by 27 fF), to M4 buses at the right; outp lies by the inp line in pairs 0 and 2 and by the inn line
+# in pairs 1 and 3 (raily). Each shared drain's stack jogs on M4 from its pad across the band's edge
+# to its rail, one jog a net a unit; a column's two jogs of one net meet on the rail, and the short
+# (1.8 um) and long (6.8 um) ones fall to both nets alike. qs and qx stay in the band: drawn as row lines inside the units instead, they
+# left the summing node as it is and raised the core's quadrature error from 0.34-0.48 to 0.37-0.53 deg.
 set NR 8
 set NC 16
 set rowvga {i i q q q q i i}
@@ -384,7 +387,7 @@ proc colx {c} { global UW; return [expr {($c + 1) * $UW}] }
 # apart); both rows' stubs reach every line
 set blines {inp qs qx inn}
 set bandd {0.75 2.5 3.0 4.75}
-set raild {outp 2.0 outn 3.5}   ;# the summing rails, from the lower row's edge, over the gaps beside qs and qx
+set raild {outp 0.25 outn 5.25}   ;# the summing rails, from the lower row's edge
 # the rails' order alternates pair by pair (outp nearer the inp line in pairs 0 and 2, outn in pairs 1
 # and 3), so that over each VGA's two pairs every signal line couples to ioutp as much as to ioutn
 proc raily {p net} {
@@ -488,7 +491,15 @@ proc draw_array {} {
   foreach net {qs_i qx_i qs_q qx_q} { dict set rbus $net [expr {$x1 + 17.0 + 0.6 * $j}]; incr j }
   foreach g {i q} { foreach net $alines { dict set rbus ${net}_$g [expr {$x1 + 17.0 + 0.6 * $j}]; incr j } }
   foreach net {vss vdd} { vwire metal4 [dict get $lbus $net] $bl $bh 2.0 }
-  dict for {net bx} $rbus { vwire metal4 $bx $bl $bh [expr {$net in {vss vdd} ? 2.0 : ($net in {outp outn} ? 0.5 : 0.3)}] }
+  # the summing buses span only their rails (the lowest pair's to the highest pair's), so that fewer
+  # rows' lines pass under them; their ports sit at the top rail
+  set ry {}
+  foreach p {0 1 2 3} { foreach net {outp outn} { lappend ry [raily $p $net] } }
+  set ::outspan [list [expr {[tcl::mathfunc::min {*}$ry] - 0.25}] [expr {[tcl::mathfunc::max {*}$ry] + 0.25}]]
+  dict for {net bx} $rbus {
+    if {$net in {outp outn}} { vwire metal4 $bx {*}$::outspan 0.5; continue }
+    vwire metal4 $bx $bl $bh [expr {$net in {vss vdd} ? 2.0 : 0.3}]
+  }
   for {set r -1} {$r <= $NR} {incr r} {
     set f [flip $r]
     # vss and vdd tracks of the row (M3) out to both straps, three vias on each
@@ -858,15 +869,16 @@ proc draw_core {} {
   vwire metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.3}] [expr {[tcl::mathfunc::max {*}$en_y] + 0.3}] 0.3
   foreach yy $en_y { hwire metal3 $yy [expr {$ex - 0.25}] [expr {$cx + 0.3}]; via 3 $ex $yy h v }
   lab en metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.15}]
-  # rails: vdd and vss at the bottom of the right straps, ioutp and ioutn at the top of theirs
+  # rails: vdd and vss at the bottom of the right straps, ioutp and ioutn at the top of theirs (the top rail)
   foreach net {vdd vss} {
     set bx [dict get $rbus $net]
     lab $net metal4 $bx [expr {-62.0 + [cly $net] - 0.15}]
   }
   foreach net {outp outn} {
     set bx [dict get $rbus $net]
-    rect metal4 [expr {$bx - 1}] [expr {$bh - 1}] [expr {$bx + 1}] $bh
-    lab i$net metal4 $bx [expr {$bh - 0.5}]
+    set yt [lindex $::outspan 1]
+    rect metal4 [expr {$bx - 0.5}] [expr {$yt - 1}] [expr {$bx + 0.5}] $yt
+    lab i$net metal4 $bx [expr {$yt - 0.5}]
   }
   cellbox core
 }
