@@ -22,6 +22,10 @@ signal pair when the unit's magnitude bit is on, the dummy pair when it is parke
   its own, each, in every sample); headroom_*_all_v the worst over all 126 units; headroom_*_sd_mv
   the spread (standard deviation) over the units whose signal pair conducts (bits 0, 1, 2, 5: 78
   units), which in a mismatch sample is the within-chip mismatch spread.
+  On the extracted core (flat netlist) only the bit-0 unit of each VGA keeps its schematic net
+  names: the units of a higher bit are interchangeable in the layout-to-schematic match, so their
+  inner nets have layout names. There the rows read xu0_0 of both VGAs, the _all and _sd figures
+  are not printed, and headroom_units gives how many units were read (2 extracted, 126 schematic).
 Exits non-zero when a file is missing, holds other than the expected states, or lacks a node.
 """
 import math
@@ -38,6 +42,7 @@ BITS = 6
 ROW_UNITS = [("xvi", "xu0_0"), ("xvi", "xu3_0"), ("xvi", "xu5_0"),
              ("xvq", "xu0_0"), ("xvq", "xu3_0"), ("xvq", "xu5_0")]
 ALL_UNITS = [(vga, f"xu{b}_{j}") for vga in ("xvi", "xvq") for b in range(BITS) for j in range(2 ** b)]
+EXTRACTED_UNITS = [("xvi", "xu0_0"), ("xvq", "xu0_0")]   # the units the extraction names
 
 
 def wrap(deg):
@@ -111,7 +116,8 @@ def read_state(path):
 
 
 def headroom(folder):
-    """Margins of each unit at the 45-degree state: {(vga, unit): (tail, pair, casc, signal_pair_on)}."""
+    """Margins of each unit at the 45-degree state: {(vga, unit): (tail, pair, casc, signal_pair_on)},
+    and whether the netlist is the flat extracted core."""
     op = read_raw(os.path.join(folder, "ac_op.raw"))
     st = read_state(os.path.join(folder, "ac_op_state.txt"))
 
@@ -123,7 +129,7 @@ def headroom(folder):
     vsp, vsn, vdd = v("xdut.sp"), v("xdut.sn"), v("vdd")
     flat = "xdut.xcore.xvi_xu0_0_t" in op
     out = {}
-    for vga, unit in ALL_UNITS:
+    for vga, unit in (EXTRACTED_UNITS if flat else ALL_UNITS):
         mag = int(round(st["op_imag" if vga == "xvi" else "op_qmag"]))
         sign = int(round(st["op_isign" if vga == "xvi" else "op_qsign"]))
         bit = int(unit[2:unit.index("_")])
@@ -140,7 +146,7 @@ def headroom(folder):
             tops = (vdd, vdd)
         out[(vga, unit)] = (t - TAIL_FLOOR, min(dp, dn) - src - PAIR_FLOOR,
                             min(tops[0] - dp, tops[1] - dn) - CASC_FLOOR, on)
-    return out
+    return out, flat
 
 
 def main():
@@ -182,10 +188,11 @@ def main():
     vd2s = st["vd2s"].reshape(n_states, len(FREQS))[0, i3]
     vout = s21[0, i3] / 2
 
-    hr = headroom(folder)
-    rows = np.array([hr[u][:3] for u in ROW_UNITS])
-    every = np.array([hr[u][:3] for u in ALL_UNITS])
-    active = np.array([hr[u][:3] for u in ALL_UNITS if hr[u][3]])
+    hr, flat = headroom(folder)
+    rows = np.array([hr[u][:3] for u in (EXTRACTED_UNITS if flat else ROW_UNITS)])
+    if not flat:
+        every = np.array([hr[u][:3] for u in ALL_UNITS])
+        active = np.array([hr[u][:3] for u in ALL_UNITS if hr[u][3]])
 
     figures = {
         "phase_err_rms_deg": prms.max(),
@@ -204,13 +211,17 @@ def main():
         "headroom_tail_v": rows[:, 0].min(),
         "headroom_pair_v": rows[:, 1].min(),
         "headroom_casc_v": rows[:, 2].min(),
-        "headroom_tail_all_v": every[:, 0].min(),
-        "headroom_pair_all_v": every[:, 1].min(),
-        "headroom_casc_all_v": every[:, 2].min(),
-        "headroom_tail_sd_mv": 1e3 * active[:, 0].std(ddof=1),
-        "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
-        "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
+        "headroom_units": len(rows),
     }
+    if not flat:
+        figures.update({
+            "headroom_tail_all_v": every[:, 0].min(),
+            "headroom_pair_all_v": every[:, 1].min(),
+            "headroom_casc_all_v": every[:, 2].min(),
+            "headroom_tail_sd_mv": 1e3 * active[:, 0].std(ddof=1),
+            "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
+            "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
+        })
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -140,3 +140,79 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     9.2 min but settle_ns 127.7 and the settled gain 0.5 dB low (gear's numerical damping at 20
     points a period), not taken; then trapezoidal integration at reltol 1e-3, 9.1 min, settle_ns
     123.9 and the gain within 0.07 dB of the reltol 1e-4 run. Fix: the last, in benches/wakeup.sp.
+
+## Output side on the whole chain (V4, V5, V6)
+
+29. **The d2s output's DC followed the state (V4).** With the d2s DC-coupled to the summing
+    nodes, its output's DC spread over seven states was 57 to 201 mV in 8 mismatch samples at
+    typ (the new `d2s` bench on the first-cut d2s). Cause: VGA pair offsets flipped by the sign
+    bits reach a high-impedance stage-2 output. Fix: cmim coupling from the summing nodes with the
+    d2s's own input bias, and 4 kohm across the stage-2 mirror bounding its DC gain; spread below
+    1e-7 mV at every corner in every sample (`signoff sim ... d2s --corner C -j 1` at commit
+    073f291).
+30. **AC coupling cost gain.** A first try (input bias vdd - 0.25 V, 2 kohm across the mirror)
+    lost 1.1 dB of S21 at typ. Fix: bias at vdd - 0.1 V, which lifts tail 1 out of triode (+0.6
+    dB and +7.6 dB CMRR at slow_hot), and 4 kohm (0.33 dB cost).
+31. **d2s input's common-mode time constant 10.7 ns at slow_hot** (budget 10 ns) with 3.4 kohm
+    bias resistors. Fix: 3.0 kohm, 9.6 ns (a scratch AC run).
+32. **powerdown read low (V6).** It averaged at 1.5 to 2 us while the sf's source node settles
+    after about 25 us. Fix: a 2 ms transient with a 20 us largest step, averaged over its last
+    quarter; fast_hot 1.26 to 1.50 uA.
+33. **The d2s output floated in power-down.** Both output devices off, no DC path. Fix: the 4
+    kohm resistor ties it to the mirror node, which is pulled to vdd.
+34. **ngspice control-language traps.** `destroy` removes vectors made in an analysis plot, plot
+    names keep counting, and `alterparam` with `reset` re-parses the deck and drops pin states set
+    by `alter`. Fix: results kept in the const plot, `set p1 = $curplot`, `alter` on the values.
+
+## Margins and mismatch (V7)
+
+35. **VCM feed out of compliance at slow_cold.** VCM sat 0.115 V below vdd, so the PMOS feed gave
+    347 uA for 400 uA and the tail margin was 3 mV. Fix: a 600 uA replica with its drop placed at
+    slow_cold; attempts: a feed twice as wide (8.3 mV), then a 6.75 um rppd drop (met at
+    slow_cold, but at slow_hot the tail took 31.6 mV of the pair's Vds and S21 fell to -6.18 dB),
+    then rppd in series with rhigh (kept).
+36. **Tail margin drifted with temperature** (18 mV at slow_cold, 32 mV at slow_hot with rppd
+    alone). Cause: more feed current hot and rppd's positive temperature coefficient. Fix: rhigh
+    (negative coefficient) in series: 19 mV at both.
+37. **VCM wakes by slewing, not by its output impedance (open).** The feed gate (about 5 pF)
+    slews on the reference current, then 10 pF on the feed current; VCM is within 5 mV after
+    76 ns at typ (scratch run).
+38. **The ac bench solved every operating point from scratch.** Plain Newton failed each time and
+    gmin stepping ran 129 times a run. Fix: one AC analysis a state, the headroom operating point
+    once, `noopiter`; 5 min 14 s to 2 min 20 s at typ on the schematic core.
+39. **Headroom came from one unit**, while every unit has its own mismatch. Fix: the post script
+    takes the conducting pair of every unit from one operating point; the rows hold units
+    xu0_0, xu3_0 and xu5_0 of both VGAs.
+40. **Filter quadrature under mismatch 0.46 to 0.50 deg in one of 8 samples** at every corner
+    against the 0.3 deg budget line (open; the locked 1 deg row holds). The error is the same in
+    all five states: the filter's own R and C mismatch. Meeting 0.3 deg needs filter devices of
+    about 2.8 times the area, which changes the drawn ring.
+
+## Drawn core
+
+41. **Kit generator devices all landed at the origin.** Cause: the kit's `*_draw` procedures reset
+    the box to the edit cell's origin. Fix: one cell per device size, placed by its bounding box.
+42. **Magic's `getcell NAME 90` turns clockwise.** Fix: ring phase k placed at 360 - 90 k.
+43. **A resistor was "no device" in LVS.** Cause: Magic writes rppd without EXTBlock (111/0).
+    Fix: scripts/gds_extblock.py adds the cell's poly grown by 0.18 um.
+44. **Quadrature 2.1 to 2.3 deg on the first extracted core.** Cause: the in and qp buses ran 0.3
+    um apart over 256 um (55 fF). Fix then: vss shields; later the lines moved apart by rows.
+45. **Filter loss -14.6 dB and summing node 1.0 to 1.3 pF of wiring on the first drawn core**
+    (`signoff sim ... ppf --corner typ` on the extraction; schematic -5.9 dB). Cause: every gate
+    line ran along all 8 rows of a 16-wide array, every unit's gate stub crossed the band of four
+    lines, shields at minimum spacing, and one summing-rail pair a row. Attempts: rows I I Q Q Q Q
+    I I in mirrored pairs sharing one gate band (gate lines 159 to 162 fF, rails 340/346 fF);
+    rails shared by a row pair (327/328 fF: the jogs across the band ate the saving); cascodes as
+    shared-drain strips and a 12.5 um unit (rails 217/218 fF, summing node 459 to 464 fF with
+    devices, gate lines 157 to 159 fF, filter loss -7.56 dB; `signoff run signoff/core.toml` and
+    the ppf bench at commit c04fc7f). Still over the 0.5 pF-a-side design target... see 46.
+46. **Input feedthrough from unequal coupling.** With outp drains at one side of the unit and outn
+    at the other, inp coupled to outp and inn to outn, feeding about 3.8 fF of the input into the
+    summing current: core_quad 0.63 to 1.40 deg. Fix: drain order mirror-alike about the pair
+    and rail order alternating pair by pair, so each input line couples equally to both nets.
+47. **dp-dn coupling and dummy pairing (V1 regressions in the drawing).** dp and dn tracks 0.5 um
+    apart coupled 1.66 fF (core_quad 1.7 to 2.5 deg); a dummy drain with a longer stub than the
+    signal one made the parked load differ (ppf 0.42 deg in the I-only state). Fix: tracks 1 um
+    apart and swapped in the mirrored variant; dummy strips paired as the signal ones.
+48. **Layout rule faults found by the kit's deck:** via-stack pads under the M2/M3 minimum area,
+    via3 spacing at the trunk, M3 and M1 spacings in the strips. Fixed in the script.
