@@ -32,6 +32,9 @@ ckilln xdut.sn 0 1e-18
 
 .include ../build/decoder/states.inc
 .control
+* noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
+* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
+option noopiter
 let vv = @vsup[dc]
 * results kept in the const plot (every one starts at -1 or a value that fails)
 let pm_deg = 1000

@@ -7,7 +7,9 @@
 * vc = (v(sp) + v(sn))/2), so any residual differential part of the common-mode run is not counted
 * as common mode. The d2s input is the summing node itself, so Adm includes its coupling capacitors.
 * States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
-* in Icarus): phase 0, 8, 16, 24, 40, I-only and Q-only (K = 0..6 in the per-state names).
+* in Icarus): phase 0, 8, 16, 24 and 40 (K = 0..4 in the per-state names): each sign of each axis
+* and both magnitudes at full scale. I-only and Q-only are the same weights as phase 0 and 16 at
+* trims 0 (55, 0 and 0, 55 in the table), so they are not run twice.
 * Design review V4: the VGA pair offsets under mismatch, flipped by the sign bits, move the summing
 * node's DC differential with the state; the d2s output's DC operating point must not follow it.
 * Prints, worst over the states: cmrr_db (min over 2.8..3.2 GHz of 20 log10 |Adm/Acm|), gain_db
@@ -31,6 +33,9 @@ iacn 0 xdut.sn dc 0 ac 0
 
 .include ../build/decoder/states.inc
 .control
+* noopiter: plain Newton from zero fails on this chain and gmin stepping follows anyway; going
+* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
+option noopiter
 let vv = @vsup[dc]
 let cworst = 1000
 let gworst = 1000
@@ -49,7 +54,7 @@ let d2s_out_v = -1
 let sf_src_v = -1
 let sf_gate_v = -1
 let n = 0
-while n < 7
+while n < 5
   if n = 0
     let sis = st_isign[0]
     let sim = st_imag[0]
@@ -79,18 +84,6 @@ while n < 7
     let sim = st_imag[40]
     let sqs = st_qsign[40]
     let sqm = st_qmag[40]
-  end
-  if n = 5
-    let sis = io_isign
-    let sim = io_imag
-    let sqs = io_qsign
-    let sqm = io_qmag
-  end
-  if n = 6
-    let sis = qo_isign
-    let sim = qo_imag
-    let sqs = qo_qsign
-    let sqm = qo_qmag
   end
   let x = sis * vv
   alter visg dc = $&x

@@ -18,6 +18,9 @@ rl rfout 0 50
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 
 .control
+* noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
+* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
+option noopiter
 let vv = @vsup[dc]
 let n = 0
 while n < 2

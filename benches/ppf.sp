@@ -33,6 +33,9 @@ xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 .include ../build/decoder/states.inc
 .save v(vcm) v(xdut.xvi_xu0_0_t) v(xdut.xvi_xu0_0_s) v(xdut.xvi_xu0_0_dp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .control
+* noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
+* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
+option noopiter
 let vv = @vdd[dc]
 let qworst = -1
 let rworst = -1
