@@ -1,7 +1,7 @@
 * wakeup: en and IBIAS rise together; the decoder (rtl/phaser_ctrl.sv in d_cosim, Icarus) runs at
 * phase 8 (45 deg) with trims 0 and mode 00 on a 100 MHz clock; a 3.0 GHz carrier drives rfin.
 * The decoder leaves reset (rst_n released at 5 ns) while en is low, so every output starts from
-* its reset value (R5). en rises at 40 ns. benches/wakeup_post.py demodulates v(rfout) against the
+* its reset value (R5). en rises at 20 ns, two clock periods after rst_n is released. benches/wakeup_post.py demodulates v(rfout) against the
 * carrier and prints settle_ns: from en rising until gain stays within 0.5 dB and phase within
 * 3 deg of the settled value (the mean over the last 20 ns of the run).
 .include ../spice/phaser.sp
@@ -10,8 +10,8 @@
 vsup vdd 0 dc {vdd}
 vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
-ven en 0 pwl(0 0 40n 0 40.05n {vdd})
-iib 0 ibias pwl(0 0 40n 0 40.05n 50u)
+ven en 0 pwl(0 0 20n 0 20.05n {vdd})
+iib 0 ibias pwl(0 0 20n 0 20.05n 50u)
 * phase = 8 = 001000b; gain_trim = skew_trim = 0; mode = 00
 vhi hi 0 dc {vdd}
 xdec clk rst_n en 0 0 hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -25,12 +25,13 @@ xdut rfin rfout ibias ena isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 .control
 save v(rfout) v(ena) v(en)
 * Step and integration: 16.67 ps (20 points a carrier period, the post script's grid), trapezoidal,
-* reltol 1e-3, for a transient of a few minutes on the 2 x 63-unit core. Compared at typ in
+* reltol 1e-3, to hold the transient near the CI budget on the 2 x 63-unit core; 250 ns covers
+* en at 20 ns, the 200 ns limit and the post script's 20 ns settled window. Compared at typ in
 * scratch runs of this deck (schematic core): gear at reltol 1e-4 and the same step gave
 * settle_ns 123.5 and wake_s21_db -1.495 in 17.2 min; trap at 1e-3 gave 123.9 and -1.424 in
 * 9.1 min; gear at 1e-3 gave 127.7 and -2.005 (its numerical damping), which was not taken.
 option method=trap reltol=1e-3
-tran 16.6667p 300n 0 16.6667p
+tran 16.6667p 250n 0 16.6667p
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ena when v(ena)=0.5 rise=1
 let en_to_ena_ns = (t_ena - t_en) * 1e9

@@ -3,7 +3,7 @@
 
 Reads wake.txt (time, v(rfout), on the uniform grid of `linearize`) in $SIGNOFF_DIR. The complex
 envelope is the carrier (3.0 GHz) demodulated over a sliding window of two whole carrier periods.
-Settled value: the mean envelope over the last 20 ns. settle_ns: from en rising (40 ns in the deck)
+Settled value: the mean envelope over the last 20 ns. settle_ns: from en rising (20 ns in the deck)
 until the envelope stays within 0.5 dB in gain and 3 deg in phase of the settled value. Exits
 non-zero when the file is missing or short, or when the envelope is still moving in the last 20 ns
 (the run was too short to tell).
@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 F_CARRIER = 3.0e9
-T_EN = 40e-9
+T_EN = 20e-9
 SETTLED_WINDOW = 20e-9
 
 
