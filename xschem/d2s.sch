@@ -6,8 +6,8 @@ S {}
 E {}
 T {d2s: active differential to single-ended converter. Ports: inp inn out en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
 T {Input: AC-coupled from the summing nodes (CCP/CCN, bottom plates on gp/gn), biased from vbi through RBP/RBN (design review V4: the summing node's state-dependent DC offset stays out).} -200 -320 0 0 0.2 0.2 {}
-T {Stage 1: resistor-loaded NMOS pair (gain about 1.4 at 3 GHz, rejects the input common mode by 2 gm Zt). d2s 4.5 mA in all (budget 5).} -200 -345 0 0 0.2 0.2 {}
-T {Stage 2: NMOS pair with a PMOS mirror, single-ended out (rejects the common mode again), RO across the mirror bounds its DC gain; out drives the sf input (AC-coupled there).} -200 -295 0 0 0.2 0.2 {}
+T {Stage 1: resistor-loaded NMOS pair; stage 1b: a second resistor-loaded pair between stage 1 and stage 2 (each rejects the common mode by 2 gm Zt). d2s 5.9 mA in all (was 4.5 with two stages).} -200 -345 0 0 0.2 0.2 {}
+T {Stage 2: NMOS pair with a PMOS mirror on stage 1b's outputs, single-ended out (rejects the common mode again), RO across the mirror bounds its DC gain; out drives the sf input (AC-coupled there).} -200 -295 0 0 0.2 0.2 {}
 T {Input bias vbi = vdd - 200 uA x RBI, about vdd - 0.1 V, set here and not by the summing node (vdd - 0.25 V): tail 1 sits 0.12 V higher (0.36 V at slow_hot); tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -60 0 0 {name=p2 lab=inn}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 780 200 0 0 {name=l25 lab=gn}
 C {lab_pin.sym} 820 170 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 820 230 0 0 {name=l27 lab=t1}
 C {lab_pin.sym} 820 200 0 0 {name=l28 lab=vss}
-T {R1 287 ohm: drop 0.2 V (0.7 mA a side) keeps stage 2's tail out of triode at slow_cold (t2 0.18 V, d2s bench)} 540 -90 0 0 0.2 0.2 {}
+T {R1 287 ohm: drop 0.2 V (0.7 mA a side) keeps stage 1b's tail at 0.23 V at slow_cold (scratch AC run, not committed); it set stage 2's tail (t2 0.18 V, d2s bench) before stage 1b came in} 540 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=R1A w=2e-6 l=1.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l30 lab=o1n}
@@ -69,14 +69,14 @@ C {lab_pin.sym} 1180 400 0 0 {name=l33 lab=ibn}
 C {lab_pin.sym} 1220 370 0 0 {name=l34 lab=t2}
 C {lab_pin.sym} 1220 430 0 0 {name=l35 lab=s2}
 C {lab_pin.sym} 1220 400 0 0 {name=l36 lab=vss}
-T {stage 2 pair: o1p drives the diode side so that out follows inp - inn. 60u: at 2.8 mA a 40u pair's Vgs pushed the tail into triode, CMRR 34.7 dB at slow_hot; 60u gives 38.8 dB (d2s bench, slow_hot)} 1140 270 0 0 0.2 0.2 {}
+T {stage 2 pair: o2p (in phase with o1p) drives the diode side so that out follows inp - inn. 60u: at 2.8 mA a 40u pair's Vgs pushed the tail into triode, CMRR 34.7 dB at slow_hot; 60u gives 38.8 dB (d2s bench, slow_hot)} 1140 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=M2A l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=o1p}
+C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=o2p}
 C {lab_pin.sym} 1220 170 0 0 {name=l38 lab=dd}
 C {lab_pin.sym} 1220 230 0 0 {name=l39 lab=t2}
 C {lab_pin.sym} 1220 200 0 0 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=M2B l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 200 0 0 {name=l41 lab=o1n}
+C {lab_pin.sym} 1380 200 0 0 {name=l41 lab=o2n}
 C {lab_pin.sym} 1420 170 0 0 {name=l42 lab=out}
 C {lab_pin.sym} 1420 230 0 0 {name=l43 lab=t2}
 C {lab_pin.sym} 1420 200 0 0 {name=l44 lab=vss}
@@ -151,3 +151,33 @@ T {RO 4k (1u x 15u) from out to the mirror's diode node dd: no current at balanc
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RO w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 1800 30 0 0 {name=l88 lab=dd}
+T {stage 1b: added because the d2s output and the summing node are capacitance-limited at 3 GHz and a stage here is the cheapest gain: stage 1 now drives 50u gates at 14 uA/um instead of stage 2's 60u at 20 uA/um plus Miller, so its gain rose from +3.1 to +4.4 dB, and stage 1b adds +3.4 dB; d2s +8.15 -> +12.8 dB at slow_hot for 1.34 mA (scratch AC runs of the whole chain, state 0, not committed). Tail 1b 30 x ibn = 1.4 mA, a copy of tail 1 (L=0.5u)} 540 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MT1B l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1000 0 0 {name=l89 lab=ibn}
+C {lab_pin.sym} 620 970 0 0 {name=l90 lab=t1b}
+C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=s1b}
+C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=vss}
+T {MS1B 60u: foot switch of tail 1b, scaled with its leg like MS1} 540 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MS1B l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1200 0 0 {name=l93 lab=en}
+C {lab_pin.sym} 620 1170 0 0 {name=l94 lab=s1b}
+C {lab_pin.sym} 620 1230 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 620 1200 0 0 {name=l96 lab=vss}
+T {stage 1b pair 50u (same as stage 1, 14 uA/um): 36u gave 0.4 dB less (stage 1 gains, stage 1b loses more against stage 2's gates); gate on o1p drives o2n, so o2p follows o1p} 940 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M1C l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1000 0 0 {name=l97 lab=o1p}
+C {lab_pin.sym} 1020 970 0 0 {name=l98 lab=o2n}
+C {lab_pin.sym} 1020 1030 0 0 {name=l99 lab=t1b}
+C {lab_pin.sym} 1020 1000 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M1D l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1000 0 0 {name=l101 lab=o1n}
+C {lab_pin.sym} 1220 970 0 0 {name=l102 lab=o2p}
+C {lab_pin.sym} 1220 1030 0 0 {name=l103 lab=t1b}
+C {lab_pin.sym} 1220 1000 0 0 {name=l104 lab=vss}
+T {R1C/R1D 318 ohm (2u x 2.2u): 0.22 V drop at 0.7 mA a side; 287 ohm gave 0.5 dB less, 350 ohm 0.3 dB more but left tail 2 at 0.19 V at slow_hot (scratch AC runs, not committed); tail 2 0.20 V at slow_hot, 0.16 V at slow_cold} 1340 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=R1C w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 970 0 0 {name=l105 lab=vdd}
+C {lab_pin.sym} 1400 1030 0 0 {name=l106 lab=o2n}
+C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=R1D w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 970 0 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 1600 1030 0 0 {name=l108 lab=o2p}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {sumload: summing load of the two VGAs. Ports in the architecture's order: outp outn en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
-T {DC: each side takes Ib*Rref/Rs (about 0.83 mA, set by the IBIAS ratio, not by the sheet resistance) through Rs to vdd;} -200 -320 0 0 0.2 0.2 {}
-T {the PMOS loads carry the rest (0.54..1.12 mA) of the 1.375..1.95 mA a side that the VGAs pour. Differential load about 144 ohm a side at DC, 93 ohm at 3 GHz (typ, state 0; scratch AC run, not committed).} -200 -295 0 0 0.2 0.2 {}
+T {DC: each side takes Ib*Rref/Rs (about 1.1 mA, set by the IBIAS ratio, not by the sheet resistance) through Rs to vdd;} -200 -320 0 0 0.2 0.2 {}
+T {the PMOS loads carry the rest (about 0.2..0.85 mA) of the 1.375..1.95 mA a side that the VGAs pour. Differential load Rs || RD about 157 ohm a side at DC.} -200 -295 0 0 0.2 0.2 {}
 T {CMFB: cm (centre tap of RD1/RD2) against vref = vdd - Ib*Rref (0.25 V nominal), one-stage NMOS-input amplifier,} -200 -270 0 0 0.2 0.2 {}
 T {dominant pole at its output eo (CC plus the load gates). cmfb_loop breaks the loop at eo.} -200 -245 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=outp}
@@ -95,29 +95,29 @@ C {lab_pin.sym} 1780 0 0 0 {name=l51 lab=en}
 C {lab_pin.sym} 1820 -30 0 0 {name=l52 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l53 lab=da}
 C {lab_pin.sym} 1820 0 0 0 {name=l54 lab=vdd}
-T {PMOS loads: 0.54..1.12 mA a side (the part Rs does not carry), so their gds follows the state's current; with the node raised to about 150 ohm that spread turns into a state-dependent phase (R9). L=0.35u cuts it: node impedance spread over the 64 states 0.52 deg at slow_hot (signoff sim ac, slow_hot), against 1.47 deg with L=0.26u/160u and Rs = RD = 400 ohm, and 2.7 deg with L=0.13u/100u and 500 ohm (signoff sim ac, slow_hot, earlier trials). 160u: 200u gave the same spread and 0.3 dB less gain (scratch AC run, not committed, slow_hot); load Vsd 0.27 V at slow_cold (cmfb_loop, pload_vsd_v). With Rs and RD about 105..120 fF a side on the node (scratch AC run, not committed, typ).} 1940 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPL1 l=0.35u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS loads 120u (was 160u): Rs now carries about 1.1 mA a side, so the loads carry at most about 0.85 mA (0.2 mA at state 0, slow_hot) and 120u keeps their current density; their gate-drain overlap and drain junction, about 100 fF a side at 160u, were a sixth of the summing node (extracted core, slow_hot). Before: 0.54..1.12 mA a side (the part Rs does not carry), so their gds follows the state's current; with the node raised to about 150 ohm that spread turns into a state-dependent phase (R9). L=0.35u cuts it: node impedance spread over the 64 states 0.52 deg at slow_hot (signoff sim ac, slow_hot), against 1.47 deg with L=0.26u/160u and Rs = RD = 400 ohm, and 2.7 deg with L=0.13u/100u and 500 ohm (signoff sim ac, slow_hot, earlier trials). 160u: 200u gave the same spread and 0.3 dB less gain (scratch AC run, not committed, slow_hot); load Vsd 0.27 V at slow_cold (cmfb_loop, pload_vsd_v). With Rs and RD about 105..120 fF a side on the node (scratch AC run, not committed, typ).} 1940 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPL1 l=0.35u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l55 lab=eo}
 C {lab_pin.sym} 2020 -30 0 0 {name=l56 lab=vdd}
 C {lab_pin.sym} 2020 30 0 0 {name=l57 lab=outp}
 C {lab_pin.sym} 2020 0 0 0 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPL2 l=0.35u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=MPL2 l=0.35u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 0 0 0 {name=l59 lab=eo}
 C {lab_pin.sym} 2220 -30 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 2220 30 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 2220 0 0 0 {name=l62 lab=vdd}
-T {Rs 300 ohm to vdd: DC path, Ib*Rref/Rs = 0.83 mA a side; higher than the first cut's 205 ohm so that the node's differential resistance rises (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RS1 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rs 228 ohm (2u x 1.5u) to vdd: DC path, Ib*Rref/Rs about 1.1 mA a side, so that the PMOS loads carry less and can be narrower; with RD raised to 2 x 500 ohm the node's differential resistance stays about 150 ohm (Rs || RD 157). Rs 228, RD 501, loads 120u: VGA + summing node +0.3 dB at slow_hot (scratch AC run of the whole chain, state 0, not committed). Earlier: 300 ohm, higher than the first cut's 205 ohm so that the node's differential resistance rose (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RS1 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l64 lab=outp}
-C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RS2 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RS2 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2600 30 0 0 {name=l66 lab=outn}
-T {RD 2 x 300 ohm across the nodes, centre tap = CM sense; Rs || RD = 150 ohm a side differential, pole at 2.6..2.8 GHz with the node's 0.37..0.46 pF a side (VGAs 2 x 92..128 fF, sumload 105..120, d2s 85): VGA + summing node -0.7 dB at slow_hot, +1.1 dB at typ (signoff sim ac); larger RD or Rs gains little more (the node turns capacitive) and widens the phase spread} 2340 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RD1 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RD 2 x 501 ohm (2u x 3.6u) across the nodes, centre tap = CM sense; Rs || RD = 157 ohm a side differential (was 300 || 300). With 300 ohm: pole at 2.6..2.8 GHz with the node's 0.37..0.46 pF a side on the schematic core (VGAs 2 x 92..128 fF, sumload 105..120, d2s 85), 0.61..0.63 pF on the extracted core; larger RD or Rs gains little more (the node turns capacitive) and widens the phase spread} 2340 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RD1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 170 0 0 {name=l67 lab=outp}
 C {lab_pin.sym} 2400 230 0 0 {name=l68 lab=cm}
-C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD2 w=2e-6 l=2.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 2600 230 0 0 {name=l70 lab=cm}
 T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives only switch gates} -60 -150 0 0 0.15 0.15 {}
