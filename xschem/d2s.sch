@@ -6,7 +6,7 @@ S {}
 E {}
 T {d2s: active differential to single-ended converter. Ports: inp inn out en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
 T {Input: AC-coupled from the summing nodes (CCP/CCN, bottom plates on gp/gn), biased from vbi through RBP/RBN (design review V4: the summing node's state-dependent DC offset stays out).} -200 -320 0 0 0.2 0.2 {}
-T {Stage 1: resistor-loaded NMOS pair; stage 1b: a second resistor-loaded pair between stage 1 and stage 2 (each rejects the common mode by 2 gm Zt). d2s 5.9 mA in all (was 4.5 with two stages).} -200 -345 0 0 0.2 0.2 {}
+T {Stage 1: resistor-loaded NMOS pair; stage 1b: a second resistor-loaded pair between stage 1 and stage 2 (each rejects the common mode by 2 gm Zt). d2s 5.9 mA in all (was 4.5 with two stages). With stage 1b: gain_d2s_db +12.79 at slow_hot (was +8.15), +15.13 typ, +16.14 slow_cold, +13.58 fast_hot; cmrr_db 52.9 / 53.6 / 57.0 / 52.2 (signoff sim ac and d2s --samples 0, each corner, commit 410be57).} -200 -345 0 0 0.2 0.2 {}
 T {Stage 2: NMOS pair with a PMOS mirror on stage 1b's outputs, single-ended out (rejects the common mode again), RO across the mirror bounds its DC gain; out drives the sf input (AC-coupled there).} -200 -295 0 0 0.2 0.2 {}
 T {Input bias vbi = vdd - 200 uA x RBI, about vdd - 0.1 V, set here and not by the summing node (vdd - 0.25 V): tail 1 sits 0.12 V higher (0.36 V at slow_hot); tails use L=0.5u for output resistance at 3 GHz.} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=inp}

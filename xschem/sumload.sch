@@ -106,7 +106,7 @@ C {lab_pin.sym} 2180 0 0 0 {name=l59 lab=eo}
 C {lab_pin.sym} 2220 -30 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 2220 30 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 2220 0 0 0 {name=l62 lab=vdd}
-T {Rs 228 ohm (2u x 1.5u) to vdd: DC path, Ib*Rref/Rs about 1.1 mA a side, so that the PMOS loads carry less and can be narrower; with RD raised to 2 x 500 ohm the node's differential resistance stays about 150 ohm (Rs || RD 157). Rs 228, RD 501, loads 120u: VGA + summing node +0.3 dB at slow_hot (scratch AC run of the whole chain, state 0, not committed). Earlier: 300 ohm, higher than the first cut's 205 ohm so that the node's differential resistance rose (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
+T {Rs 228 ohm (2u x 1.5u) to vdd: DC path, Ib*Rref/Rs about 1.1 mA a side, so that the PMOS loads carry less and can be narrower; with RD raised to 2 x 500 ohm the node's differential resistance stays about 150 ohm (Rs || RD 157). Rs 228, RD 501, loads 120u: VGA + summing node +0.3 dB at slow_hot (scratch AC run of the whole chain, state 0, not committed); gain_vga_sum_db -6.03 at slow_hot (was -6.29), zsum_spread_deg 0.85 (was 0.91), CMFB dc_loop_gain_db 14.2 (was 18.0), vocm_err_mv 11.5 (was 7.0), pm_deg 95.6 (was 89.0) (signoff sim ac and cmfb_loop, slow_hot, commit 410be57 against 8f845b5). Earlier: 300 ohm, higher than the first cut's 205 ohm so that the node's differential resistance rose (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RS1 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l64 lab=outp}
