@@ -151,13 +151,18 @@ T {RO 4k (1u x 15u) from out to the mirror's diode node dd: no current at balanc
 C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RO w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 1800 30 0 0 {name=l88 lab=dd}
-T {stage 1b: added because the d2s output and the summing node are capacitance-limited at 3 GHz and a stage here is the cheapest gain: stage 1 now drives 50u gates at 14 uA/um instead of stage 2's 60u at 20 uA/um plus Miller, so its gain rose from +3.1 to +4.4 dB, and stage 1b adds +3.4 dB; d2s +8.15 -> +12.8 dB at slow_hot for 1.34 mA (scratch AC runs of the whole chain, state 0, not committed). Tail 1b 30 x ibn = 1.4 mA, a copy of tail 1 (L=0.5u)} 540 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MT1B l=0.5u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stage 1b: added because the d2s output and the summing node are capacitance-limited at 3 GHz and a stage here is the cheapest gain: stage 1 now drives 50u gates at 14 uA/um instead of stage 2's 60u at 20 uA/um plus Miller, so its gain rose from +3.1 to +4.4 dB, and stage 1b adds +3.4 dB; d2s +8.15 -> +12.8 dB at slow_hot for 1.34 mA (scratch AC runs of the whole chain, state 0, not committed). Tail 1b 30 x ibn = 1.4 mA as two halves, one under each source (t1ba, t1bb), so that RDEG can degenerate the pair at DC (L=0.5u as tail 1)} 540 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MT1BA l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1000 0 0 {name=l89 lab=ibn}
-C {lab_pin.sym} 620 970 0 0 {name=l90 lab=t1b}
+C {lab_pin.sym} 620 970 0 0 {name=l90 lab=t1ba}
 C {lab_pin.sym} 620 1030 0 0 {name=l91 lab=s1b}
 C {lab_pin.sym} 620 1000 0 0 {name=l92 lab=vss}
-T {MS1B 60u: foot switch of tail 1b, scaled with its leg like MS1} 540 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MT1BB l=0.5u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1000 0 0 {name=l109 lab=ibn}
+C {lab_pin.sym} 820 970 0 0 {name=l110 lab=t1bb}
+C {lab_pin.sym} 820 1030 0 0 {name=l111 lab=s1b}
+C {lab_pin.sym} 820 1000 0 0 {name=l112 lab=vss}
+T {MS1B 60u: foot switch of both halves of tail 1b, scaled with them like MS1} 540 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MS1B l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1200 0 0 {name=l93 lab=en}
 C {lab_pin.sym} 620 1170 0 0 {name=l94 lab=s1b}
@@ -167,12 +172,12 @@ T {stage 1b pair 50u (same as stage 1, 14 uA/um): 36u gave 0.4 dB less (stage 1 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1000 0 0 {name=M1C l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1000 0 0 {name=l97 lab=o1p}
 C {lab_pin.sym} 1020 970 0 0 {name=l98 lab=o2n}
-C {lab_pin.sym} 1020 1030 0 0 {name=l99 lab=t1b}
+C {lab_pin.sym} 1020 1030 0 0 {name=l99 lab=t1ba}
 C {lab_pin.sym} 1020 1000 0 0 {name=l100 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M1D l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1000 0 0 {name=l101 lab=o1n}
 C {lab_pin.sym} 1220 970 0 0 {name=l102 lab=o2p}
-C {lab_pin.sym} 1220 1030 0 0 {name=l103 lab=t1b}
+C {lab_pin.sym} 1220 1030 0 0 {name=l103 lab=t1bb}
 C {lab_pin.sym} 1220 1000 0 0 {name=l104 lab=vss}
 T {R1C/R1D 318 ohm (2u x 2.2u): 0.22 V drop at 0.7 mA a side; 287 ohm gave 0.5 dB less, 350 ohm 0.3 dB more but left tail 2 at 0.19 V at slow_hot (scratch AC runs, not committed); tail 2 0.20 V at slow_hot, 0.16 V at slow_cold} 1340 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 1000 0 0 {name=R1C w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -181,3 +186,14 @@ C {lab_pin.sym} 1400 1030 0 0 {name=l106 lab=o2n}
 C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=R1D w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1600 1030 0 0 {name=l108 lab=o2p}
+T {RDEG 520 ohm (2u x 3.75u) between the half tails: stage 1b's DC gain from about 2.4 to about 0.8, so that the d2s's DC gain (stage 1 x 1b x 2) falls from about 25 to about 8. Without it the input pairs' mismatch offset moved the d2s output's DC by sigma 56 mV and the d2s gain from 11.7 to 13.1 dB over 8 samples (signoff sim d2s --samples 8, slow_hot, commit fdcccc6); the lowest output (0.34 V) put stage 2 near triode. Design review V4 asks for a bounded DC gain.} 1740 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RDEG w=2e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 970 0 0 {name=l113 lab=t1ba}
+C {lab_pin.sym} 1800 1030 0 0 {name=l114 lab=t1bb}
+T {CDEG1/CDEG2 36 um square each (1.94 pF), plates swapped so that each source sees one bottom plate: they short RDEG at 3 GHz (27 ohm against 520), d2s gain 0.02 dB below the undegenerated stage, 25 um squares 0.1 dB (scratch AC runs, state 0, slow_hot, not committed); corner 1/(2 pi RDEG C) about 80 MHz, time constant about 1 ns, no DC-isolated node (both plates have tail paths)} 1940 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1000 0 0 {name=CDEG1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 970 0 0 {name=l115 lab=t1ba}
+C {lab_pin.sym} 2000 1030 0 0 {name=l116 lab=t1bb}
+C {sg13g2_pr/cap_cmim.sym} 2200 1000 0 0 {name=CDEG2 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 970 0 0 {name=l117 lab=t1bb}
+C {lab_pin.sym} 2200 1030 0 0 {name=l118 lab=t1ba}
