@@ -186,7 +186,7 @@ C {lab_pin.sym} 1400 1030 0 0 {name=l106 lab=o2n}
 C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=R1D w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1600 1030 0 0 {name=l108 lab=o2p}
-T {RDEG 520 ohm (2u x 3.75u) between the half tails: stage 1b's DC gain from about 2.4 to about 0.8, so that the d2s's DC gain (stage 1 x 1b x 2) falls from about 25 to about 8. Without it the input pairs' mismatch offset moved the d2s output's DC by sigma 56 mV and the d2s gain from 11.7 to 13.1 dB over 8 samples (signoff sim d2s --samples 8, slow_hot, commit fdcccc6); the lowest output (0.34 V) put stage 2 near triode. Design review V4 asks for a bounded DC gain.} 1740 870 0 0 0.2 0.2 {}
+T {RDEG 520 ohm (2u x 3.75u) between the half tails: stage 1b's DC gain from about 2.4 to about 0.8, so that the d2s's DC gain (stage 1 x 1b x 2) falls from about 25 to about 8. Without it the input pairs' mismatch offset moved the d2s output's DC by sigma 56 mV and the d2s gain from 11.7 to 13.1 dB over 8 samples (signoff sim d2s --samples 8, slow_hot, commit fdcccc6); the lowest output (0.34 V) put stage 2 near triode. With RDEG: d2s output 0.377..0.450 V (sigma 22.5 mV), gain 12.37..12.97 dB, cmrr 47.8..53.3 dB over the same 8 samples (signoff sim d2s --samples 8, slow_hot, commit 28f9bae). Design review V4 asks for a bounded DC gain.} 1740 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RDEG w=2e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 0 {name=l113 lab=t1ba}
 C {lab_pin.sym} 1800 1030 0 0 {name=l114 lab=t1bb}
