@@ -140,6 +140,9 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     9.2 min but settle_ns 127.7 and the settled gain 0.5 dB low (gear's numerical damping at 20
     points a period), not taken; then trapezoidal integration at reltol 1e-3, 9.1 min, settle_ns
     123.9 and the gain within 0.07 dB of the reltol 1e-4 run. Fix: the last, in benches/wakeup.sp.
+    Still open on the extracted core: 22.4 min of CPU at typ for 300 ns (`signoff sim ... wakeup
+    --corner typ`, settle_ns 117.4); the run is now 250 ns with en at 20 ns, and the bench is
+    given an hour's time-out.
 
 ## Output side on the whole chain (V4, V5, V6)
 
@@ -205,7 +208,10 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     rails shared by a row pair (327/328 fF: the jogs across the band ate the saving); cascodes as
     shared-drain strips and a 12.5 um unit (rails 217/218 fF, summing node 459 to 464 fF with
     devices, gate lines 157 to 159 fF, filter loss -7.56 dB; `signoff run signoff/core.toml` and
-    the ppf bench at commit c04fc7f). Still over the 0.5 pF-a-side design target... see 46.
+    the ppf bench at commit c04fc7f); then the rails 5 um apart at the gate band's edges (rails
+    192 fF, summing node 434 to 438 fF, commit a3b4626). The summing node now meets the 0.5 pF-a-side
+    target; the gate lines stay over the 0.2 pF an output budget with the gates (open: the line
+    length and the band's own lines set them).
 46. **Input feedthrough from unequal coupling.** With outp drains at one side of the unit and outn
     at the other, inp coupled to outp and inn to outn, feeding about 3.8 fF of the input into the
     summing current: core_quad 0.63 to 1.40 deg. Fix: drain order mirror-alike about the pair
@@ -216,3 +222,32 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     apart and swapped in the mirrored variant; dummy strips paired as the signal ones.
 48. **Layout rule faults found by the kit's deck:** via-stack pads under the M2/M3 minimum area,
     via3 spacing at the trunk, M3 and M1 spacings in the strips. Fixed in the script.
+49. **Cascode lines inside the units (rejected).** qs/qx moved from the gate band into the units
+    cut the input lines by only 3 fF and raised core_quad from 0.33-0.48 to 0.37-0.53 deg (inp and
+    inn then coupled more to each other and to vss). Kept in the band.
+50. **Summing rails 1.5 um apart coupled ioutp to ioutn by 55 fF.** Fix: 5 um apart at the band's
+    edges, 27 fF.
+
+## Chain gain on the extracted core
+
+51. **Mean S21 -11.2 dB at slow_hot on the first extracted core** (`signoff sim ... ac --corner
+    slow_hot` at commit 8f845b5; schematic core -5.7 dB). Cause: the summing node at about 620 fF a
+    side is capacitance-limited at 3 GHz (1/(omega C) about 85 ohm), and both d2s stages were
+    limited by the gates they drive. Fix, with the layout's capacitance cut (45): a third
+    resistor-loaded pair in the d2s (stage 1b, 1.4 mA; d2s +8.2 to +12.8 dB at slow_hot), the
+    summing load's resistors to vdd carrying more of the DC (228 ohm) so its PMOS loads are 120u in
+    place of 160u. The output side alone gave -6.28 dB at slow_hot on the 612 fF core (commit
+    28f9bae); the merged figure is in the README's results. Power at typ rose to 25.55 mW, over the
+    25 mW design target (the 30 mW row holds); the d2s draws 5.9 mA against its 5 mA budget line.
+52. **A wider sf follower loses gain overall.** 300u or 400u gave the sf 0.6 or 0.9 dB but took
+    1.0 or 2.0 dB from the d2s, whose output drives the follower's gate-drain overlap. Kept at 200u.
+53. **The d2s output level spread under mismatch after stage 1b.** The d2s's DC gain rose to about
+    25: output DC sigma 56 mV and gain 11.7 to 13.1 dB over 8 samples at slow_hot. Fix: stage 1b's
+    tail split in two with 520 ohm between the halves, bypassed at RF by two cmim: sigma 22.5 mV,
+    gain 12.4 to 13.0 dB.
+54. **CMFB DC loop gain fell from 18.0 to 14.2 dB at slow_hot** (PMOS loads carry less current).
+    Left as it is: the phase margin rose and the cascode headroom is unchanged.
+55. **Headroom of the higher bits' units cannot be probed on the extracted core.** The units of a
+    bit are interchangeable in the layout-to-schematic match, so only the bit-0 unit of each VGA
+    keeps its schematic net names. The headroom rows read xu0_0 of both VGAs on the extraction;
+    the spread over all 126 units (V7) was shown on the schematic (docs/review.md, V7).
