@@ -32,7 +32,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # The main job: the 64-state AC table at typical, with its rms errors (the `ac` bench at typ).
 SWEEP_DIR := $(BUILD)/signoff/correctedphaser.sim.ac/spec/ac/typ
 sweep: build
-	signoff sim signoff/correctedphaser.toml ac --corner typ
+	signoff sim signoff/correctedphaser.toml ac --corner typ --samples 0 -j 1
 	@mkdir -p $(BUILD)/sweep
 	cp $(SWEEP_DIR)/ac_table.txt $(BUILD)/sweep/ac_table_typ.txt
 	@cat $(BUILD)/sweep/ac_table_typ.txt
