@@ -251,3 +251,14 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     bit are interchangeable in the layout-to-schematic match, so only the bit-0 unit of each VGA
     keeps its schematic net names. The headroom rows read xu0_0 of both VGAs on the extraction;
     the spread over all 126 units (V7) was shown on the schematic (docs/review.md, V7).
+
+## CI time
+
+56. **.ci/run took 37 min 48 s against the 30-minute aim** (the run of commit a3024d1 on a clean
+    clone, 280 min of CPU on eight cores). Cause: the extracted 2 x 63-unit core in every chain
+    run; the four wakeup transients (21 to 22 minutes each) are the long pole, with 20 `ac` runs
+    (corners and mismatch samples, 3.5 to 6.5 min each) beside them. Done so far: KLU, one
+    operating point a state and `noopiter` (d2s 7 min to 1 to 2 min a run, ac 13 min to 3.5 to
+    6.5 min), trapezoidal integration in the wakeup deck, mismatch rows only at the corners where
+    they bind. Open: the wakeup transient's length is set by the 3 GHz carrier and the 1,890
+    devices.

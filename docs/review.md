@@ -1,19 +1,27 @@
 # Review table
 
 Each finding of the design review of the plan (R1 to R9), and each case of the second review of
-the plan (C1, from the person's issue "Cases from a second review of the plan"), with the test or
-run that covers it and its state. "Shown" means the named run printed the figure at the corners
+the plan (C1, from the issue "Cases from a second review of the plan"), and each finding of the
+review of the first cut (V1 to V7; V8 comes with the decoder's flow), with the test or run that
+covers it and its state. "Shown" means the named run printed the figure at the corners
 named; a row that is not built yet says so.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
 | R1 | trim and benches took phase differences without wrapping; a trim code beyond +-15 was silently clamped | every bench wraps each phase difference to (-180, 180] before use (benches/ac_post.py `wrap`, benches/ppf.sp); trim cases in tests/cases with arg S21_I near +170 and -175 deg belong to the model and trim | wrapping built in the `ac` and `ppf` benches (shown in the CI run of commit dbbc622); trim cases not built yet (model and trim come in a later issue; on signoff/pending) |
-| R2 | the polyphase filter's common mode reaches the output through the VGA tails and the parked slices | `d2s` bench prints cmrr_db (own row d2s_cmrr, every corner); `ac` prints mute_below_db (own row mute_below, every corner); the model's Hmute term | shown at typ, slow_cold, slow_hot, fast_hot (CI run of commit dbbc622): cmrr_db 38.8 to 47.3 dB, mute_below_db 79.0 to 90.7 dB; mismatch not run yet; Hmute not built yet (model; on signoff/pending) |
+| R2 | the polyphase filter's common mode reaches the output through the VGA tails and the parked slices | `d2s` bench prints cmrr_db (own row d2s_cmrr, every corner); `ac` prints mute_below_db (own row mute_below, every corner); the model's Hmute term | extracted core (CI run of commit a3024d1): d2s CMRR 52.1 to 57.0 dB at the four corners and at least 47.8 dB over 16 mismatch samples; mute_below_db 76.6 to 83.6 dB; Hmute not built yet (model; on signoff/pending) |
 | R3 | the model applied the sign twice | `agree` at typ; decoder_tb checks one state in each quadrant on the model | not built yet (model); the decoder's sign = 1 means negative, checked by tb/tb_phaser_ctrl.sv |
 | R4 | the model bench trimmed at the corner it judged | `model` bench trims at 1.20 V, 27 C and sweeps with frozen codes | not built yet (model) |
 | R5 | sign registers had no reset value; unsynchronised reset release | rtl/phaser_ctrl.sv: every output a register with a reset value, rst_n through a two-flop synchroniser; tb/tb_phaser_ctrl.sv checks the reset values; `decoder_reset` | RTL built and its Icarus test runs in `make test`; `decoder_reset` not built yet (on signoff/pending) |
-| R6 | VCM too low at slow_cold puts the unit tails in triode | bias's VCM replica; `ac` prints vcm_v, tail_v, vocm_v and headroom_tail_v, headroom_pair_v, headroom_casc_v (own rows, every corner) | shown at the four corners (CI run of commit dbbc622): every margin at or above 0; the tail's is thin, 3 mV at slow_cold (VCM 0.965 V there, above the planned 0.80 to 0.95 V: docs/failures.md, 5) |
-| R7 | the S21 budget used the unloaded filter | `ppf` bench loaded by the real `vga` inputs prints loss_db, ratio_db, quad_err_deg at every corner | shown at the four corners (CI run of commit dbbc622): quad_err_deg at most 0.005; loss -5.25 to -5.40 dB (the `ac` bench's gain_ppf_db) |
-| R8 | the summing node's capacitance halves the VGA gain at 3 GHz | `ac` prints the gain of each block at 3.0 GHz (gain_ppf_db, gain_vga_sum_db, gain_d2s_db, gain_sf_db) and s21_mean_db at every corner | shown at the four corners (CI run of commit dbbc622): VGA and summing node -0.65 to +1.08 dB, d2s +8.2 to +10.6 dB, s21_mean_db -3.3 to +1.3 dB |
-| R9 | dummy current on the summing nodes made the load follow the state | dummy drains go to vdd in `vga`; `ac` prints phase_err_rms_deg and the spread of the summing node's impedance over the 64 states (zsum_spread_db, zsum_spread_deg) | shown at the four corners (CI run of commit dbbc622): spread at most 0.56 dB and 0.57 deg, rms phase error 0.53 to 0.63 deg; a residue remains (parked slices' cascodes and the PMOS loads follow the state: docs/failures.md, 8 and 21), for the model to carry |
+| R6 | VCM too low at slow_cold puts the unit tails in triode | bias's VCM replica; `ac` prints vcm_v, tail_v, vocm_v and headroom_tail_v, headroom_pair_v, headroom_casc_v (own rows, every corner) | extracted core (CI run of commit a3024d1): every margin at or above 0 at the four corners (tail 19.0 to 33.4 mV, pair 28.6 to 388 mV, cascode 238 to 340 mV); VCM 0.80 to 0.99 V; see V7 for mismatch |
+| R7 | the S21 budget used the unloaded filter | `ppf` bench loaded by the real `vga` inputs prints loss_db, ratio_db, quad_err_deg at every corner | extracted core (CI run of commit a3024d1): filter loss -7.41 to -7.57 dB (schematic -6.0 to -6.2 dB): the drawn gate lines add about 160 fF an output beyond the budget's 0.2 pF (docs/failures.md, 45); quadrature 0.23 to 0.32 deg |
+| R8 | the summing node's capacitance halves the VGA gain at 3 GHz | `ac` prints the gain of each block at 3.0 GHz (gain_ppf_db, gain_vga_sum_db, gain_d2s_db, gain_sf_db) and s21_mean_db at every corner | extracted core (CI run of commit a3024d1): VGA and summing node -2.03 dB at typ and -4.02 dB at slow_hot, d2s +12.8 to +16.2 dB (stage 1b), s21_mean_db -4.18 to +0.64 dB (locked -6 dB row met; the -4 dB design target missed by 0.18 dB at slow_hot); summing node 433 to 438 fF a side (core_quad bench) |
+| R9 | dummy current on the summing nodes made the load follow the state | dummy drains go to vdd in `vga`; `ac` prints phase_err_rms_deg and the spread of the summing node's impedance over the 64 states (zsum_spread_db, zsum_spread_deg) | extracted core (CI run of commit a3024d1): summing-node impedance spread over states 0 to 16 at most 0.47 dB and 0.72 deg; rms phase error before trim 0.35 to 0.63 deg |
 | C1 | sleep needed a running decoder clock, whose current the power-down row never counted | rtl/phaser_ctrl.sv: en low clears en_a asynchronously and gates the decoder's clock; tb/tb_phaser_ctrl.sv checks both; the routed decoder's sleep current with clk running added to powerdown.idd_ua | RTL fix built and tested in Icarus; the routed decoder's sleep current is not counted yet (no flow yet; on signoff/pending as decoder-sleep-current) |
+| V1 | the filter's load followed the state (bare dummy drains): 1.31 deg at phase 0 where the bench did not look | each unit's dummy drains reach vdd through a copy of the sign-quad cascodes (xschem/vga_unit.sch; drawn as shared-drain strips paired like the signal ones); `ppf` worst over phase 0, 8, 16, I-only and Q-only at every corner; own rows ppf_quadrature_mismatch and ppf_ratio_mismatch with 8 samples | schematic: 0.017 to 0.041 deg over the five states at the four corners (`signoff sim ... ppf` at commit 7fc5815); extracted core (CI run of commit a3024d1): 0.23 to 0.32 deg (locked 1 deg row met), ratio 0.12 to 0.19 dB; under mismatch the ratio is met (at most 0.23 dB) and the quadrature misses the 0.3 deg budget line in 16 of 32 samples (at most 0.52 deg; on signoff/pending) |
+| V2 | bit k's units shared their RF nodes, so a common-centroid array would wire them across it | each VGA is 63 instances of `vga_unit` (2^k on bit k, never m) and `vga_ctrl` in the hand-written spice/vga.sp; layout/core.tcl draws one array with no wire between two units' inner nodes | LVS of the drawn core against the unit netlist: 1,964 devices matched (`signoff run signoff/core.toml` in the CI run of commit a3024d1); every chain bench simulates that extraction |
+| V3 | the VCM decoupling cmim was over the kit's largest MIM (MIM.g) | four 40.8 um cmim in xschem/ppf.sch | DRC of the drawn core: zero errors (CI run of commit a3024d1) |
+| V4 | the DC-coupled d2s turned sign-flipped VGA offsets into untrimmable phase error (up to 8.3 deg rms) | the d2s AC-coupled with its own input bias, stage 2's DC gain bounded (4 kohm across its mirror) and stage 1b degenerated at DC; `d2s` prints the output's DC over five states (rows d2s_op_spread, d2s_op_spread_mismatch with 8 samples at typ and slow_hot); `ac` with 8 samples at typ and slow_cold (rows chain_phase_mismatch, chain_gain_mismatch) | shown (CI run of commit a3024d1): d2s output spread below 1e-7 mV at every corner and sample (first cut 57 to 201 mV at typ); untrimmed phase error 0.42 to 0.87 deg rms and gain error 0.10 to 0.16 dB rms over 16 samples |
+| V5 | cmfb_loop and d2s stood in for the VGAs with DC sinks | both benches break and drive the loop inside the whole chain (real core) at phase 0, 8, 16 (and 24, 40 for the d2s) | shown (CI run of commit a3024d1): phase margin 85.6 to 96.3 deg; CMRR 52.1 to 57.0 dB, 47.8 dB worst over 16 samples |
+| V6 | `powerdown` averaged before the floating nodes settled | a 2 ms transient (20 us largest step) averaged over its last quarter, printing the slowest node's last voltage and drift | shown at fast_hot (CI run of commit a3024d1): 1.72 uA, the sf source node at 0.057 V with no drift over the window; the planted sf bias fault (48.6 uA in a scratch run) is caught by `signoff run` |
+| V7 | the unit tail had 3 mV of headroom at slow_cold against about 7 mV of mismatch sigma | VCM replica at 600 uA with an rppd plus rhigh drop placed at slow_cold (xschem/bias.sch); headroom rows with 8 samples at typ and slow_cold | schematic, every unit: tail 19.1 mV (3.5 sigma) and pair 28.5 mV (3.6 sigma, 2.9 sigma on the samples' mean) at slow_cold (`signoff sim ... ac --samples 8` at commit 95df3d4); extracted core, bit-0 units only (CI run of commit a3024d1): tail at least 13.6 mV and pair at least 10.4 mV in every sample; the margin on the extraction is not shown for the higher bits' units, whose inner nets the extraction does not name (docs/failures.md, 55) |
