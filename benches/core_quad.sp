@@ -3,7 +3,9 @@
 * 3.2 GHz, single-ended 50 ohm drive at rfin.
 * Summing nodes held at vdd - 0.25 V by ideal sources, and the current taken through them.
 * The bias cell is not in this configuration: vcm is an ideal source at its typical value, 0.899 V
-* (vcm_v of the ppf bench at typ on the schematic, the bias cell's VCM replica), at every corner;
+* (vcm_v of the ppf bench at typ on the schematic, the bias cell's VCM replica before its 600 uA
+* re-placement for the V7 margins; that replica now gives 0.907 V at typ, CI run of commit a3024d1),
+* at every corner;
 * ibn_i and ibn_q each take 50 uA from an ideal source, as the bias cell's mirror legs give.
 * Prints core_quad_err_deg: worst |angle(I_Q / I_I) - 90 deg| over the band, wrapped to (-180, 180];
 * core_ratio_db: worst |20 log10 |I_Q / I_I||.
