@@ -29,12 +29,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 -include mk/*.mk
 
-# The main job: the 64-state AC table at typical, with its rms errors (the `ac` bench at typ).
+# The main job: the 64-state AC table at typical, with its rms errors (the `ac` bench at typ). It
+# builds only what that bench uses: the leaf netlists, the core's layout and the schematic it is
+# matched with (signoff extracts it), and the decoder's state table; not the decoder's OpenROAD
+# flow, which only the decoder_flow bench reads (make test builds it).
 SWEEP_DIR := $(BUILD)/signoff/correctedphaser.sim.ac/spec/ac/typ
-sweep: build
+SWEEP_BUILD := $(NETLISTS) $(LAYOUT) $(CORE_SCH) $(DEC)/states.inc
+sweep:
+	@echo "== make sweep: leaf netlists (xschem), the core's layout (Magic) and the decoder's state table (Icarus)"
+	@$(MAKE) --no-print-directory decoder-tables $(SWEEP_BUILD)
+	@echo "== make sweep: the ac bench at typ on the extracted core (signoff sim: extraction, LVS match, 65 states)"
 	signoff sim signoff/correctedphaser.toml ac --corner typ --samples 0 -j 1
 	@mkdir -p $(BUILD)/sweep
 	cp $(SWEEP_DIR)/ac_table.txt $(BUILD)/sweep/ac_table_typ.txt
+	@echo "== make sweep: the 64-state table at 3.0 GHz ($(BUILD)/sweep/ac_table_typ.txt)"
 	@cat $(BUILD)/sweep/ac_table_typ.txt
 
 # What CI runs: everything built from source, then `signoff run`, whole, on each configuration in

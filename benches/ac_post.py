@@ -3,7 +3,7 @@
 
 Reads what benches/ac.sp wrote in its run folder ($SIGNOFF_DIR, else the current folder):
 ac_states.txt (64 states x 5 frequencies), ac_mute.txt (mute), ac_zsum.txt (summing-node
-impedance at 3.0 GHz, states 0 to 16), ac_op.raw and ac_op_state.txt (the operating point at the
+impedance, states 0 to 16 x 5 frequencies; the figures take 3.0 GHz), ac_op.raw and ac_op_state.txt (the operating point at the
 45-degree state, every node, and the state's signs and magnitudes). Prints "name = number" lines
 and writes ac_table.txt, the 64-state table.
 
@@ -176,11 +176,21 @@ def main():
     mu = read(os.path.join(folder, "ac_mute.txt"))
     mute_below = min(20 * math.log10(abs(s21[:, k]).mean() / abs(mu["s21"][k])) for k in range(len(FREQS)))
 
+    # the sp analysis's node voltages must be the response to rfin (port 3, driven last): S21 from
+    # the S matrix and from v(rfout) agree, or the block gains below would be of another port
+    if not np.allclose(st["s21n"], st["s21"], rtol=1e-6, atol=1e-9):
+        sys.exit("ac_post: 2 v(rfout) differs from s_2_3: the node voltages are not rfin's response")
+
     z = read(os.path.join(folder, "ac_zsum.txt"))
-    if len(z["zsum"]) != ZSUM_STATES or not (np.rint(z["st"].real) == np.arange(ZSUM_STATES)).all():
-        sys.exit(f"ac_post: ac_zsum.txt holds {len(z['zsum'])} rows, not states 0..{ZSUM_STATES - 1}")
-    zmag = 20 * np.log10(abs(z["zsum"]))
-    zarg = np.degrees(np.angle(z["zsum"]))
+    if len(z["zsum"]) != ZSUM_STATES * len(FREQS):
+        sys.exit(f"ac_post: ac_zsum.txt holds {len(z['zsum'])} rows, not states 0..{ZSUM_STATES - 1} at 5 frequencies")
+    zst = np.rint(z["st"].real).astype(int).reshape(ZSUM_STATES, len(FREQS))
+    if not (zst == np.arange(ZSUM_STATES)[:, None]).all() or not np.allclose(
+            z["freq"].reshape(ZSUM_STATES, len(FREQS)), FREQS[None, :], rtol=1e-6):
+        sys.exit(f"ac_post: ac_zsum.txt is not states 0..{ZSUM_STATES - 1} at 2.8..3.2 GHz in order")
+    zsum = z["zsum"].reshape(ZSUM_STATES, len(FREQS))[:, i3]
+    zmag = 20 * np.log10(abs(zsum))
+    zarg = np.degrees(np.angle(zsum))
 
     # gain of each block at 3.0 GHz in state 0 (wI = A, wQ = 0), R8; incident wave = EMF / 2
     di = st["di"].reshape(n_states, len(FREQS))[0, i3]

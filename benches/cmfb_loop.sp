@@ -32,9 +32,14 @@ ckilln xdut.sn 0 1e-18
 
 .include ../build/decoder/states.inc
 .control
-* noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
-* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
-option noopiter
+* Operating points by source stepping, since plain Newton from zero fails on the whole chain: it
+* took 96 iterations an operating point where gmin stepping took 187 (Design failures,
+* "Every operating point of the ac bench by gmin stepping")
+* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
+* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
+* stepping before it (Design failures, "Source stepping alone failed in one model sample")
+optran 0 0 1 0 1u 0
+option keepopinfo
 let vv = @vsup[dc]
 * results kept in the const plot (every one starts at -1 or a value that fails)
 let pm_deg = 1000
@@ -82,7 +87,22 @@ while n < 4
     alter vqm$&k dc = $&x
     let k = k + 1
   end
-  op
+  alter ckillp = 1e-18
+  alter ckilln = 1e-18
+  * keepopinfo: each AC run leaves its operating point in the plot before it; the first one's is
+  * read here (the loop-breaking capacitors are open at DC, so both runs share one operating point)
+  ac dec 20 1e4 1e10
+  if $sim_status = 1
+    echo "op retry: gmin stepping"
+    optran 0 1 1 0 1u 0
+    ac dec 20 1e4 1e10
+    optran 0 0 1 0 1u 0
+    if $sim_status = 1
+      echo "op retry failed"
+    end
+  end
+  set acplot = $curplot
+  setplot previous
   let cm = (v(xdut.sp) + v(xdut.sn)) / 2
   let em = (cm - v(xdut.xload.vref)) * 1e3
   let vsdp = v(vdd) - v(xdut.sp)
@@ -99,14 +119,25 @@ while n < 4
     let vocm_v = cm
   end
   destroy
-  alter ckillp = 1e-18
-  alter ckilln = 1e-18
-  ac dec 20 1e4 1e10
+  setplot $acplot
   let ylive = -i(vbrk)
   set p1 = $curplot
   alter ckillp = 1
   alter ckilln = 1
   ac dec 20 1e4 1e10
+  if $sim_status = 1
+    echo "op retry: gmin stepping"
+    optran 0 1 1 0 1u 0
+    ac dec 20 1e4 1e10
+    optran 0 0 1 0 1u 0
+    if $sim_status = 1
+      echo "op retry failed"
+    end
+  end
+  set acplot = $curplot
+  setplot previous
+  destroy
+  setplot $acplot
   let ydead = -i(vbrk)
   let tl = {$p1}.ylive / ydead - 1
   let tdb = db(tl)

@@ -2,10 +2,14 @@
 * (spice/phaser.sp: ppf, 2 x 63 vga_unit, sumload, d2s, sf into 50 ohm, bias from IBIAS = 50 uA).
 * Design review V5: the real VGAs load the summing nodes (no stand-in sink or capacitor).
 * rfin is terminated in 50 ohm with no source. The AC drive is a current injected into the summing
-* nodes (xdut.sp, xdut.sn), differential in one run and common-mode in the other. From the node
-* voltages of both runs, out = Adm vd + Acm vc is solved exactly for Adm and Acm (vd = v(sp) - v(sn),
-* vc = (v(sp) + v(sn))/2), so any residual differential part of the common-mode run is not counted
-* as common mode. The d2s input is the summing node itself, so Adm includes its coupling capacitors.
+* nodes (xdut.sp, xdut.sn), differential and common-mode. One S-parameter run a state gives the
+* transimpedance matrix Z (ports of 1 Gohm, current probes that load nothing: ports 1 and 2 at the
+* summing nodes, port 3 at the d2s output, port 4 at rfout beside its 50 ohm load), so both drives
+* come from one operating point: v_k = Z_k1 i1 + Z_k2 i2 with i1 = -i2 = 0.5 mA (differential) and
+* i1 = i2 = 1 mA (common mode). From the node voltages of both drives, out = Adm vd + Acm vc is solved
+* exactly for Adm and Acm (vd = v(sp) - v(sn), vc = (v(sp) + v(sn))/2), so any residual differential
+* part of the common-mode drive is not counted as common mode. The d2s input is the summing node
+* itself, so Adm includes its coupling capacitors.
 * States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
 * in Icarus): phase 0, 8, 16, 24 and 40 (K = 0..4 in the per-state names): each sign of each axis
 * and both magnitudes at full scale. I-only and Q-only are the same weights as phase 0 and 16 at
@@ -27,15 +31,23 @@ rs rfin 0 50
 rl rfout 0 50
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 .include pins.inc
-* AC drive into the summing nodes (values set in the control section)
-iacp 0 xdut.sp dc 0 ac 0
-iacn 0 xdut.sn dc 0 ac 0
+* S-parameter ports: 1 Gohm current probes (1 nA at most of DC through each, against the summing
+* nodes' milliamperes); the drives are formed from their Z matrix in the control section
+vpsp xdut.sp 0 dc 0 ac 1 portnum 1 z0 1e9
+vpsn xdut.sn 0 dc 0 ac 1 portnum 2 z0 1e9
+vpd2 xdut.d2o 0 dc 0 ac 1 portnum 3 z0 1e9
+vpout rfout 0 dc 0 ac 1 portnum 4 z0 1e9
 
 .include ../build/decoder/states.inc
 .control
-* noopiter: plain Newton from zero fails on this chain and gmin stepping follows anyway; going
-* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
-option noopiter
+* Operating points by source stepping, since plain Newton from zero fails on the whole chain: it
+* took 96 iterations an operating point where gmin stepping took 187 (Design failures,
+* "Every operating point of the ac bench by gmin stepping")
+* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
+* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
+* stepping before it (Design failures, "Source stepping alone failed in one model sample")
+optran 0 0 1 0 1u 0
+option keepopinfo
 let vv = @vsup[dc]
 let cworst = 1000
 let gworst = 1000
@@ -97,8 +109,19 @@ while n < 5
     alter vqm$&k dc = $&x
     let k = k + 1
   end
-  * DC operating point of this state
-  op
+  * one S-parameter run of this state; keepopinfo leaves its operating point in the plot before it
+  sp lin 9 2.8e9 3.2e9
+  if $sim_status = 1
+    echo "op retry: gmin stepping"
+    optran 0 1 1 0 1u 0
+    sp lin 9 2.8e9 3.2e9
+    optran 0 0 1 0 1u 0
+    if $sim_status = 1
+      echo "op retry failed"
+    end
+  end
+  set spplot = $curplot
+  setplot previous
   let od = v(xdut.d2o)
   let sd = (v(xdut.sp) - v(xdut.sn)) * 1e3
   echo "d2s_out_s$&n = $&od"
@@ -126,31 +149,29 @@ while n < 5
     let sf_gate_v = v(xdut.xsf.g)
   end
   destroy
-  * differential drive
-  alter iacp ac = 0.5m
-  alter iacn ac = -0.5m
-  ac lin 9 2.8e9 3.2e9
-  let vd1 = v(xdut.sp) - v(xdut.sn)
-  let vc1 = (v(xdut.sp) + v(xdut.sn)) / 2
-  let o1 = v(xdut.d2o)
-  let sfg = db(v(rfout) / v(xdut.d2o))
-  set p1 = $curplot
-  * common-mode drive
-  alter iacp ac = 1m
-  alter iacn ac = 1m
-  ac lin 9 2.8e9 3.2e9
-  let vd2 = v(xdut.sp) - v(xdut.sn)
-  let vc2 = (v(xdut.sp) + v(xdut.sn)) / 2
-  let o2 = v(xdut.d2o)
-  let det = {$p1}.vd1 * vc2 - vd2 * {$p1}.vc1
-  let adm = ({$p1}.o1 * vc2 - o2 * {$p1}.vc1) / det
-  let acm = ({$p1}.vd1 * o2 - vd2 * {$p1}.o1) / det
+  setplot $spplot
+  * differential drive, i1 = -i2 = 0.5 mA
+  let vsp = (z_1_1 - z_1_2) * 0.5e-3
+  let vsn = (z_2_1 - z_2_2) * 0.5e-3
+  let vd1 = vsp - vsn
+  let vc1 = (vsp + vsn) / 2
+  let o1 = (z_3_1 - z_3_2) * 0.5e-3
+  let sfg = db((z_4_1 - z_4_2) / (z_3_1 - z_3_2))
+  * common-mode drive, i1 = i2 = 1 mA
+  let vsp = (z_1_1 + z_1_2) * 1e-3
+  let vsn = (z_2_1 + z_2_2) * 1e-3
+  let vd2 = vsp - vsn
+  let vc2 = (vsp + vsn) / 2
+  let o2 = (z_3_1 + z_3_2) * 1e-3
+  let det = vd1 * vc2 - vd2 * vc1
+  let adm = (o1 * vc2 - o2 * vc1) / det
+  let acm = (vd1 * o2 - vd2 * o1) / det
   let cmrr = db(adm / acm)
   let gdm = db(adm)
   * point 5 of 9 is 3.0 GHz
   let c = vecmin(cmrr)
   let g = gdm[4]
-  let s = {$p1}.sfg[4]
+  let s = sfg[4]
   echo "cmrr_s$&n = $&c"
   echo "gain_s$&n = $&g"
   if c lt cworst
@@ -163,9 +184,6 @@ while n < 5
     let sworst = s
   end
   destroy
-  destroy
-  alter iacp ac = 0
-  alter iacn ac = 0
   let n = n + 1
 end
 let cmrr_db = cworst

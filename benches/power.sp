@@ -1,7 +1,8 @@
-* power: total supply power while enabled, bench bias current excluded, from a transient.
+* power: total supply power while enabled, bench bias current excluded, at the operating point.
 * IBIAS comes from an ideal source outside vdd, so the vdd current holds no bias current.
 * State: phase 8 (45 deg) from the decoder's table, the state of most summing-node current
-* (|wI| + |wQ| = 78 units). No RF drive. Average over 150..200 ns, after wake-up.
+* (|wI| + |wQ| = 78 units). No RF drive: the operating point's supply current (the deck averaged a
+* 200 ns transient from that same point before; Design failures, "The power bench's transient").
 .include ../spice/phaser.sp
 .include ../build/decoder/states.inc
 .include pins.inc
@@ -31,11 +32,11 @@ while k < 6
   alter vqm$&k dc = $&x
   let k = k + 1
 end
-save i(vsup)
-tran 0.1n 200n
-meas tran idd_avg avg i(vsup) from=150n to=200n
-let total_mw = -idd_avg * vv * 1e3
-let idd_ma = -idd_avg * 1e3
+* the supply current at the operating point: with en high, IBIAS constant, no RF drive and no
+* clock, the enabled chain is at rest, and a transient from this point stays there
+op
+let total_mw = -i(vsup) * vv * 1e3
+let idd_ma = -i(vsup) * 1e3
 echo "total_mw = $&total_mw"
 echo "idd_ma = $&idd_ma"
 .endc

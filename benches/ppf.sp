@@ -7,7 +7,8 @@
 * ideal sources. AC 2.8 to 3.2 GHz.
 * Prints, worst over the five states: quad_err_deg (|angle(dQ/dI) - 90 deg|, wrapped), ratio_db
 * (|20 log10 |dQ/dI||); loss_db (dI over the incident wave at 3.0 GHz, phase 8); per state
-* quad_err_sK and ratio_sK (K = 0 phase 0, 1 phase 8, 2 phase 16, 3 I-only, 4 Q-only); and at
+* quad_err_sK and ratio_sK (K = 0 phase 0, 1 phase 8, 2 phase 16, 3 I-only, 4 Q-only; a state with
+* the weights of phase 0 or 16, as I-only and Q-only have at trims 0, is not solved again); and at
 * phase 8 the DC nodes of unit xu0_0 of the I VGA: vcm_v, tail_v, pairsrc_v, pairdrain_v.
 * The core is simulated as the extraction of its layout (signoff/correctedphaser.toml), which is flat:
 * a net inside a unit is probed as v(xdut.xvi_xu0_0_t), the core's own nets as v(xdut.ip).
@@ -33,13 +34,23 @@ xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 .include ../build/decoder/states.inc
 .save v(vcm) v(xdut.xvi_xu0_0_t) v(xdut.xvi_xu0_0_s) v(xdut.xvi_xu0_0_dp) v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .control
-* noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
-* straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
-option noopiter
+* Operating points by source stepping, since plain Newton from zero fails on the whole chain: it
+* took 96 iterations an operating point where gmin stepping took 187 (Design failures,
+* "Every operating point of the ac bench by gmin stepping")
+* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
+* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
+* stepping before it (Design failures, "Source stepping alone failed in one model sample")
+optran 0 0 1 0 1u 0
+option keepopinfo
 let vv = @vdd[dc]
 let qworst = -1
 let rworst = -1
 let loss_db = -1
+* I-only and Q-only are run only where the decoder's table gives them other weights than phase 0 and
+* phase 16 (at trims 0 it gives the same: 55, 0 and 0, 55); a state with the same weights is the same
+* circuit, so its figures are phase 0's or phase 16's and it is not solved twice
+let same_io = abs(io_isign - st_isign[0]) + abs(io_imag - st_imag[0]) + abs(io_qsign - st_qsign[0]) + abs(io_qmag - st_qmag[0])
+let same_qo = abs(qo_isign - st_isign[16]) + abs(qo_imag - st_imag[16]) + abs(qo_qsign - st_qsign[16]) + abs(qo_qmag - st_qmag[16])
 let n = 0
 while n < 5
   * the five states: phase 0, phase 8, phase 16, I-only, Q-only (decoder's table)
@@ -73,53 +84,80 @@ while n < 5
     let sqs = qo_qsign
     let sqm = qo_qmag
   end
-  let x = sis * vv
-  alter visg dc = $&x
-  let x = sqs * vv
-  alter vqsg dc = $&x
-  let k = 0
-  while k < 6
-    let x = (floor(sim / 2^k) - 2 * floor(sim / 2^(k + 1))) * vv
-    alter vim$&k dc = $&x
-    let x = (floor(sqm / 2^k) - 2 * floor(sqm / 2^(k + 1))) * vv
-    alter vqm$&k dc = $&x
-    let k = k + 1
+  let dup = -1
+  if n = 3
+    if same_io = 0
+      let dup = 0
+    end
   end
-  if n = 1
-    op
-    let vcm_v = v(vcm)
-    let tail_v = v(xdut.xvi_xu0_0_t)
-    let pairsrc_v = v(xdut.xvi_xu0_0_s)
-    let pairdrain_v = v(xdut.xvi_xu0_0_dp)
-    echo "vcm_v = $&vcm_v"
-    echo "tail_v = $&tail_v"
-    echo "pairsrc_v = $&pairsrc_v"
-    echo "pairdrain_v = $&pairdrain_v"
+  if n = 4
+    if same_qo = 0
+      let dup = 2
+    end
+  end
+  if dup ge 0
+    echo "state $&n has the weights of state $&dup: not solved again"
+  else
+    let x = sis * vv
+    alter visg dc = $&x
+    let x = sqs * vv
+    alter vqsg dc = $&x
+    let k = 0
+    while k < 6
+      let x = (floor(sim / 2^k) - 2 * floor(sim / 2^(k + 1))) * vv
+      alter vim$&k dc = $&x
+      let x = (floor(sqm / 2^k) - 2 * floor(sqm / 2^(k + 1))) * vv
+      alter vqm$&k dc = $&x
+      let k = k + 1
+    end
+    * keepopinfo: the AC run leaves its operating point in the plot before it (read at phase 8)
+    ac lin 41 2.8e9 3.2e9
+    if $sim_status = 1
+      echo "op retry: gmin stepping"
+      optran 0 1 1 0 1u 0
+      ac lin 41 2.8e9 3.2e9
+      optran 0 0 1 0 1u 0
+      if $sim_status = 1
+        echo "op retry failed"
+      end
+    end
+    set acplot = $curplot
+    setplot previous
+    if n = 1
+      let vcm_v = v(vcm)
+      let tail_v = v(xdut.xvi_xu0_0_t)
+      let pairsrc_v = v(xdut.xvi_xu0_0_s)
+      let pairdrain_v = v(xdut.xvi_xu0_0_dp)
+      echo "vcm_v = $&vcm_v"
+      echo "tail_v = $&tail_v"
+      echo "pairsrc_v = $&pairsrc_v"
+      echo "pairdrain_v = $&pairdrain_v"
+    end
+    destroy
+    setplot $acplot
+    let di = v(xdut.ip) - v(xdut.in)
+    let dq = v(xdut.qp) - v(xdut.qn)
+    let r = dq / di
+    * angle of dQ/dI minus 90 deg, wrapped to (-180, 180]
+    let e = 180/pi*ph(r) - 90
+    let ew = e - 360*floor((e + 180)/360)
+    let ew = ew + 360*(ew eq -180)
+    let q = vecmax(abs(ew))
+    let rr = vecmax(abs(db(r)))
+    echo "quad_err_s$&n = $&q"
+    echo "ratio_s$&n = $&rr"
+    if q gt qworst
+      let qworst = q
+    end
+    if rr gt rworst
+      let rworst = rr
+    end
+    if n = 1
+      * incident wave = half the source EMF (1 V ac): loss = 20 log10 |dI| / 0.5 at 3.0 GHz (point 21)
+      let loss_db = db(di[20]) - db(0.5)
+    end
     destroy
   end
-  ac lin 41 2.8e9 3.2e9
-  let di = v(xdut.ip) - v(xdut.in)
-  let dq = v(xdut.qp) - v(xdut.qn)
-  let r = dq / di
-  * angle of dQ/dI minus 90 deg, wrapped to (-180, 180]
-  let e = 180/pi*ph(r) - 90
-  let ew = e - 360*floor((e + 180)/360)
-  let ew = ew + 360*(ew eq -180)
-  let q = vecmax(abs(ew))
-  let rr = vecmax(abs(db(r)))
-  echo "quad_err_s$&n = $&q"
-  echo "ratio_s$&n = $&rr"
-  if q gt qworst
-    let qworst = q
-  end
-  if rr gt rworst
-    let rworst = rr
-  end
-  if n = 1
-    * incident wave = half the source EMF (1 V ac): loss = 20 log10 |dI| / 0.5 at 3.0 GHz (point 21)
-    let loss_db = db(di[20]) - db(0.5)
-  end
-  destroy
   let n = n + 1
 end
 let quad_err_deg = qworst

@@ -8,7 +8,11 @@
 .include ../spice/decoder_cosim.sp
 
 vsup vdd 0 dc {vdd}
-vclk clk 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
+* clk: a 100 MHz sine between 0 and vdd, rising through vdd/2 (the decoder's input threshold) at
+* 2 ns, 12 ns, ...: the decoder sees the same edges as from a pulse, and the analog solver gets no
+* breakpoint at each edge (a breakpoint restarts the integration at first order, a one-step
+* damping of the carrier every 5 ns; Design failures, "The wake-up transient's step")
+vclk clk 0 sin({vdd/2} {vdd/2} 100meg 0 0 -72)
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 ven en 0 pwl(0 0 20n 0 20.05n {vdd})
 iib 0 ibias pwl(0 0 20n 0 20.05n 50u)
@@ -24,14 +28,17 @@ xdut rfin rfout ibias ena isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 
 .control
 save v(rfout) v(ena) v(en)
-* Step and integration: 16.67 ps (20 points a carrier period, the post script's grid), trapezoidal,
-* reltol 1e-3, to hold the transient near the CI budget on the 2 x 63-unit core; 250 ns covers
-* en at 20 ns, the 200 ns limit and the post script's 20 ns settled window. Compared at typ in
-* scratch runs of this deck (schematic core): gear at reltol 1e-4 and the same step gave
-* settle_ns 123.5 and wake_s21_db -1.495 in 17.2 min; trap at 1e-3 gave 123.9 and -1.424 in
-* 9.1 min; gear at 1e-3 gave 127.7 and -2.005 (its numerical damping), which was not taken.
+* Step and integration: 27.78 ps (12 points a carrier period, 24 in the post script's two-period
+* window), trapezoidal, reltol 1e-3. 240 ns is what the 200 ns limit needs: en at 20 ns, then 200
+* ns, then the post script's 20 ns settled window, in which any sample outside the band fails the
+* run. At typ on the extracted core (scratch runs, Design failures, "The wake-up transient's step"):
+* 16.67 ps with the pulse clock gave settle_ns 120.4 (the same at reltol 5e-4 and with the carrier
+* at 90 deg); 27.78 ps with this clock gave 120.4 in 26,000 Newton iterations against 42,600.
+* Earlier, on the schematic core: gear at reltol 1e-4 and the same step gave settle_ns 123.5 and
+* wake_s21_db -1.495 in 17.2 min; trap at 1e-3 gave 123.9 and -1.424 in 9.1 min; gear at 1e-3 gave
+* 127.7 and -2.005 (its numerical damping), which was not taken.
 option method=trap reltol=1e-3
-tran 16.6667p 250n 0 16.6667p
+tran 27.7778p 240n 0 27.7778p
 meas tran t_en when v(en)=0.5 rise=1
 meas tran t_ena when v(ena)=0.5 rise=1
 let en_to_ena_ns = (t_ena - t_en) * 1e9

@@ -8,6 +8,12 @@ export DESIGN_NAME     = phaser_ctrl
 export DESIGN_NICKNAME = phaser_ctrl
 export PLATFORM        = ihp-sg13g2
 
+# Two threads for every step, whatever the machine has: the routed result is the same on any
+# machine of two cores or more, and the flow took 22 CPU-minutes on two threads against about 30
+# on eight, with the same routed block (52,079 vias, worst setup slack 0.80 ns; Design failures,
+# "The decoder's flow on every core")
+export NUM_CORES       = 2
+
 export VERILOG_FILES        = $(PROJ_DIR)/rtl/phaser_ctrl.sv
 export VERILOG_INCLUDE_DIRS = $(PROJ_DIR)/rtl
 export SDC_FILE             = $(FLOW_DIR)/phaser_ctrl.sdc

@@ -18,7 +18,12 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 .include @ROOT@/build/decoder/states.inc
 
 .control
-option noopiter
+* straight to source stepping: 96 iterations an operating point where gmin stepping took 187
+* (Design failures, "Every operating point of the ac bench by gmin stepping")
+* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
+* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
+* stepping before it (Design failures, "Source stepping alone failed in one model sample")
+optran 0 0 1 0 1u 0
 let vv = @vsup[dc]
 save rfout
 set wr_singlescale
@@ -41,6 +46,15 @@ while n < 64
     let k = k + 1
   end
   ac lin 1 3g 3g
+  if $sim_status = 1
+    echo "op retry: gmin stepping"
+    optran 0 1 1 0 1u 0
+    ac lin 1 3g 3g
+    optran 0 0 1 0 1u 0
+    if $sim_status = 1
+      echo "op retry failed"
+    end
+  end
   let s21 = 2 * v(rfout)
   let st = n + 0 * s21
   wrdata agree_states.txt st s21

@@ -106,8 +106,15 @@ def run_ngspice(run, deck, log):
     with open(os.path.join(run, log), "w") as fh:
         r = subprocess.run(["ngspice", "-b", deck], cwd=run, stdout=fh, stderr=subprocess.STDOUT)
     text = open(os.path.join(run, log)).read()
-    if r.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", text,
-                                      re.I | re.M):
+    # an analysis aborted and solved again by the gmin-stepping retry (solved()) is no failure; its
+    # first attempt leaves one "aborted" line and one "could not be simulated" error behind
+    retries = text.count("op retry: gmin stepping")
+    aborted = len(re.findall(r"aborted", text, re.I))
+    errors = [l for l in re.findall(r"^\s*Error.*$", text, re.I | re.M)
+              if "operating point could not be simulated" not in l]
+    op_errors = len(re.findall(r"operating point could not be simulated", text))
+    if (r.returncode != 0 or errors or "simulation interrupted" in text or "op retry failed" in text
+            or aborted > retries or op_errors > retries):
         fail(f"ngspice {deck} failed (exit {r.returncode}); see {log}")
 
 
@@ -170,9 +177,24 @@ def condition_lines(vdd, temp):
     return [f"option temp = {temp}", f"alter vsup dc = {vdd}", f"alter ven dc = {vdd}"]
 
 
+# Operating points by source stepping first (`optran 0 0 1 0 1u 0`: no plain Newton, no gmin stepping,
+# source stepping, no transient operating point): 96 iterations where gmin stepping took 187 on the
+# whole chain (Design failures, "Every operating point of the ac bench by gmin stepping"). Where
+# source stepping does not converge (ngspice sets $sim_status), the same analysis is run again with
+# gmin stepping before it (Design failures, "Source stepping alone failed in one model sample").
+OP_SOURCE = "optran 0 0 1 0 1u 0"
+OP_GMIN = "optran 0 1 1 0 1u 0"
+
+
+def solved(analysis):
+    """The analysis, and again with gmin stepping if its operating point did not converge."""
+    return [analysis, "if $sim_status = 1", 'echo "op retry: gmin stepping"', OP_GMIN, analysis,
+            OP_SOURCE, "if $sim_status = 1", 'echo "op retry failed"', "end", "end"]
+
+
 def core_control(conds):
     ys = " ".join(f"y_{i}_{j}" for i in range(1, 8) for j in range(1, 8))
-    c = [".control", "option noopiter keepopinfo", "set wr_singlescale", "set wr_vecnames"]
+    c = [".control", OP_SOURCE, "option keepopinfo", "set wr_singlescale", "set wr_vecnames"]
 
     for cname, vdd, temp, trim_only in conds:
         c += condition_lines(vdd, temp)
@@ -180,7 +202,7 @@ def core_control(conds):
         for name, isg, imag, qsg, qmag in core_states(trim_only):
 
             c += pins(isg, imag, qsg, qmag, vdd)
-            c += ["sp lin 5 2.8g 3.2g", f"wrdata core_{cname}_{name}.txt {ys}",
+            c += solved("sp lin 5 2.8g 3.2g") + [f"wrdata core_{cname}_{name}.txt {ys}",
                   "setplot op1",
                   "let isp_dc = i(vsp)", "let isn_dc = i(vsn)", "let vcm_dc = v(vcm)",
                   f"echo \"isp = $&isp_dc\" > core_{cname}_{name}_dc.txt",
@@ -193,20 +215,20 @@ def core_control(conds):
 
 def load_control(conds, unit_dc, wake):
     ys = " ".join(f"y_{i}_{j}" for i in range(1, 4) for j in range(1, 4))
-    c = [".control", "option noopiter", "set wr_singlescale", "set wr_vecnames"]
+    c = [".control", OP_SOURCE, "set wr_singlescale", "set wr_vecnames"]
     for cname, vdd, temp, _ in conds:
         c += condition_lines(vdd, temp)
         up, un = unit_dc[cname]
         for n in [0] + N_ANCHORS:
-            c += [f"alter isp dc = {n * up}", f"alter isn dc = {n * un}",
-                  "sp lin 5 2.8g 3.2g", f"wrdata load_{cname}_n{n}.txt {ys}", "destroy all"]
+            c += [f"alter isp dc = {n * up}", f"alter isn dc = {n * un}"]
+            c += solved("sp lin 5 2.8g 3.2g") + [f"wrdata load_{cname}_n{n}.txt {ys}", "destroy all"]
     if wake:
         cname, vdd, temp = wake
         c += condition_lines(vdd, temp)
         # the ports' 1 F couplings off: they would hold the summing nodes through 50 ohm
         c += ["alter cp1 c = 1e-18", "alter cp2 c = 1e-18",
               "save v(vcm) v(sp) v(sn) v(d2o) v(xsf.src)",
-              "tran 50p 400n 0 0.5n",
+              ] + solved("tran 50p 400n 0 0.5n") + [
               "wrdata load_wake.txt v(vcm) v(sp) v(sn) v(d2o) v(xsf.src)",
               "destroy all"]
     c += [".endc", ".end"]

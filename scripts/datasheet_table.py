@@ -22,12 +22,12 @@ sys.path.insert(0, str(Path(__file__).parent))
 from results_table import limit, ok, rows  # noqa: E402
 
 BEGIN, END = "<!-- rows begin -->", "<!-- rows end -->"
-CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
+CORNERS = ["typ", "slow_cold", "slow_hot", "slow_hot_lowr", "fast_hot"]
 CHAIN = "transistors: extracted core, schematic sumload, d2s, sf, bias"
 BASIS = {
     "model": "model (parameters from block simulations of the extracted core and the schematic output path at the corner and sample)",
     "agree": "model and transistors (extracted core) at typ",
-    "ppf": CHAIN, "ac": CHAIN, "power": CHAIN, "powerdown": CHAIN + "; the decoder not counted (design review V8, open)",
+    "ppf": CHAIN, "ac": CHAIN, "power": CHAIN, "powerdown": CHAIN + "; the decoder not counted (design review V8 and W3, open)",
     "cmfb_loop": CHAIN, "d2s": CHAIN, "leak": CHAIN, "wakeup": CHAIN + "; decoder RTL in d_cosim",
     "decoder_tb": "decoder RTL and the model with ideal parameters (Icarus)",
     "decoder_reset": "decoder RTL (Icarus)",

@@ -135,9 +135,11 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on signof
 `make` alone builds the leaf-cell netlists (build/xschem), the core's layout (build/layout/core.gds)
 and the schematic it is matched with (build/core/core.spice), the decoder's state table
 (build/decoder/states.inc, made by running the RTL in Icarus), which the benches use, and the
-decoder through the OpenROAD flow (flow/run.sh into build/flow: synthesis to a routed, filled GDS,
-13 to 17 minutes here) with its routed netlist as SPICE on the kit's standard cells
-(build/decoder/phaser_ctrl_gl.sp, by scripts/gl_to_spice.py).
+decoder through the OpenROAD flow (flow/run.sh into build/flow: synthesis to a routed, filled GDS
+on two threads, about 12 minutes and 21 CPU-minutes here) with its routed netlist as SPICE on the
+kit's standard cells (build/decoder/phaser_ctrl_gl.sp, by scripts/gl_to_spice.py). `make sweep`
+builds only what the sweep reads (the leaf netlists, the core's layout and schematic, the state
+table), not the decoder's flow, and prints each step as it goes: about 3 minutes on a fresh clone.
 
 ## Where things are
 

@@ -394,3 +394,136 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     the longest in CI, takes 22 minutes a corner. Cause: the decoder's size (67). The deck stays
     out of the configuration (pending decoder-sleep-current); a decoder small enough for the
     power-down row would also be small enough to simulate.
+
+## CI time and the fifth corner (design review W7, W9)
+
+Times below are `signoff sim ... --corner typ --samples 0 -j 1` runs of the named deck on the same
+cells (the layout, leaf schematics and decoder table of commit f1fc672), user CPU time as `time`
+printed it, with other jobs on the machine unless said otherwise; "before" is the deck of commit
+f1fc672, "after" the deck as committed with this note.
+
+69. **Every operating point of the ac bench by gmin stepping.** CI took 391 CPU-minutes, 153 of
+    them in the ac bench (W7). Its deck solved 83 operating points a run (an `ac` per state, a
+    second `ac` with a current drive for the summing-node impedance of states 0 to 16, and an `op`
+    for the headroom), each by dynamic gmin stepping: 187 Newton iterations an operating point, at
+    about 20 ms an iteration on the extracted core (4,394 MOS, 14,547 nodes of which 13,507 are the
+    PSP model's own inner nodes). Cause: each analysis solves its own operating point, and the deck
+    asked for more analyses than its figures need. Fix: one `sp` analysis a state with three ports
+    (rfin and rfout at 50 ohm; a 1 Gohm port across the summing nodes), which gives S21, S11, the
+    block nodes (the response to rfin, the last port driven) and the summing node's impedance from
+    one operating point; the headroom read from phase 8's own operating point (option keepopinfo);
+    and source stepping straight away (noopiter, gminsteps=0): 96 iterations where gmin stepping
+    took 187, to the same solution within 1e-9 V at phase 8. 65 operating points at 96 iterations
+    (6,240) where there were 83 at 187 (15,521). Time: before 5 min 41 s, after 3 min 0 s (2 min
+    36 s on an idle machine, `make sweep` on this commit's tree). Figures at typ, before / after:
+    phase_err_rms_deg 0.354 / 0.354, gain_err_rms_db 0.09632 / 0.09629, s21_mean_db 0.6399 /
+    0.6387, s11_db -5.047 / -5.047, mute_below_db 81.35 / 81.35, zsum_spread_db 0.3399 / 0.3392,
+    zsum_spread_deg 0.619 / 0.6218, headroom_tail_v 0.03336 / 0.03336, headroom_pair_v 0.1959 /
+    0.1959, headroom_casc_v 0.2874 / 0.2874. s21_mean_db moved by 0.0012 dB: the two stepping
+    methods stop at points that differ within the Newton tolerance (reltol 1e-4, 0.0009 dB of
+    gain); the agree bench's transistor S21 moved the same way with the same change of method.
+    The zsum spread moved by 0.0007 dB and 0.003 deg for the same reason. The same options are in
+    the ppf, d2s, cmfb_loop, agree and model decks (figures in the notes below and unchanged in
+    the model: trim_phase_err_rms_deg 0.3795 at typ before and after).
+70. **An operating point cannot start from the previous state's solution (W7's plan).** The review
+    planned to start each state's operating point from the state before. ngspice 45 starts every
+    `op`, `ac` and `sp` in its junction-initialisation mode, in which the OSDI devices (the kit's
+    PSP MOS) take their own initial values and drop the previous solution: plain Newton from the
+    same state's own solution failed and fell back to stepping. Nodesets are the only way to seed
+    it, and they are netlist lines, which a control section cannot change between states. Scratch
+    runs at typ: nodesets on all 1,039 circuit nodes (not the inner nodes) from phase 8's solution
+    solved phase 8 again in 4 iterations, but states 0 to 7 from the same nodesets failed plain
+    Newton and stepped, about 200 iterations each, twice a cold start; with KLU, a nodeset on the
+    bias cell's rth node (between its rppd and rhigh) stops the analysis with "out of memory".
+    spice3 gmin stepping (gminsteps 4, 8, 20) failed and fell to source stepping (about 350
+    iterations a state); fixed source steps (srcsteps 3, 6) failed; 10 and 20 took as long as the
+    default. Not used: each state starts cold, by source stepping (69).
+71. **The d2s bench solved three operating points a state.** An `op`, then an `ac` with the
+    differential drive and an `ac` with the common-mode drive, each solving the same operating
+    point again. Fix: one `sp` a state with four 1 Gohm ports (the summing nodes, the d2s output
+    and rfout beside its 50 ohm load); both drives are formed from the transimpedance matrix
+    (v_k = Z_k1 i1 + Z_k2 i2), and the DC nodes are read from the same operating point
+    (keepopinfo). Time: before 76.7 s, after 30.1 s. Figures at typ, before / after: cmrr_db
+    53.518 / 53.518, gain_db 15.089 / 15.089, sf_gain_db -4.7069 / -4.7069, vin_cm_v 0.9346 /
+    0.9346, d2s_out_v 0.57857 / 0.57857, d2s_op_spread_mv 5.2e-8 / 2.2e-6, sum_dc_spread_mv 8.1e-5
+    / 3.8e-4. The spreads moved within a microvolt: each port passes at most 1 nA of DC, and the
+    operating points differ within the Newton tolerance; the row's limit is 10 mV.
+72. **The ppf bench solved I-only and Q-only again, and phase 8 twice; cmfb_loop solved an extra
+    operating point a state.** At trims 0 the decoder's table gives I-only phase 0's weights (55,
+    0) and Q-only phase 16's (0, 55), so two of the ppf bench's five states were the same circuit
+    solved again (their figures matched phase 0's and 16's), and phase 8 had an `op` of its own
+    beside its `ac`. Fix: a state whose weights equal phase 0's or 16's is not solved again (the
+    deck compares the table's entries and runs it if they differ), and phase 8's DC nodes come
+    from its `ac` (keepopinfo): 3 operating points a run where there were 6. Time: before 37.5 s,
+    after 23.1 s. Figures at typ, before / after: quad_err_deg 0.27157 / 0.27157, ratio_db 0.11703
+    / 0.11641, loss_db -7.5633 / -7.5644 (the ratio and loss moved with the stepping method, 69;
+    with source stepping, phase 0 and I-only solved twice in one run had given 0.27157 and 0.27355
+    deg, the size of that tolerance on this figure). cmfb_loop read its DC nodes from an `op` of
+    their own before its two `ac` runs; now from the first `ac`'s operating point: 8 operating
+    points a run where there were 12. Time: before 63.4 s, after 40.8 s; pm_deg 92.3643 /
+    92.3642, ugf_mhz 93.9524 / 93.9521, dc_loop_gain_db 17.3535 / 17.3534, vocm_v 0.947005 /
+    0.947006, pload_vsd_v 0.252995 / 0.252994.
+73. **The leak bench stays on gmin stepping.** With source stepping its q_below_i_db moved from
+    70.45 to 68.42 dB (Q-path leakage at I-only, a small residual that follows the operating
+    point within the Newton tolerance: the figure carries about 2 dB of it, against its 40 dB
+    row). It runs 5 times a CI run at about 24 s, so it keeps gmin stepping and its figure.
+74. **The decoder's flow on every core.** ORFS took as many threads as the machine had (eight
+    here): about 30 CPU-minutes of `make build` went to the flow, and a machine with another core
+    count could route the block differently. Fix: NUM_CORES = 2 in flow/config.mk. A scratch run
+    of flow/run.sh with two threads took 21.4 CPU-minutes (12 minutes of wall time, with other
+    jobs on the machine) and routed the same block: 52,079 vias and a worst setup slack of 0.80 ns
+    at the finish report, as with eight.
+75. **`make sweep` built the decoder's flow first.** The main job depended on `make build`, which
+    runs the decoder's OpenROAD flow (13 to 17 minutes) although the sweep reads nothing of it.
+    Fix: the sweep builds only the leaf netlists, the core's layout and its schematic, and the
+    decoder's state table, and says what it is doing at each step; on a fresh checkout of this
+    tree it printed the 64-state table after 3 minutes 11 seconds (3 min 2 s of CPU).
+76. **The power bench's transient.** The `power` deck averaged the supply current over 150 to 200 ns
+    of a transient at a 0.1 ns step, starting from the operating point with en high, IBIAS
+    constant, no RF drive and no clock: a circuit at rest, which the transient only repeated. Fix:
+    the operating point's supply current. Time: before 2 min 31 s, after 28 s; total_mw 25.857 /
+    25.857, idd_ma 21.547 / 21.547.
+77. **Source stepping alone failed in one model sample.** With gmin stepping switched off (69),
+    the model bench at slow_hot_lowr, sample 3, did not converge the core's operating point at the
+    trim condition (slice 1 on, sign 0): source stepping failed, and ngspice's last fallback, a
+    transient operating point (on by default: 100 ns steps to 10 us), had run 14 minutes when the
+    run was stopped (`signoff sim ... model --corner slow_hot_lowr --samples 8`). The same deck with
+    gmin stepping first converged all 20 points. Cause: source stepping is faster on these
+    circuits but not sure to converge, and gmin stepping, which ngspice tries before it, had been
+    turned off. Fix: every deck sets `optran 0 0 1 0 1u 0` (no plain Newton, no gmin stepping,
+    source stepping, no transient operating point), and an analysis whose operating point fails
+    ($sim_status = 1) runs again at once with gmin stepping before source stepping. The failing
+    deck so changed converged all 20 points (one by the retry) in 106 s, and its 40 result files
+    matched the gmin-stepping run's within 1e-4 of each admittance and 1e-7 of each DC value.
+78. **The wake-up transient's step.** The wakeup bench took about 24 CPU-minutes a corner in CI (a
+    16.67 ps step, 20 points a carrier period, over 250 ns). Coarser steps with the deck as it was
+    moved settle_ns at typ: 120.4 ns at 16.67 ps, 122.0 at 22.2 ps, 122.1 at 27.8 ps, 122.3 at 33.3
+    ps, where the carrier's phase (0 or 90 deg: 120.4 and 120.4 at 16.67 ps, 122.1 and 122.2 at
+    27.8 ps) and reltol (1e-3 or 5e-4: 120.4 and 120.4) moved it by 0.1 ns at most. Cause: the
+    clock's pulse source put a breakpoint at each edge, every 5 ns, and ngspice restarts the
+    integration at first order after a breakpoint, a one-step damping of the carrier; at 27.8 ps
+    that dent reached 0.6 deg at the rising edge at 142 ns, where the phase was settling through
+    its 3 deg bound at 0.3 deg a nanosecond, and the last sample outside the band moved from 140.4
+    to 142.1 ns. The settling itself was the same (3.13 deg at 140.0 ns and 2.96 at 140.5 in both
+    runs). Fix: the clock is a 100 MHz sine through vdd/2 at the same edge times (the decoder's
+    inputs have one threshold, so it sees clean edges), which gives the solver no breakpoints; at
+    27.8 ps (12 points a period) settle_ns is 120.4 ns again, in 26,000 Newton iterations where
+    the 16.67 ps run took 42,600 (33.3 ps also gave 120.4, in 27,400 iterations: the larger step
+    needs more iterations a step). The run ends at 240 ns, what the 200 ns limit needs (en at 20
+    ns, 200 ns, then the 20 ns settled window); the 16.67 ps run cut at 240 ns gave 120.4 ns too.
+    wake_s21_db, no row's figure, reads the carrier's level, which the trapezoidal rule's
+    frequency warping moves with the step: 0.218 dB at 16.67 ps, -0.242 dB at 27.8 ps (the ac
+    bench's S21 at phase 8 is 0.522 dB).
+79. **A third of the core's transistors do nothing.** The extraction of the drawn core holds 1,296
+    dummy-ring transistors with drain, gate, source and bulk all on vss (of 4,394 MOS), each
+    evaluated at every Newton iteration with its PSP inner nodes in the matrix. The model and agree
+    benches already left them out; the deck benches did not. Such a device has no terminal on
+    another net, so it adds nothing to any node equation. Fix: ppf, ac, cmfb_loop, d2s and wakeup
+    run their decks through benches/run_deck.py, a command bench that writes the same header,
+    netlist (less those devices) and deck, runs ngspice and the post script, and prints the
+    figures. Figures at typ, before / after: every figure of ac, ppf, cmfb_loop and d2s printed the
+    same to its last digit (ac: phase_err_rms_deg 0.354, s21_mean_db 0.6387, headroom_tail_v
+    0.03336; ppf: quad_err_deg 0.27157; cmfb_loop: pm_deg 92.364; d2s: cmrr_db 53.518). Time, with
+    other jobs on the machine: ac 180 s / 147 s, ppf 23.1 / 21.3 s, cmfb_loop 40.8 / 37.1 s, d2s
+    30.1 / 27.3 s. The wakeup bench so run gave settle_ns 120.4 ns at typ in 8.5 CPU-minutes (the
+    scratch run of 78 with the dummies in: 120.4 ns, 13.9 CPU-minutes, on a busier machine).

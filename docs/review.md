@@ -1,8 +1,9 @@
 # Review table
 
 Each finding of the design review of the plan (R1 to R9), and each case of the second review of
-the plan (C1, from the issue "Cases from a second review of the plan"), and each finding of the
-review of the first cut (V1 to V8), with the test or run that
+the plan (C1, from the issue "Cases from a second review of the plan"), each finding of the
+review of the first cut (V1 to V8), and each finding of the review of the drawn core, the model
+and the decoder (W1 to W9), with the test or run that
 covers it and its state. "Shown" means the named run printed the figure at the corners
 named; a row that is not built yet says so.
 
@@ -26,3 +27,12 @@ named; a row that is not built yet says so.
 | V6 | `powerdown` averaged before the floating nodes settled | a 2 ms transient (20 us largest step) averaged over its last quarter, printing the slowest node's last voltage and drift | shown at fast_hot (CI run of commit a3024d1): 1.72 uA, the sf source node at 0.057 V with no drift over the window; the planted sf bias fault (48.6 uA in a scratch run) is caught by `signoff run` |
 | V7 | the unit tail had 3 mV of headroom at slow_cold against about 7 mV of mismatch sigma | VCM replica at 600 uA with an rppd plus rhigh drop placed at slow_cold (xschem/bias.sch); headroom rows with 8 samples at typ and slow_cold | schematic, every unit: tail 19.1 mV (3.5 sigma) and pair 28.5 mV (3.6 sigma, 2.9 sigma on the samples' mean) at slow_cold (`signoff sim ... ac --samples 8` at commit 95df3d4); extracted core, bit-0 units only (CI run of commit a3024d1): tail at least 13.6 mV and pair at least 10.4 mV in every sample; the margin on the extraction is not shown for the higher bits' units, whose inner nets the extraction does not name (docs/failures.md, 55) |
 | V8 | the decoder's sleep current with clk running was not counted, and might alone approach the 5 uA row at fast_hot | the routed decoder (flow/run.sh) as SPICE on the kit's standard cells (scripts/gl_to_spice.py, build/decoder/phaser_ctrl_gl.sp) beside the chain on the same supply in the powerdown deck, clk at 100 MHz over its last 200 ns (prepared, benches/powerdown_decoder.sp, not yet in the configuration); scratch decks at fast_hot on the same cells | not met, far over: on transistors at fast_hot the routed decoder's free-running clock loads take about 25 uA (three clock buf_4 15.1 uA, the four synchroniser flops, gate latch and gate 9.0 uA, clk pin 1.07 uA) and its 12,135 cells (the first routed decoder; 8,152 after the two-stage datapath, not re-measured) leak about 70 uA (cell types in each input state weighted by the routed counts; 1.15 uA at typ), against 3.28 uA left beside the analog 1.72 uA (docs/failures.md, 66 and 67). The fix is architectural, for the lead: no flop, latch or buffer on the running clk (an and2_1 gate at the pin with en low: 0.73 uA) and the decoder's supply switched off with en, or a decoder of about a thousand minimum cells at most; on signoff/pending as decoder-sleep-current |
+| W1 | the filter outputs reach the gate buses through 28 to 141 ohm of unequal wiring, which a capacitance-only extraction cannot see (about 6 deg of quadrature error on an ideal filter) | to come (the next issue): the core's own configuration (signoff/core.toml) extracted with resistance, its quadrature row judged there, and the four outputs' series resistance printed; a planted layout fault for it | open: not built yet; core.toml still extracts capacitance only (parasitics "c"), so no figure in this repository shows the wiring resistance |
+| W2 | capacitive asymmetry in the same wiring (qp to the driven input 0.87 fF, unbalanced I-Q couplings), most of the drawn core's 0.23 to 0.32 deg | to come (the next issue): `ppf` and core_quad without mismatch back near the schematic's 0.02 to 0.04 deg, and ppf_quadrature_mismatch met in its samples | open: ppf_quadrature_mismatch stays on signoff/pending |
+| W3 | the decoder leaks about 70 uA at fast_hot and its free-running clock loads take about 25 uA, against 3.3 uA left by the 5 uA row | to come (the issue after next): a decoder of about a thousand cells on its own switched rail, isolation, power-up; `powerdown` at fast_hot counting the switch, the isolation and the clk pin; `wakeup` with the decoder's power-up | open: on signoff/pending as decoder-sleep-current (see V8) |
+| W4 | the headroom rows read the bit-0 unit of each VGA only (2 of 126), and the VCM feed PMOS has 88 mV of Vsd at slow_cold | to come (the next issue): inner nets named at units of every bit at the array's edges and centre, all read by the headroom rows; room for the feed | open: the rows still read xu0_0 of both VGAs (headroom_units = 2) |
+| W5 | `core_quad` biases the core from an ideal VCM and an ideal 50 uA at every corner | to come (the next issue): the bias cell in the core_quad deck | open |
+| W6 | nothing checks the routed decoder against its RTL | to come (the issue after next): a gate-level command bench of the routed netlist against the RTL, printing mismatches | open |
+| W7 | CI took 391 CPU-minutes; on two cores it would not finish in 120 minutes | .ci/run prints its CPU time (bash `times`, children included) and ci_cpu_minutes; the benches' costs cut without dropping a row, corner, sample or state (docs/failures.md, 69 to 74), each with its figures at typ before and after | see the resolving CI run's figures in the README (Results) |
+| W8 | the vga_unit tail comment says 1:1 and 50 uA; the model's mismatch sample k is not the chain's sample k | to come (the issue after next): the comment and the datasheet corrected | open |
+| W9 | at slow MOS with low-resistance poly (slow_hot_lowr) the chain gave mean S21 about -6.08 dB and unit tails in triode | the locked fifth corner slow_hot_lowr in signoff/core.toml and on every row that runs at every corner (ac, ppf, d2s, cmfb_loop, leak, power, wakeup, core_quad) and on the after-trim rows and trim_ok with their 8 samples; its misses on signoff/pending with their figures | corner in; the design fixes come with the next issue (see signoff/pending) |
