@@ -35,10 +35,16 @@ ckilln xdut.sn 0 1e-18
 * Operating points by source stepping, since plain Newton from zero fails on the whole chain: it
 * took 96 iterations an operating point where gmin stepping took 187 (Design failures,
 * "Every operating point of the ac bench by gmin stepping")
-* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
-* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
-* stepping before it (Design failures, "Source stepping alone failed in one model sample")
-optran 0 0 1 0 1u 0
+* Source stepping first (no plain Newton, no gmin stepping, no transient operating point), except
+* below 0 C, where source stepping failed for every state and gmin stepping goes first (Design
+* failures, "Source stepping failed at -40 C"); an analysis whose operating point does not
+* converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
+* "Source stepping alone failed in one model sample")
+set op_gmin = 0
+if $temp < 0
+  set op_gmin = 1
+end
+optran 0 $op_gmin 1 0 1u 0
 option keepopinfo
 let vv = @vsup[dc]
 * results kept in the const plot (every one starts at -1 or a value that fails)
@@ -96,7 +102,7 @@ while n < 4
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
     ac dec 20 1e4 1e10
-    optran 0 0 1 0 1u 0
+    optran 0 $op_gmin 1 0 1u 0
     if $sim_status = 1
       echo "op retry failed"
     end
@@ -129,7 +135,7 @@ while n < 4
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
     ac dec 20 1e4 1e10
-    optran 0 0 1 0 1u 0
+    optran 0 $op_gmin 1 0 1u 0
     if $sim_status = 1
       echo "op retry failed"
     end

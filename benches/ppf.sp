@@ -37,10 +37,16 @@ xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 * Operating points by source stepping, since plain Newton from zero fails on the whole chain: it
 * took 96 iterations an operating point where gmin stepping took 187 (Design failures,
 * "Every operating point of the ac bench by gmin stepping")
-* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
-* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
-* stepping before it (Design failures, "Source stepping alone failed in one model sample")
-optran 0 0 1 0 1u 0
+* Source stepping first (no plain Newton, no gmin stepping, no transient operating point), except
+* below 0 C, where source stepping failed for every state and gmin stepping goes first (Design
+* failures, "Source stepping failed at -40 C"); an analysis whose operating point does not
+* converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
+* "Source stepping alone failed in one model sample")
+set op_gmin = 0
+if $temp < 0
+  set op_gmin = 1
+end
+optran 0 $op_gmin 1 0 1u 0
 option keepopinfo
 let vv = @vdd[dc]
 let qworst = -1
@@ -116,7 +122,7 @@ while n < 5
       echo "op retry: gmin stepping"
       optran 0 1 1 0 1u 0
       ac lin 41 2.8e9 3.2e9
-      optran 0 0 1 0 1u 0
+      optran 0 $op_gmin 1 0 1u 0
       if $sim_status = 1
         echo "op retry failed"
       end

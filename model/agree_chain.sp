@@ -20,10 +20,16 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 .control
 * straight to source stepping: 96 iterations an operating point where gmin stepping took 187
 * (Design failures, "Every operating point of the ac bench by gmin stepping")
-* Source stepping only (no plain Newton, no gmin stepping, no transient operating point); an
-* analysis whose operating point it does not converge ($sim_status 1) runs again with gmin
-* stepping before it (Design failures, "Source stepping alone failed in one model sample")
-optran 0 0 1 0 1u 0
+* Source stepping first (no plain Newton, no gmin stepping, no transient operating point), except
+* below 0 C, where source stepping failed for every state and gmin stepping goes first (Design
+* failures, "Source stepping failed at -40 C"); an analysis whose operating point does not
+* converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
+* "Source stepping alone failed in one model sample")
+set op_gmin = 0
+if $temp < 0
+  set op_gmin = 1
+end
+optran 0 $op_gmin 1 0 1u 0
 let vv = @vsup[dc]
 save rfout
 set wr_singlescale
@@ -50,7 +56,7 @@ while n < 64
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
     ac lin 1 3g 3g
-    optran 0 0 1 0 1u 0
+    optran 0 $op_gmin 1 0 1u 0
     if $sim_status = 1
       echo "op retry failed"
     end

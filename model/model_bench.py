@@ -174,14 +174,18 @@ def core_states(trim_only):
 
 
 def condition_lines(vdd, temp):
-    return [f"option temp = {temp}", f"alter vsup dc = {vdd}", f"alter ven dc = {vdd}"]
+    # gmin stepping first below 0 C, where source stepping failed for every point (solved())
+    return [f"option temp = {temp}", f"alter vsup dc = {vdd}", f"alter ven dc = {vdd}",
+            f"set op_gmin = {1 if temp < 0 else 0}", "optran 0 $op_gmin 1 0 1u 0"]
 
 
 # Operating points by source stepping first (`optran 0 0 1 0 1u 0`: no plain Newton, no gmin stepping,
 # source stepping, no transient operating point): 96 iterations where gmin stepping took 187 on the
-# whole chain (Design failures, "Every operating point of the ac bench by gmin stepping"). Where
-# source stepping does not converge (ngspice sets $sim_status), the same analysis is run again with
-# gmin stepping before it (Design failures, "Source stepping alone failed in one model sample").
+# whole chain (Design failures, "Every operating point of the ac bench by gmin stepping"); below 0 C
+# gmin stepping goes first (condition_lines; Design failures, "Source stepping failed at -40 C").
+# Where an operating point does not converge (ngspice sets $sim_status), the same analysis is run
+# again with gmin stepping before source stepping (Design failures, "Source stepping alone failed
+# in one model sample").
 OP_SOURCE = "optran 0 0 1 0 1u 0"
 OP_GMIN = "optran 0 1 1 0 1u 0"
 
@@ -189,7 +193,7 @@ OP_GMIN = "optran 0 1 1 0 1u 0"
 def solved(analysis):
     """The analysis, and again with gmin stepping if its operating point did not converge."""
     return [analysis, "if $sim_status = 1", 'echo "op retry: gmin stepping"', OP_GMIN, analysis,
-            OP_SOURCE, "if $sim_status = 1", 'echo "op retry failed"', "end", "end"]
+            "optran 0 $op_gmin 1 0 1u 0", "if $sim_status = 1", 'echo "op retry failed"', "end", "end"]
 
 
 def core_control(conds):

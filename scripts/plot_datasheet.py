@@ -25,7 +25,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
+CORNERS = ["typ", "slow_cold", "slow_hot", "slow_hot_lowr", "fast_hot"]
 
 
 def s21_states(spec, label, out):

@@ -139,7 +139,8 @@ decoder through the OpenROAD flow (flow/run.sh into build/flow: synthesis to a r
 on two threads, about 12 minutes and 21 CPU-minutes here) with its routed netlist as SPICE on the
 kit's standard cells (build/decoder/phaser_ctrl_gl.sp, by scripts/gl_to_spice.py). `make sweep`
 builds only what the sweep reads (the leaf netlists, the core's layout and schematic, the state
-table), not the decoder's flow, and prints each step as it goes: about 3 minutes on a fresh clone.
+table), not the decoder's flow, and prints each step as it goes: 2 min 32 s on a fresh clone of
+commit c7b5e00.
 
 ## Where things are
 

@@ -476,8 +476,9 @@ f1fc672, "after" the deck as committed with this note.
 75. **`make sweep` built the decoder's flow first.** The main job depended on `make build`, which
     runs the decoder's OpenROAD flow (13 to 17 minutes) although the sweep reads nothing of it.
     Fix: the sweep builds only the leaf netlists, the core's layout and its schematic, and the
-    decoder's state table, and says what it is doing at each step; on a fresh checkout of this
-    tree it printed the 64-state table after 3 minutes 11 seconds (3 min 2 s of CPU).
+    decoder's state table, and says what it is doing at each step. On a fresh clone of commit
+    c7b5e00 (the ac bench as in 79) it printed the 64-state table after 2 min 32 s (2 min 30 s of
+    CPU), with no step of the decoder's flow.
 76. **The power bench's transient.** The `power` deck averaged the supply current over 150 to 200 ns
     of a transient at a 0.1 ns step, starting from the operating point with en high, IBIAS
     constant, no RF drive and no clock: a circuit at rest, which the transient only repeated. Fix:
@@ -527,3 +528,16 @@ f1fc672, "after" the deck as committed with this note.
     other jobs on the machine: ac 180 s / 147 s, ppf 23.1 / 21.3 s, cmfb_loop 40.8 / 37.1 s, d2s
     30.1 / 27.3 s. The wakeup bench so run gave settle_ns 120.4 ns at typ in 8.5 CPU-minutes (the
     scratch run of 78 with the dummies in: 120.4 ns, 13.9 CPU-minutes, on a busier machine).
+80. **Source stepping failed at -40 C.** The CI run of commit c7b5e00 (the change of 77) ran every
+    slow_cold operating point twice: source stepping failed for all 65 states of the ac bench's
+    nominal run and for 34 to 41 of them in each mismatch sample, for all 14 of the model bench's
+    points at the corner in every sample (the 6 at the trim condition, 27 C, converged), and for
+    3 to 8 points of ppf, d2s and cmfb_loop there; each was solved by the gmin-stepping retry, to
+    the figures the gmin-stepping decks gave, but an ac run took 679 to 1,258 s at slow_cold
+    against 129 to 152 s at the other corners. At no other corner did it fail more than once a run
+    (model: once in three of 32 samples). Cause: source stepping does not converge this circuit at
+    -40 C, and it spends many iterations before it gives up. Spice3 source stepping in 20 or 50
+    fixed steps failed too (scratch runs, 3 states); gmin stepping took 189 iterations a state.
+    Fix: below 0 C each deck puts gmin stepping first (`optran 0 1 1 0 1u 0`, chosen from the
+    netlist's temperature, $temp; the model bench chooses it for each of its two conditions), and
+    source stepping first elsewhere; the retry stays.
