@@ -65,7 +65,7 @@ def main():
             continue
         typ = ", ".join(f"{v:.4g}" for k, v in got.items() if k.split("/")[0] == "typ") or "-"
         # the fifth corner (design review W9): its nominal run, or the span of its samples
-        low_r = [v for k, v in got.items() if k.split("/")[0] == "slow_hot_lowr"]
+        low_r = [v for k, v in got.items() if k.split()[0].split("/")[0] == "slow_hot_lowr"]
         fifth = ("-" if not low_r else f"{low_r[0]:.4g}" if len(low_r) == 1
                  else f"{min(low_r):.4g} to {max(low_r):.4g} ({len(low_r)} runs)")
         lo, hi = min(got.values()), max(got.values())

@@ -528,6 +528,17 @@ f1fc672, "after" the deck as committed with this note.
     other jobs on the machine: ac 180 s / 147 s, ppf 23.1 / 21.3 s, cmfb_loop 40.8 / 37.1 s, d2s
     30.1 / 27.3 s. The wakeup bench so run gave settle_ns 120.4 ns at typ in 8.5 CPU-minutes (the
     scratch run of 78 with the dummies in: 120.4 ns, 13.9 CPU-minutes, on a busier machine).
+    **The mismatch samples are new draws.** The kit's mismatch models draw from one random stream
+    in netlist order, and the dropped devices drew from it too, so sample k of these benches is
+    no longer the draw it was (the nominal figures above are unchanged; the model bench's samples
+    were already drawn this way, W8). The CI run of commit c1592ec against that of 84ae966, the
+    same rows and sample counts: ppf_quadrature_mismatch 0.07 to 0.62 deg with 12 of the 32 samples
+    at the first four corners over 0.3 deg (samples 3, 5, 7) against 0.10 to 0.52 deg with 16 over
+    (samples 1, 5, 6, 8); chain_phase_mismatch 0.38 to 1.42 deg against 0.42 to 0.87 deg;
+    headroom_tail_mismatch at least 10.0 mV against 13.6 mV; d2s_cmrr_mismatch at least 48.7 dB
+    against 47.8 dB. Every such row is still met except ppf_quadrature_mismatch (pending before and
+    after). These are other draws of the same distributions; eight samples bound none of them
+    tightly, and the worst of eight moved by about as much as the samples spread.
 80. **Source stepping failed at -40 C.** The CI run of commit c7b5e00 (the change of 77) ran every
     slow_cold operating point twice: source stepping failed for all 65 states of the ac bench's
     nominal run and for 34 to 41 of them in each mismatch sample, for all 14 of the model bench's

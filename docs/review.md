@@ -33,6 +33,6 @@ named; a row that is not built yet says so.
 | W4 | the headroom rows read the bit-0 unit of each VGA only (2 of 126), and the VCM feed PMOS has 88 mV of Vsd at slow_cold | to come (the next issue): inner nets named at units of every bit at the array's edges and centre, all read by the headroom rows; room for the feed | open: the rows still read xu0_0 of both VGAs (headroom_units = 2) |
 | W5 | `core_quad` biases the core from an ideal VCM and an ideal 50 uA at every corner | to come (the next issue): the bias cell in the core_quad deck | open |
 | W6 | nothing checks the routed decoder against its RTL | to come (the issue after next): a gate-level command bench of the routed netlist against the RTL, printing mismatches | open |
-| W7 | CI took 391 CPU-minutes; on two cores it would not finish in 120 minutes | .ci/run prints its CPU time (bash `times`, children included) and ci_cpu_minutes; the benches' costs cut without dropping a row, corner, sample or state (docs/failures.md, 69 to 74), each with its figures at typ before and after | see the resolving CI run's figures in the README (Results) |
+| W7 | CI took 391 CPU-minutes; on two cores it would not finish in 120 minutes | .ci/run prints its CPU time (bash `times`, children included) and ci_cpu_minutes; the benches' costs cut without dropping a row, corner, sample or state (docs/failures.md, 69 to 74), each with its figures at typ before and after | not met with a margin: 239.3 CPU-minutes and 43 min 48 s in the CI run of commit c1592ec, 186.3 CPU-minutes and 36 min 21 s in that of 8dc0266 (the same benches; the machine ran slower in the first); in the CI run of commit c1592ec .ci/run took 239.3 CPU-minutes and 43 min 48 s of wall time with every row, corner, sample and state at five corners (391 CPU-minutes at four before); the ac bench took 129 to 152 s a run at four corners and the wakeup bench about 8.5 CPU-minutes a corner (scratch runs at typ and slow_hot_lowr); operating points started from the previous state's solution, as the review planned, do not work in ngspice 45 (Design failures, "An operating point cannot start from the previous state's solution") |
 | W8 | the vga_unit tail comment says 1:1 and 50 uA; the model's mismatch sample k is not the chain's sample k | to come (the issue after next): the comment and the datasheet corrected | open |
-| W9 | at slow MOS with low-resistance poly (slow_hot_lowr) the chain gave mean S21 about -6.08 dB and unit tails in triode | the locked fifth corner slow_hot_lowr in signoff/core.toml and on every row that runs at every corner (ac, ppf, d2s, cmfb_loop, leak, power, wakeup, core_quad) and on the after-trim rows and trim_ok with their 8 samples; its misses on signoff/pending with their figures | corner in; the design fixes come with the next issue (see signoff/pending) |
+| W9 | at slow MOS with low-resistance poly (slow_hot_lowr) the chain gave mean S21 about -6.08 dB and unit tails in triode | the locked fifth corner slow_hot_lowr in signoff/core.toml and on every row that runs at every corner (ac, ppf, d2s, cmfb_loop, leak, power, wakeup, core_quad) and on the after-trim rows and trim_ok with their 8 samples; its misses on signoff/pending with their figures | corner in, every row run there (CI run of commit c1592ec): met except s21_mean_3g0 (-6.08 dB against -6 dB) and headroom_tail (-19.4 mV), both on signoff/pending for the next issue; core_quadrature 0.44 deg, wakeup 116.3 ns, after-trim phase error 0.34 to 0.50 deg over its 8 samples |
