@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Runs one of the chain's ngspice decks as a command bench, on the extraction less its inert devices.
-
-Run by signoff from the project's root, once for each corner and sample, with $SIGNOFF_DIR (the run
-folder), $SIGNOFF_HEADER (the corner's models, seed and options) and $SIGNOFF_NETLIST (the extracted
-core and the schematic cells) set, as the model and agree benches are. In the run folder it
-
-1. writes cells_active.spice: the netlist less the extraction's inert devices, the dummy-ring
-   transistors whose drain, gate and source all sit on one net (1,296 of the core's 4,394 MOS;
-   model/model_bench.py, inert_free_netlist). Such a device has no terminal on any other net, so
-   it adds nothing to any node equation; it only costs each Newton iteration its PSP evaluation
-   (Design failures, "A third of the core's transistors do nothing");
-2. writes deck.sp: the header, that netlist and the bench deck, whose includes are resolved here:
-   spice/phaser.sp and spice/core.sp lose their includes of the schematic core (the netlist holds
-   the extracted one), spice/decoder_cosim.sp gets $ROOT, and any other relative include is taken
-   from the deck's own folder;
-3. runs ngspice (one thread), then the post script if one is given, and prints the figures: each
-   line of the ngspice log of the form `name = number`, then the post script's output.
-
-Fails when ngspice exits non-zero, when an analysis was aborted and not solved again by the decks'
-gmin-stepping retry (each retry prints "op retry"; a retry that fails prints "op retry failed"), or
-when the post script fails.
-
-    python3 benches/run_deck.py benches/ac.sp [--post benches/ac_post.py]
-"""
+"""Runs a chain deck as a command bench: python3 benches/run_deck.py DECK [--post SCRIPT]."""
 import argparse
 import os
 import re
@@ -82,7 +59,11 @@ def main():
     run = mb.env("SIGNOFF_DIR")
     header, netlist = mb.env("SIGNOFF_HEADER"), mb.env("SIGNOFF_NETLIST")
     mb.write_spiceinit(run)
-    dropped = mb.inert_free_netlist(netlist, os.path.join(run, "cells_active.spice"))
+    # the extraction less its inert devices, parallel fingers merged: the same node equations for
+    # about 0.4 of the CPU (model_bench.inert_free_netlist)
+    dropped, merged = mb.inert_free_netlist(netlist, os.path.join(run, "cells_active.spice"))
+    # phaser.sp and core.sp lose their includes of the schematic core (the netlist holds the
+    # extracted one); decoder_cosim.sp gets $ROOT; other includes come from the deck's folder
     body = resolve(args.deck, run)
     with open(os.path.join(run, "deck.sp"), "w") as fh:
         fh.write(f"* {os.path.basename(args.deck)}, written by benches/run_deck.py\n")
@@ -93,6 +74,8 @@ def main():
     with open(log, "w") as fh:
         r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, stdout=fh, stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
+    # each gmin-stepping retry of a failed operating point prints "op retry", a failed retry
+    # "op retry failed"; an aborted analysis not solved again fails the run
     retries = text.count("op retry: gmin stepping")
     aborted = len(re.findall(r"simulation\(s\) aborted", text))
     if r.returncode != 0:
@@ -100,6 +83,7 @@ def main():
     if "op retry failed" in text or aborted > retries or "simulation interrupted" in text:
         fail(f"an analysis did not converge ({aborted} aborted, {retries} solved again); see {log}")
     print(f"inert_devices_left_out = {dropped}")
+    print(f"parallel_fingers_merged = {merged}")
     if retries:
         print(f"op_retries = {retries}")
     for line in text.splitlines():

@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""model: the real-number model's command bench (architecture, "Model"; design review R1, R3, R4).
-
-Run by signoff once for each corner and sample, from the project's root, with $SIGNOFF_DIR (its
-run folder), $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and seed, the extracted core
-and the schematic cells) and $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_CORNER set. It
-
-1. simulates the blocks (ngspice, one thread, in the run folder):
-   - model/core_blocks.sp: the extracted core with the bias cell, S-parameters at 2.8 to 3.2 GHz
-     in 0.1 GHz steps, one operating point a state. At the corner: both VGAs parked (sign 0 and
-     sign 1) and slice k on in both VGAs with sign s, k = 0..5, s = 0, 1 (14 points). At the trim
-     condition (1.20 V, 27 C; the same process, RC and seed, in the same ngspice run so that the
-     mismatch draw is the same): parked with sign 0 and the slices of the I-only and Q-only
-     states, k = 0, 1, 2, 4, 5 with sign 0 (6 points). At typ the corner is the trim condition.
-   - model/load_blocks.sp: sumload, d2s and sf with the bias cell; S-parameters at the summing
-     nodes' DC current of N = 0, 55 and 78 units (the unit current measured on the core), at both
-     conditions, and the wake-up transient at the corner;
-2. turns them into the model's parameters (model/phaser_model.sv's file format), one file for the
-   trim condition and one for the corner;
-3. runs model/model_tb.sv in Icarus (the decoder RTL supplying the weights): the production trim
-   on the trim-condition model, then the 64 states over the band on the corner's model with the
-   codes frozen. It prints the codes, trim_phase_err_rms_deg and trim_gain_err_rms_db.
-
-Exits non-zero when a simulation fails, a result file is missing or a figure is not printed.
-  python3 model/model_bench.py            the bench (signoff's command)
-  python3 model/model_bench.py --params   stop after writing the two parameter files
-"""
+"""The model bench: block simulations, the model's parameters, the production trim and the 64 states."""
 import os
 import re
 import subprocess
@@ -68,22 +43,88 @@ def write_spiceinit(run):
         fh.write("\n".join(lines) + "\n")
 
 
+def _join_continuations(lines):
+    out = []
+    for line in lines:
+        if line.startswith("+") and out:
+            out[-1] = out[-1].rstrip("\n") + " " + line[1:].strip() + "\n"
+        else:
+            out.append(line)
+    return out
+
+
 def inert_free_netlist(src, dst):
-    """The netlist less the extraction's inert devices (drain, gate and source on one net)."""
-    dropped = 0
-    skip = False
-    with open(src) as fi, open(dst, "w") as fo:
-        for line in fi:
-            if skip and line.startswith("+"):
-                continue
-            skip = False
-            t = line.split()
-            if line[:1] in "Xx" and len(t) > 5 and t[1] == t[2] == t[3] and "cap_" not in line:
-                dropped += 1
-                skip = True
-                continue
-            fo.write(line)
-    return dropped
+    """The netlist as the chain benches simulate it: the extracted core less its inert devices, with
+    its parallel MOS fingers merged; every other cell as it was. Returns (dropped, merged).
+
+    - Inert: drain, gate and source on one net (the dummy ring, all on vss); such a device adds
+      nothing to any node equation (Design failures, "A third of the core's transistors do nothing").
+    - Parallel: the extraction gives each finger its own device (a unit's tail is 8 of them). Fingers
+      with the same model, w, l, gate, bulk and drain/source nets become one device with m = their
+      count and their mean junction areas and perimeters, taken on each finger's own drain and source
+      side: the same currents and charges. The kit scales delvto and factuo mismatch by m*w*l, as
+      for separate fingers; its w and l mismatch is drawn once for the merged device, where separate
+      fingers averaged theirs, so those two terms spread wider (Design failures, "Parallel fingers").
+    """
+    lines = _join_continuations(open(src).readlines())
+    out, groups, order = [], {}, []
+    in_core = False
+    dropped = merged = 0
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".subckt core "):
+            in_core = True
+        elif low.startswith(".ends") and in_core:
+            for key in order:
+                out.append(_merged_line(groups[key]))
+                merged += len(groups[key]) - 1
+            groups, order = {}, []
+            in_core = False
+        t = line.split()
+        if line[:1] in "Xx" and len(t) > 5 and "cap_" not in line and t[1] == t[2] == t[3]:
+            dropped += 1
+            continue
+        if in_core and line[:1] in "Xx" and len(t) > 5 and "cap_" not in line:
+            if t[5].startswith("sg13_") and "=" not in t[5]:
+                p = dict(x.split("=", 1) for x in t[6:] if "=" in x)
+                if set(p) <= {"w", "l", "ad", "as", "pd", "ps", "pre_layout"} and {"w", "l"} <= set(p):
+                    d, g, s_, b = t[1:5]
+                    key = (t[5], g, b, p["w"], p["l"], p.get("pre_layout"), tuple(sorted((d, s_))))
+                    if key not in groups:
+                        groups[key] = []
+                        order.append(key)
+                    groups[key].append((t[0], d, g, s_, b, t[5], p))
+                    continue
+        out.append(line)
+    with open(dst, "w") as fo:
+        fo.writelines(out)
+    return dropped, merged
+
+
+def _si(v):
+    """A SPICE number with an engineering suffix (as Magic writes them) as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    v = v.strip().lower()
+    if v[-1:] in scale:
+        return float(v[:-1]) * scale[v[-1]]
+    return float(v)
+
+
+def _merged_line(fingers):
+    name, d, g, s_, b, model, p = fingers[0]
+    if len(fingers) == 1:
+        rest = " ".join(f"{k}={v}" for k, v in p.items())
+        return f"{name} {d} {g} {s_} {b} {model} {rest}\n"
+    n = len(fingers)
+    sums = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+    for _, fd, _, fs, _, _, fp in fingers:
+        flip = fd != d      # this finger's drain is the merged device's source
+        for k in sums:
+            src = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[k] if flip else k
+            sums[k] += _si(fp.get(src, "0"))
+    geo = " ".join(f"{k}={sums[k] / n:.6g}" for k in ("ad", "pd", "as", "ps"))
+    pre = f" pre_layout={p['pre_layout']}" if "pre_layout" in p else ""
+    return f"{name} {d} {g} {s_} {b} {model} {geo} w={p['w']} l={p['l']} m={n}{pre}\n"
 
 
 def vcm_caps(src):
@@ -163,7 +204,11 @@ def pins(isg, imag, qsg, qmag, vdd):
 
 
 def core_states(trim_only):
-    """(name, i_sign, i_mag, q_sign, q_mag): slice k on in both VGAs at once."""
+    """(name, i_sign, i_mag, q_sign, q_mag): slice k on in both VGAs at once.
+
+    At the corner: both VGAs parked (sign 0 and 1) and slice k on with sign s (14 points). At the
+    trim condition (1.20 V, 27 C; the same process, RC and seed, in the same ngspice run so that
+    the mismatch draw is the same): parked, and the slices of I-only and Q-only (6 points)."""
     st = [("park0", 0, 0, 0, 0)]
     if trim_only:
         st += [(f"b{k}s0", 0, 1 << k, 0, 1 << k) for k in TRIM_BITS]
@@ -362,7 +407,7 @@ def block_params(run, with_trim=True):
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
     write_spiceinit(run)
     cells = os.path.join(run, "cells_active.spice")
-    dropped = inert_free_netlist(netlist, cells)
+    dropped, merged = inert_free_netlist(netlist, cells)
     same = abs(vdd - TRIM_VDD) < 1e-9 and abs(temp - TRIM_TEMP) < 1e-9
     # conditions: (name, vdd, temp, trim_only)
     conds = [("corner", vdd, temp, False)]
@@ -404,6 +449,7 @@ def block_params(run, with_trim=True):
     p_corner = parameters(run, "corner", False, t_wake)
     p_trim = p_corner if same else (parameters(run, "trim", True, None) if with_trim else None)
     print(f"inert_devices_left_out = {dropped}")
+    print(f"parallel_fingers_merged = {merged}")
     print(f"unit_current_ua = {1e6 * (unit_dc['corner'][0] + unit_dc['corner'][1]):.4f}")
     return p_trim, p_corner
 
@@ -427,6 +473,9 @@ def model_tb(run, plusargs, log):
 
 
 def main():
+    # signoff runs it once a corner and sample with $SIGNOFF_DIR, _HEADER, _NETLIST, _VDD, _TEMP;
+    # --params stops after the two parameter files. Exits non-zero on a failed simulation, a
+    # missing result file or a figure not printed.
     run = env("SIGNOFF_DIR")
     p_trim, p_corner = block_params(run)
     if "--params" in sys.argv:

@@ -552,3 +552,26 @@ f1fc672, "after" the deck as committed with this note.
     Fix: below 0 C each deck puts gmin stepping first (`optran 0 1 1 0 1u 0`, chosen from the
     netlist's temperature, $temp; the model bench chooses it for each of its two conditions), and
     source stepping first elsewhere; the retry stays.
+81. **Parallel fingers simulated one by one.** CI took 239.3 CPU-minutes on commit c1592ec, over
+    the 200 of W7. Cause: Magic's extraction gives each finger of a device its own instance: each
+    unit's tail is 8 devices of 2/0.5 um, and 261 other pairs of fingers sit on the same four nets,
+    so the chain benches evaluated 3,168 PSP devices (with their inner nodes) where 2,012 distinct
+    ones exist. Fix: benches/run_deck.py and the model and agree benches (model_bench's
+    inert_free_netlist) merge, inside the extracted core, fingers of one model, w and l on the same
+    gate, bulk, drain and source nets into one device with m = their count and their mean junction
+    areas and perimeters, each finger's own drain and source side kept: 1,156 fingers merged. The
+    currents and charges are the same. Mismatch: the kit scales delvto and factuo by m*w*l, as for
+    separate fingers, but draws its w and l mismatch (4 nm, 2 nm) once for the merged device where
+    separate fingers averaged theirs; on a unit's tail that part of the current spread is sqrt(8)
+    wider, about 0.45 % against 0.16 % (hand estimate from the kit's mismatch parameters) beside
+    about 1.4 % from delvto: a spread a few per cent wider, on the safe side. Samples are new
+    draws (as in note 79). Times at typ (`signoff sim ... --corner typ --samples 0 -j 1`, the same
+    cells, seven runs side by side on this machine), before / after: ac 147 / 93 s, ppf 23 / 18 s,
+    d2s 31 / 22 s, cmfb_loop 40 / 28 s, model 47 / 34 s, agree 171 / 110 s, wakeup 487 / 310 s.
+    Figures at typ, before / after: ac phase_err_rms_deg 0.354 / 0.354, gain_err_rms_db 0.09629 /
+    0.09629, s21_mean_db 0.6387 / 0.6387, headroom_tail_v 0.03336 / 0.03336; ppf quad_err_deg
+    0.27157 / 0.27157, ratio_db 0.11641 / 0.11641; d2s cmrr_db 53.518 / 53.518, d2s_op_spread_mv
+    2.248e-6 / 2.239e-6; cmfb_loop pm_deg 92.364 / 92.364; model trim_phase_err_rms_deg 0.37952 /
+    0.37953; agree phase_rms_deg 0.11994 / 0.11994, transistor_s21_mean_db 0.63872 / 0.63874;
+    wakeup settle_ns 120.4 / 120.4 (wake_s21_db, no row's figure, -0.2425 / -0.2446). The last
+    digits that moved are within the Newton tolerance (note 69).
