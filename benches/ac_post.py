@@ -1,33 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the `ac` bench: figures of the whole chain over the 64 decoder states.
-
-Reads what benches/ac.sp wrote in its run folder ($SIGNOFF_DIR, else the current folder):
-ac_states.txt (64 states x 5 frequencies), ac_mute.txt (mute), ac_zsum.txt (summing-node
-impedance, states 0 to 16 x 5 frequencies; the figures take 3.0 GHz), ac_op.raw and ac_op_state.txt (the operating point at the
-45-degree state, every node, and the state's signs and magnitudes). Prints "name = number" lines
-and writes ac_table.txt, the 64-state table.
-
-Definitions (specification, "The IP"; design review R1):
-  phase error e(n, f) = wrap(arg S21(n, f) - arg S21(0, f) - 5.625 deg * n), wrapped to (-180, 180];
-  its mean over the 64 states is removed at each frequency, the rms is taken over the states, and
-  the worst frequency is printed. Gain error likewise on 20 log10 |S21|. Mean S21 is the mean
-  magnitude over the states at 3.0 GHz.
-Headroom (design review R6 and V7), at the 45-degree state, for each unit's conducting pair (the
-signal pair when the unit's magnitude bit is on, the dummy pair when it is parked):
-  tail: tail node t less its 0.20 V floor (unit source Vdsat <= 0.12 V plus the steering switch);
-  pair: min(drain) - common source of the conducting pair less 0.10 V (Vdsat at unit density);
-  casc: the smaller Vds of the two conducting cascodes (to the summing nodes, or to vdd for the
-        dummy pair) less 0.10 V.
-  headroom_*_v is the worst over ROW_UNITS (bits 0, 3 and 5 of both VGAs: a unit with mismatch of
-  its own, each, in every sample); headroom_*_all_v the worst over all 126 units; headroom_*_sd_mv
-  the spread (standard deviation) over the units whose signal pair conducts (bits 0, 1, 2, 5: 78
-  units), which in a mismatch sample is the within-chip mismatch spread.
-  On the extracted core (flat netlist) only the bit-0 unit of each VGA keeps its schematic net
-  names: the units of a higher bit are interchangeable in the layout-to-schematic match, so their
-  inner nets have layout names. There the rows read xu0_0 of both VGAs, the _all and _sd figures
-  are not printed, and headroom_units gives how many units were read (2 extracted, 126 schematic).
-Exits non-zero when a file is missing, holds other than the expected states, or lacks a node.
-"""
+"""Post script of the `ac` bench: figures of the whole chain over the 64 decoder states."""
 import math
 import os
 import sys
@@ -37,11 +9,16 @@ import numpy as np
 FREQS = np.array([2.8e9, 2.9e9, 3.0e9, 3.1e9, 3.2e9])
 LSB_DEG = 360.0 / 64
 ZSUM_STATES = 17                      # states 0..16: every (|wI|, |wQ|) pair of the 64 states
+# headroom floors (R6, V7): tail = unit source Vdsat <= 0.12 V plus the steering switch; pair and
+# cascode = Vdsat at unit density
 TAIL_FLOOR, PAIR_FLOOR, CASC_FLOOR = 0.20, 0.10, 0.10
 BITS = 6
+# the rows' units: bits 0, 3 and 5 of both VGAs, each with mismatch of its own in every sample
 ROW_UNITS = [("xvi", "xu0_0"), ("xvi", "xu3_0"), ("xvi", "xu5_0"),
              ("xvq", "xu0_0"), ("xvq", "xu3_0"), ("xvq", "xu5_0")]
 ALL_UNITS = [(vga, f"xu{b}_{j}") for vga in ("xvi", "xvq") for b in range(BITS) for j in range(2 ** b)]
+# On the extracted core only the bit-0 units keep their schematic names: a higher bit's units are
+# interchangeable in the layout-to-schematic match, so their inner nets have layout names.
 EXTRACTED_UNITS = [("xvi", "xu0_0"), ("xvq", "xu0_0")]   # the units the extraction names
 
 
@@ -144,12 +121,16 @@ def headroom(folder):
         else:
             dp, dn, src = v(pre + "ddp"), v(pre + "ddn"), v(pre + "ds")
             tops = (vdd, vdd)
+        # tail: t less its floor; pair: min(drain) less the common source less its floor; casc: the
+        # smaller Vds of the two conducting cascodes (to the summing nodes, or vdd) less its floor
         out[(vga, unit)] = (t - TAIL_FLOOR, min(dp, dn) - src - PAIR_FLOOR,
                             min(tops[0] - dp, tops[1] - dn) - CASC_FLOOR, on)
     return out, flat
 
 
 def main():
+    # what benches/ac.sp wrote in its run folder: ac_states.txt, ac_mute.txt, ac_zsum.txt,
+    # ac_op.raw and ac_op_state.txt
     folder = os.environ.get("SIGNOFF_DIR", ".")
     st = read(os.path.join(folder, "ac_states.txt"))
     n_states = 64
@@ -163,6 +144,9 @@ def main():
     s11 = st["s11"].reshape(n_states, len(FREQS))
     i3 = int(np.argmin(abs(FREQS - 3.0e9)))
 
+    # phase error (specification, "The IP"; R1): arg S21 less state 0's less 5.625 deg x n, wrapped to
+    # (-180, 180], the mean over the states removed at each frequency, the rms over the states; the
+    # worst frequency is printed. Gain error likewise on 20 log10 |S21|.
     ideal = LSB_DEG * np.arange(n_states)[:, None]
     e = wrap(np.degrees(np.angle(s21)) - np.degrees(np.angle(s21[0:1, :])) - ideal)
     mean_e = np.degrees(np.angle(np.exp(1j * np.radians(e)).mean(axis=0)))
@@ -171,7 +155,7 @@ def main():
     gdb = 20 * np.log10(abs(s21))
     gerr = gdb - gdb.mean(axis=0)[None, :]
     grms = np.sqrt((gerr ** 2).mean(axis=0))
-    s21_mean = abs(s21[:, i3]).mean()
+    s21_mean = abs(s21[:, i3]).mean()           # mean magnitude over the states at 3.0 GHz
 
     mu = read(os.path.join(folder, "ac_mute.txt"))
     mute_below = min(20 * math.log10(abs(s21[:, k]).mean() / abs(mu["s21"][k])) for k in range(len(FREQS)))
@@ -201,6 +185,8 @@ def main():
     hr, flat = headroom(folder)
     rows = np.array([hr[u][:3] for u in (EXTRACTED_UNITS if flat else ROW_UNITS)])
     if not flat:
+        # _all: the worst over all 126 units; _sd: the spread over the 78 units whose signal pair
+        # conducts, which in a mismatch sample is the within-chip mismatch spread
         every = np.array([hr[u][:3] for u in ALL_UNITS])
         active = np.array([hr[u][:3] for u in ALL_UNITS if hr[u][3]])
 
@@ -221,7 +207,7 @@ def main():
         "headroom_tail_v": rows[:, 0].min(),
         "headroom_pair_v": rows[:, 1].min(),
         "headroom_casc_v": rows[:, 2].min(),
-        "headroom_units": len(rows),
+        "headroom_units": len(rows),              # 2 on the extracted core, 126 on the schematic
     }
     if not flat:
         figures.update({
@@ -232,7 +218,7 @@ def main():
             "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
             "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
         })
-    for name, value in figures.items():
+    for name, value in figures.items():        # "name = number" lines, read by signoff
         print(f"{name} = {value:.4g}")
 
     with open(os.path.join(folder, "ac_table.txt"), "w") as f:

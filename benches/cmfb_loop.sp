@@ -1,19 +1,4 @@
-* cmfb_loop: stability of sumload's common-mode feedback inside the whole chain (spice/phaser.sp:
-* ppf, 2 x 63 vga_unit, sumload, d2s, sf into 50 ohm, bias from IBIAS = 50 uA), loop broken at the
-* error amplifier output. Design review V5: the real VGAs load the summing nodes, and the state sets
-* their DC current (55 units at phase 0, 16 and I-only, 78 at phase 8).
-* Method: the amplifier output net (xdut.xload.eo, which drives the PMOS load gates and CC) is forced
-* through a 1 F capacitor from an AC source, so the DC point is the closed loop's own. With the loop
-* live the source supplies I1 = V (Y + gm_e H); with the return path killed (both summing nodes held
-* at AC ground by 1 F) it supplies I0 = V Y, Y being everything hanging on eo. The loop gain broken at
-* the amplifier's output current is T = I1/I0 - 1, loading included. The break is in this deck only
-* (two capacitors and a source on inner nets); the product has no switch for it.
-* States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
-* in Icarus): phase 0, 8, 16 and I-only (K = 0..3 in the per-state names). In this table phase 0 and
-* I-only are the same weights (55, 0); both are run, as the design review names both.
-* Prints pm_deg (worst over the states), ugf_mhz (at the worst state), per state pm_sK and ugf_sK,
-* dc_loop_gain_db (lowest, at 10 kHz), vocm_v and vocm_err_mv (DC output common mode, and its
-* distance from the reference, the worst state's), pload_vsd_v (PMOS load Vsd, lowest).
+* cmfb_loop: loop gain and phase margin of sumload's common-mode feedback in the whole chain.
 .include ../spice/phaser.sp
 
 vsup vdd 0 dc {vdd}
@@ -21,9 +6,12 @@ iib 0 ibias dc 50u
 ven en 0 dc {vdd}
 rs rfin 0 50
 rl rfout 0 50
+* the whole chain: the real VGAs load the summing nodes, and the state sets their DC current (V5)
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 .include pins.inc
-* loop break: force the amplifier output through 1 F
+* loop break: force the amplifier output (eo: the PMOS load gates and CC) through 1 F from an AC
+* source, so the DC point is the closed loop's own; the break is in this deck only, the product has
+* no switch for it
 cbrk xdut.xload.eo brk 1
 vbrk brk 0 dc 0 ac 1
 * return path: killed (1 F) only in the second run of each state
@@ -55,6 +43,8 @@ let vocm_v = -1
 let vocm_err_mv = -1000
 let verr_abs = -1
 let pload_vsd_v = 1000
+* states from the decoder's table: phase 0, 8, 16 and I-only (K = 0..3 in the names); phase 0 and
+* I-only have the same weights (55, 0), and both are run, as the design review names both
 let n = 0
 while n < 4
   if n = 0
@@ -145,6 +135,8 @@ while n < 4
   destroy
   setplot $acplot
   let ydead = -i(vbrk)
+  * live loop: I1 = V (Y + gm_e H); return path killed: I0 = V Y, Y being all that hangs on eo; so the
+  * loop gain at the amplifier's output current, loading included, is T = I1/I0 - 1
   let tl = {$p1}.ylive / ydead - 1
   let tdb = db(tl)
   let tph = 180 / pi * cph(tl)
@@ -176,6 +168,8 @@ while n < 4
 end
 alter ckillp = 1e-18
 alter ckilln = 1e-18
+* the worst state's: pm_deg (and its ugf_mhz), dc_loop_gain_db (at 10 kHz, lowest), the output
+* common mode vocm_v and its distance from the reference vocm_err_mv, pload_vsd_v (lowest)
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_loop_gain_db = $&dc_loop_gain_db"

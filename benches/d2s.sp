@@ -1,38 +1,19 @@
-* d2s: gain, common-mode rejection and DC operating point of the d2s inside the whole chain
-* (spice/phaser.sp: ppf, 2 x 63 vga_unit, sumload, d2s, sf into 50 ohm, bias from IBIAS = 50 uA).
-* Design review V5: the real VGAs load the summing nodes (no stand-in sink or capacitor).
-* rfin is terminated in 50 ohm with no source. The AC drive is a current injected into the summing
-* nodes (xdut.sp, xdut.sn), differential and common-mode. One S-parameter run a state gives the
-* transimpedance matrix Z (ports of 1 Gohm, current probes that load nothing: ports 1 and 2 at the
-* summing nodes, port 3 at the d2s output, port 4 at rfout beside its 50 ohm load), so both drives
-* come from one operating point: v_k = Z_k1 i1 + Z_k2 i2 with i1 = -i2 = 0.5 mA (differential) and
-* i1 = i2 = 1 mA (common mode). From the node voltages of both drives, out = Adm vd + Acm vc is solved
-* exactly for Adm and Acm (vd = v(sp) - v(sn), vc = (v(sp) + v(sn))/2), so any residual differential
-* part of the common-mode drive is not counted as common mode. The d2s input is the summing node
-* itself, so Adm includes its coupling capacitors.
-* States, from the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv
-* in Icarus): phase 0, 8, 16, 24 and 40 (K = 0..4 in the per-state names): each sign of each axis
-* and both magnitudes at full scale. I-only and Q-only are the same weights as phase 0 and 16 at
-* trims 0 (55, 0 and 0, 55 in the table), so they are not run twice.
-* Design review V4: the VGA pair offsets under mismatch, flipped by the sign bits, move the summing
-* node's DC differential with the state; the d2s output's DC operating point must not follow it.
-* Prints, worst over the states: cmrr_db (min over 2.8..3.2 GHz of 20 log10 |Adm/Acm|), gain_db
-* (min over the states of 20 log10 |Adm| at 3.0 GHz), sf_gain_db (min of rfout over the sf input at
-* 3.0 GHz, 50 ohm load); per state d2s_out_sK (the d2s output's DC, V) and sum_dc_sK (summing-node
-* DC differential, mV); d2s_op_spread_mv (max minus min of the d2s output's DC over the states) and
-* sum_dc_spread_mv; and at phase 8 the headroom nodes vin_cm_v, d2s_g_v, d2s_t1_v, d2s_t2_v,
-* d2s_o1_v, d2s_out_v, sf_src_v, sf_gate_v.
+* d2s: gain, common-mode rejection and DC operating point of the d2s inside the whole chain.
 .include ../spice/phaser.sp
 
 vsup vdd 0 dc {vdd}
 iib 0 ibias dc 50u
 ven en 0 dc {vdd}
+* rfin terminated in 50 ohm with no source: the drive is a current into the summing nodes
 rs rfin 0 50
 rl rfout 0 50
+* the whole chain: the real VGAs load the summing nodes, no stand-in sink or capacitor (V5)
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 .include pins.inc
 * S-parameter ports: 1 Gohm current probes (1 nA at most of DC through each, against the summing
-* nodes' milliamperes); the drives are formed from their Z matrix in the control section
+* nodes' milliamperes); the drives are formed from their Z matrix in the control section, so both
+* come from one operating point. 1, 2 the summing nodes (the d2s input, so Adm includes its coupling
+* capacitors), 3 the d2s output, 4 rfout beside its 50 ohm load
 vpsp xdut.sp 0 dc 0 ac 1 portnum 1 z0 1e9
 vpsn xdut.sn 0 dc 0 ac 1 portnum 2 z0 1e9
 vpd2 xdut.d2o 0 dc 0 ac 1 portnum 3 z0 1e9
@@ -71,6 +52,9 @@ let d2s_o1_v = -1
 let d2s_out_v = -1
 let sf_src_v = -1
 let sf_gate_v = -1
+* states from the decoder's table: phase 0, 8, 16, 24 and 40 (K = 0..4 in the names), each sign of
+* each axis and both magnitudes at full scale; I-only and Q-only have phase 0's and phase 16's
+* weights at trims 0, so they are not run twice
 let n = 0
 while n < 5
   if n = 0
@@ -130,6 +114,8 @@ while n < 5
   setplot previous
   let od = v(xdut.d2o)
   let sd = (v(xdut.sp) - v(xdut.sn)) * 1e3
+  * V4: the pair offsets under mismatch, flipped by the sign bits, move the summing node's DC
+  * differential with the state; the d2s output's DC must not follow it
   echo "d2s_out_s$&n = $&od"
   echo "sum_dc_s$&n = $&sd"
   if od gt omax
@@ -169,6 +155,8 @@ while n < 5
   let vd2 = vsp - vsn
   let vc2 = (vsp + vsn) / 2
   let o2 = (z_3_1 + z_3_2) * 1e-3
+  * out = Adm vd + Acm vc solved exactly from both drives, so a residual differential part of the
+  * common-mode drive is not counted as common mode
   let det = vd1 * vc2 - vd2 * vc1
   let adm = (o1 * vc2 - o2 * vc1) / det
   let acm = (vd1 * o2 - vd2 * o1) / det
@@ -197,6 +185,8 @@ let gain_db = gworst
 let sf_gain_db = sworst
 let d2s_op_spread_mv = (omax - omin) * 1e3
 let sum_dc_spread_mv = smax - smin
+* worst over the states: cmrr_db (min over 2.8..3.2 GHz of 20 log10 |Adm/Acm|), gain_db and
+* sf_gain_db (rfout over the sf input, 50 ohm load) at 3.0 GHz, the DC spreads; phase 8's nodes
 echo "cmrr_db = $&cmrr_db"
 echo "gain_db = $&gain_db"
 echo "sf_gain_db = $&sf_gain_db"

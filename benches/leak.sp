@@ -1,10 +1,4 @@
 * leak: in I-only mode, how far the rest of the output lies below the I path at 3.0 GHz.
-* Two states, both from the decoder's table: I-only (mode 01: wI = +A, wQ = 0) and phase 32
-* (normal mode: wI = -A, wQ = 0). What follows the I sign is the I path,
-*   S_I = (S21(I-only) - S21(phase 32)) / 2,
-* and what does not is the Q path's leakage with the parked slices and the common mode,
-*   S_rest = (S21(I-only) + S21(phase 32)) / 2,
-* the error that a tester's I-only measurement carries. q_below_i_db = 20 log10 |S_I / S_rest|.
 .include ../spice/phaser.sp
 .include ../build/decoder/states.inc
 .include pins.inc
@@ -22,6 +16,7 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 * straight to it gave the same operating point to the last digit in the ac bench (failures, 38)
 option noopiter
 let vv = @vsup[dc]
+* two states from the decoder's table: I-only (mode 01: wI = +A, wQ = 0) and phase 32 (wI = -A, wQ = 0)
 let n = 0
 while n < 2
   if n = 0
@@ -60,6 +55,8 @@ while n < 2
   setplot $pl
   let n = n + 1
 end
+* what follows the I sign is the I path; what does not is the Q path's leakage with the parked
+* slices and the common mode, the error that a tester's I-only measurement carries
 let si = (sa - sb) / 2
 let sr = (sa + sb) / 2
 let q_below_i_db = db(si) - db(sr)

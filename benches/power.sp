@@ -1,21 +1,20 @@
 * power: total supply power while enabled, bench bias current excluded, at the operating point.
-* IBIAS comes from an ideal source outside vdd, so the vdd current holds no bias current.
-* State: phase 8 (45 deg) from the decoder's table, the state of most summing-node current
-* (|wI| + |wQ| = 78 units). No RF drive: the operating point's supply current (the deck averaged a
-* 200 ns transient from that same point before; Design failures, "The power bench's transient").
 .include ../spice/phaser.sp
 .include ../build/decoder/states.inc
 .include pins.inc
 
 vsup vdd 0 dc {vdd}
+* IBIAS from an ideal source outside vdd, so the vdd current holds no bias current
 iib 0 ibias dc 50u
 ven en 0 dc {vdd}
+* no RF drive
 rs rfin 0 50
 rl rfout 0 50
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 
 .control
 let vv = @vsup[dc]
+* phase 8 (45 deg) from the decoder's table: the most summing-node current (|wI| + |wQ| = 78 units)
 let sis = st_isign[8]
 let sim = st_imag[8]
 let sqs = st_qsign[8]
@@ -33,7 +32,8 @@ while k < 6
   let k = k + 1
 end
 * the supply current at the operating point: with en high, IBIAS constant, no RF drive and no
-* clock, the enabled chain is at rest, and a transient from this point stays there
+* clock, the enabled chain is at rest, and a transient from this point stays there (Design
+* failures, "The power bench's transient")
 op
 let total_mw = -i(vsup) * vv * 1e3
 let idd_ma = -i(vsup) * 1e3

@@ -1,24 +1,11 @@
 * powerdown: supply current with en low and the bench bias current off, from a long transient.
-* The chain runs enabled at phase 8 (decoder's table) until 50 ns; then en falls and IBIAS goes to
-* zero together. The decoder's gated clock holds its magnitudes (so the pins keep phase 8) while
-* en_a is 0. Design review V6: nodes with no DC path in power-down (the sf's source node behind its
-* 5.4 pF Cout, the tails between off devices) drift on leakage long after en falls: the sf's source
-* node, the slowest of those watched, settles about 25 us after en falls at fast_hot (the current
-* read 1.26 uA at 1.7 us and 1.50 uA from 25 us on, in a 4 ms version of this deck, signoff sim at fast_hot). So the run
-* is 2 ms long with a coarse step (at most 20 us: once en has fallen the current is a sum of
-* leakages with no fast dynamics), and the average is taken over its last quarter, 1.5 to 2 ms.
-* Prints idd_ua (mean vdd current over the window), slow_node_v (the sf's source node, the slowest
-* of the floating nodes, at the end of the run) and slow_node_dv_mv (its change over the window),
-* and the change over the window of the other floating nodes watched: dv_d2s_t2_mv, dv_load_tail_mv,
-* dv_sf_foot_mv (no node inside core is probed, so that the deck runs on the extracted core too; in
-* the 4 ms run below a VGA unit's tail and pair drain had settled within 2 us); idd_dv_pct is the
-* change of the current between the window's first and last tenth (50 us each), in percent of idd.
-* Not counted here: the decoder's own sleep current (the decoder is not routed yet; see pending).
 .include ../spice/phaser.sp
 .include ../build/decoder/states.inc
 .include pins.inc
 
 vsup vdd 0 dc {vdd}
+* enabled until 50 ns, then en and IBIAS fall together; the decoder's own sleep current is not
+* counted here (the powerdown_decoder bench)
 iib 0 ibias pwl(0 50u 50n 50u 51n 0)
 ven en 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 rs rfin 0 50
@@ -27,6 +14,7 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 
 .control
 let vv = @vsup[dc]
+* phase 8 from the decoder's table; its gated clock holds the magnitudes while en_a is 0
 let sis = st_isign[8]
 let sim = st_imag[8]
 let sqs = st_qsign[8]
@@ -44,8 +32,12 @@ while k < 6
   let k = k + 1
 end
 save i(vsup) v(xdut.xsf.src) v(xdut.xsf.sfo) v(xdut.xd2s.t2) v(xdut.xload.tail)
-* coarse step after the en edge: at most 20 us
+* V6: nodes with no DC path in power-down (the sf's source behind its 5.4 pF Cout, the tails
+* between off devices) drift on leakage; the slowest, the sf's source, settles about 25 us after en
+* falls at fast_hot. So 2 ms, with a coarse step after the en edge (at most 20 us: once en has
+* fallen the current is a sum of leakages with no fast dynamics).
 tran 1u 2m 0 20u
+* the window: the last quarter, 1.5 to 2 ms; ia and ib its first and last tenth
 meas tran idd_avg avg i(vsup) from=1.5m to=2m
 meas tran ia avg i(vsup) from=1.5m to=1.55m
 meas tran ib avg i(vsup) from=1.95m to=2m
@@ -64,6 +56,8 @@ let slow_node_dv_mv = (src_b - src_a) * 1e3
 let dv_d2s_t2_mv = (t2_b - t2_a) * 1e3
 let dv_load_tail_mv = (lt_b - lt_a) * 1e3
 let dv_sf_foot_mv = (sf_b - sf_a) * 1e3
+* slow_node_*: the sf's source node; no node inside core is probed, so that the deck runs on the
+* extracted core too
 echo "idd_ua = $&idd_ua"
 echo "idd_dv_pct = $&idd_dv_pct"
 echo "slow_node_v = $&slow_node_v"

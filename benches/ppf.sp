@@ -1,21 +1,9 @@
-* ppf bench: the polyphase filter loaded by the real VGA inputs (core: 2 x 63 vga_unit), driven
-* single-ended from 50 ohm, in five decoder states: phase 0, 8 and 16, I-only and Q-only, taken from
-* the decoder's own table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv in Icarus).
-* Design review V1: an active unit's and a parked unit's pair must load the filter alike, so the
-* worst over the five states is what is judged.
-* Biased through a real bias cell (IBIAS = 50 uA, en = vdd); summing nodes held at vdd - 0.25 V by
-* ideal sources. AC 2.8 to 3.2 GHz.
-* Prints, worst over the five states: quad_err_deg (|angle(dQ/dI) - 90 deg|, wrapped), ratio_db
-* (|20 log10 |dQ/dI||); loss_db (dI over the incident wave at 3.0 GHz, phase 8); per state
-* quad_err_sK and ratio_sK (K = 0 phase 0, 1 phase 8, 2 phase 16, 3 I-only, 4 Q-only; a state with
-* the weights of phase 0 or 16, as I-only and Q-only have at trims 0, is not solved again); and at
-* phase 8 the DC nodes of unit xu0_0 of the I VGA: vcm_v, tail_v, pairsrc_v, pairdrain_v.
-* The core is simulated as the extraction of its layout (signoff/correctedphaser.toml), which is flat:
-* a net inside a unit is probed as v(xdut.xvi_xu0_0_t), the core's own nets as v(xdut.ip).
+* ppf: the polyphase filter loaded by the real VGA inputs, in five decoder states.
 .include ../spice/core.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
+* biased through a real bias cell (IBIAS = 50 uA, en = vdd)
 ibias vdd nbias 50u
 xbias nbias en vcm ibn_i ibn_q ibn_l ibn_d ibn_s vdd vss bias
 * unused bias legs into stand-in diodes near one Vgs above vss
@@ -25,10 +13,14 @@ vd ibn_d vdd_ 0
 xdd vdd_ vdd_ vss vss sg13_lv_nmos w=16u l=0.5u ng=8
 vs ibn_s vds_ 0
 xds vds_ vds_ vss vss sg13_lv_nmos w=16u l=0.5u ng=8
+* single-ended drive from 50 ohm
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
+* summing nodes held at vdd - 0.25 V by ideal sources
 vop ioutp 0 {vdd-0.25}
 von ioutn 0 {vdd-0.25}
+* the core (2 x 63 vga_unit) is simulated as the flat extraction of its layout: a net inside a unit
+* is probed as v(xdut.xvi_xu0_0_t), the core's own nets as v(xdut.ip)
 xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 en ibn_i ibn_q vdd vss core
 .include pins.inc
 .include ../build/decoder/states.inc
@@ -59,7 +51,8 @@ let same_io = abs(io_isign - st_isign[0]) + abs(io_imag - st_imag[0]) + abs(io_q
 let same_qo = abs(qo_isign - st_isign[16]) + abs(qo_imag - st_imag[16]) + abs(qo_qsign - st_qsign[16]) + abs(qo_qmag - st_qmag[16])
 let n = 0
 while n < 5
-  * the five states: phase 0, phase 8, phase 16, I-only, Q-only (decoder's table)
+  * the five states: phase 0, phase 8, phase 16, I-only, Q-only (decoder's table); V1: an active and
+  * a parked unit's pair must load the filter alike, so the worst over the states is judged
   if n = 0
     let sis = st_isign[0]
     let sim = st_imag[0]
@@ -130,6 +123,7 @@ while n < 5
     set acplot = $curplot
     setplot previous
     if n = 1
+      * phase 8's DC nodes of unit xu0_0 of the I VGA
       let vcm_v = v(vcm)
       let tail_v = v(xdut.xvi_xu0_0_t)
       let pairsrc_v = v(xdut.xvi_xu0_0_s)
@@ -168,6 +162,7 @@ while n < 5
 end
 let quad_err_deg = qworst
 let ratio_db = rworst
+* worst over the five states
 echo "quad_err_deg = $&quad_err_deg"
 echo "ratio_db = $&ratio_db"
 echo "loss_db = $&loss_db"

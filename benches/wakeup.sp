@@ -1,9 +1,4 @@
-* wakeup: en and IBIAS rise together; the decoder (rtl/phaser_ctrl.sv in d_cosim, Icarus) runs at
-* phase 8 (45 deg) with trims 0 and mode 00 on a 100 MHz clock; a 3.0 GHz carrier drives rfin.
-* The decoder leaves reset (rst_n released at 5 ns) while en is low, so every output starts from
-* its reset value (R5). en rises at 20 ns, two clock periods after rst_n is released. benches/wakeup_post.py demodulates v(rfout) against the
-* carrier and prints settle_ns: from en rising until gain stays within 0.5 dB and phase within
-* 3 deg of the settled value (the mean over the last 20 ns of the run).
+* wakeup: the whole chain waking up at phase 8, decoder RTL in d_cosim, 3.0 GHz carrier in.
 .include ../spice/phaser.sp
 .include ../spice/decoder_cosim.sp
 
@@ -13,7 +8,9 @@ vsup vdd 0 dc {vdd}
 * breakpoint at each edge (a breakpoint restarts the integration at first order, a one-step
 * damping of the carrier every 5 ns; Design failures, "The wake-up transient's step")
 vclk clk 0 sin({vdd/2} {vdd/2} 100meg 0 0 -72)
+* rst_n released at 5 ns while en is low, so every output starts from its reset value (R5)
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+* en and IBIAS rise together at 20 ns, two clock periods after rst_n is released
 ven en 0 pwl(0 0 20n 0 20.05n {vdd})
 iib 0 ibias pwl(0 0 20n 0 20.05n 50u)
 * phase = 8 = 001000b; gain_trim = skew_trim = 0; mode = 00
@@ -44,6 +41,9 @@ meas tran t_ena when v(ena)=0.5 rise=1
 let en_to_ena_ns = (t_ena - t_en) * 1e9
 echo "en_to_ena_ns = $&en_to_ena_ns"
 linearize v(rfout)
+* wake.txt: v(rfout) on a uniform grid; benches/wakeup_post.py demodulates it against the carrier and
+* prints settle_ns, from en rising until gain stays within 0.5 dB and phase within 3 deg of the mean
+* over the last 20 ns
 wrdata wake.txt v(rfout)
 .endc
 .end

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the `wakeup` bench: settle_ns from the demodulated carrier at rfout.
-
-Reads wake.txt (time, v(rfout), on the uniform grid of `linearize`) in $SIGNOFF_DIR. The complex
-envelope is the carrier (3.0 GHz) demodulated over a sliding window of two whole carrier periods.
-Settled value: the mean envelope over the last 20 ns. settle_ns: from en rising (20 ns in the deck)
-until the envelope stays within 0.5 dB in gain and 3 deg in phase of the settled value. Exits
-non-zero when the file is missing or short, or when the envelope is still moving in the last 20 ns
-(the run was too short to tell).
-"""
+"""Post script of the `wakeup` bench: settle_ns from the demodulated carrier at rfout."""
 import math
 import os
 import sys
@@ -15,13 +7,13 @@ import sys
 import numpy as np
 
 F_CARRIER = 3.0e9
-T_EN = 20e-9
-SETTLED_WINDOW = 20e-9
+T_EN = 20e-9                  # en rises at 20 ns in the deck
+SETTLED_WINDOW = 20e-9        # the settled value: the mean envelope over the last 20 ns
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = np.loadtxt(os.path.join(folder, "wake.txt"))
+    data = np.loadtxt(os.path.join(folder, "wake.txt"))   # time, v(rfout) on linearize's uniform grid
     if data.ndim != 2 or data.shape[0] < 1000:
         sys.exit("wakeup_post: wake.txt is missing or too short")
     t, v = data[:, 0], data[:, 1]
@@ -30,6 +22,7 @@ def main():
     n_win = int(round(2 * period / dt))
     if abs(n_win * dt - 2 * period) > 0.02 * period:
         sys.exit(f"wakeup_post: time step {dt:.3g} s does not divide two carrier periods")
+    # the complex envelope: the carrier demodulated over a sliding window of two whole periods
     lo = np.exp(-2j * math.pi * F_CARRIER * t)
     kernel = np.ones(n_win) / n_win
     env = 2 * np.convolve(v * lo, kernel, mode="valid")
@@ -41,9 +34,10 @@ def main():
     ratio = env / ref
     gain_db = 20 * np.log10(np.maximum(abs(ratio), 1e-12))
     phase = np.degrees(np.angle(ratio))
+    # settle_ns: from en rising until the envelope stays within 0.5 dB and 3 deg of the settled value
     bad = (abs(gain_db) > 0.5) | (abs(phase) > 3.0)
     tail = t_env >= t_env[-1] - SETTLED_WINDOW
-    if bad[tail].any():
+    if bad[tail].any():           # still moving in the settled window: the run was too short to tell
         sys.exit("wakeup_post: the output is still outside 0.5 dB / 3 deg in the last 20 ns; the run is too short to tell")
     last_bad = t_env[bad].max() if bad.any() else T_EN
     print(f"settle_ns = {max(last_bad - T_EN, 0) * 1e9:.4g}")

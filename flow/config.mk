@@ -1,9 +1,8 @@
-# ORFS design configuration of the decoder phaser_ctrl (rtl/phaser_ctrl.sv) on the kit's stock
-# flow, platform ihp-sg13g2. Run by flow/run.sh (make -C $FLOW_HOME DESIGN_CONFIG=this file
-# WORK_HOME=build/flow); the corner settings follow `signoff help closing` (Every kit, ihp-sg13g2).
+# ORFS design configuration of the decoder phaser_ctrl on the kit's stock flow (ihp-sg13g2).
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 PROJ_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
+# run by flow/run.sh: make -C $FLOW_HOME DESIGN_CONFIG=this file WORK_HOME=build/flow
 export DESIGN_NAME     = phaser_ctrl
 export DESIGN_NICKNAME = phaser_ctrl
 export PLATFORM        = ihp-sg13g2
@@ -20,7 +19,8 @@ export SDC_FILE             = $(FLOW_DIR)/phaser_ctrl.sdc
 # the same SDC under a name of our own: ORFS unsets SDC_FILE before POST_CTS_TCL runs
 export DECODER_SDC          = $(FLOW_DIR)/phaser_ctrl.sdc
 
-# Liberty: the kit's own views (the ones the decoder_flow bench times), both corners repaired
+# Liberty: the kit's own views (the ones the decoder_flow bench times), both corners repaired; the
+# corner settings follow `signoff help closing` (Every kit, ihp-sg13g2)
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -1,13 +1,12 @@
-# phaser_ctrl (the decoder of correctedphaser): timing constraints, read by the ORFS flow
-# (flow/config.mk: SDC_FILE, and again after the clock tree through POST_CTS_TCL) and by the
-# decoder_flow bench (flow/sta.tcl) on the routed block. Units: ns, pF.
-#
-# Clock: clk, 100 MHz. Before the tree the clock is ideal; once ::clock_tree_built is set it is
-# propagated, and the port delays below then count from the clock port's edge.
+# phaser_ctrl (the decoder of correctedphaser): timing constraints. Units: ns, pF.
 set clk_period 10.0
+# clk, 100 MHz. Read by the flow (SDC_FILE, and again after the clock tree through POST_CTS_TCL)
+# and by flow/sta.tcl on the routed block.
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty -setup 0.20 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
+# ideal before the tree; propagated once ::clock_tree_built is set, and the port delays below then
+# count from the clock port's edge
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [get_clocks clk]
 } else {

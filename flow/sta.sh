@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# decoder_flow bench: the routed decoder (build/flow, made by flow/run.sh) timed by flow/sta.tcl one
-# Liberty corner at a time, slow (1.08 V, 125 C) then fast (1.32 V, -40 C), each in its own
-# openroad session, with a 5% derate. Prints as "name = number": setup_slack_ns and hold_slack_ns
-# (worst over both corners), derate_pct (the smaller of the late and early derates read back from
-# the timer, over both corners), route_violations (the detailed router's count on the final
-# routing: its last "Number of violations" and the entries of its DRC report, which must agree),
-# and each corner's own figures. Exits non-zero if any figure cannot be found.
+# decoder_flow bench: timing of the routed decoder at the slow and fast corners, 5% derate.
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 RES="$ROOT/build/flow/results/ihp-sg13g2/phaser_ctrl/base"
@@ -18,6 +12,8 @@ for f in "$RES/6_final.odb" "$RES/6_final.spef" "$LOGS/5_2_route.log" "$REPS/5_r
   test -f "$f" || { echo "decoder_flow: $f is missing (run make build)"; exit 1; }
 done
 
+# flow/sta.tcl at each corner, slow (1.08 V, 125 C) then fast (1.32 V, -40 C), each in its own
+# openroad session
 for c in slow fast; do
   case $c in slow) lib="$LIB/sg13g2_stdcell_slow_1p08V_125C.lib";; fast) lib="$LIB/sg13g2_stdcell_fast_1p32V_m40C.lib";; esac
   STA_CORNER=$c STA_LIB="$lib" FLOW_RESULTS="$RES" STA_OUT="$OUT" \
@@ -26,6 +22,8 @@ for c in slow fast; do
   grep "^$c\|^sta.tcl" "$OUT/sta_$c.log"
 done
 
+# setup_slack_ns and hold_slack_ns: the worst over both corners; derate_pct: the smaller of the
+# late and early derates read back from the timer, over both corners
 python3 - "$OUT/sta_slow.log" "$OUT/sta_fast.log" <<'PY' > "$OUT/figures.txt"
 import sys, re
 figs = {}
@@ -44,7 +42,8 @@ print("derate_pct = %.3f" % min(figs[(c, n)] for c in ("slow", "fast") for n in 
 PY
 cat "$OUT/figures.txt"
 
-# the router's own count on the final routing, from its log and its DRC report
+# route_violations: the detailed router's own count on the final routing, its last "Number of
+# violations" and the entries of its DRC report, which must agree
 n_log=$(sed -n 's/.*Number of violations = \([0-9]*\)\..*/\1/p' "$LOGS/5_2_route.log" | tail -1)
 [ -n "$n_log" ] || { echo "decoder_flow: no violation count in $LOGS/5_2_route.log"; exit 1; }
 n_rpt=$(grep -c "^ *violation type" "$REPS/5_route_drc.rpt" || true)

@@ -1,23 +1,16 @@
-# Timing of the routed decoder at one Liberty corner, for the decoder_flow bench (flow/sta.sh runs
-# it once at slow and once at fast). Reads the flow's routed, filled block (6_final.odb) with the
-# parasitics extracted by the flow (6_final.spef), the committed SDC with the clock tree built
-# (clocks propagated), and a 5% derate, late and early, on every cell and net delay. Prints, as
-# "CORNER_NAME = number": setup_slack_ns and hold_slack_ns (worst of every check: setup, recovery
-# and clock gating; hold, removal and clock gating), and derate_late_pct and derate_early_pct, read
-# back from the timer: the data path delay (the launching register's output to the captured pin)
-# of the worst register-to-register setup path, timed late and early, with and without the derate.
-# Environment: STA_CORNER (a name), STA_LIB (its Liberty), FLOW_RESULTS (the ORFS results folder).
+# Timing of the routed decoder at one Liberty corner, for the decoder_flow bench (flow/sta.sh).
 foreach v {STA_CORNER STA_LIB FLOW_RESULTS} {
   if {![info exists ::env($v)]} { puts "sta.tcl: $v is not set"; exit 1 }
 }
-set c $::env(STA_CORNER)
-set res $::env(FLOW_RESULTS)
-read_liberty $::env(STA_LIB)
-read_db $res/6_final.odb
-read_spef $res/6_final.spef
-set ::clock_tree_built 1
+set c $::env(STA_CORNER)            ;# the corner's name, which prefixes each figure
+set res $::env(FLOW_RESULTS)        ;# the ORFS results folder
+read_liberty $::env(STA_LIB)        ;# the corner's Liberty
+read_db $res/6_final.odb            ;# the flow's routed, filled block
+read_spef $res/6_final.spef         ;# with the parasitics that the flow extracted
+set ::clock_tree_built 1            ;# the committed SDC with clocks propagated
 source [file join [file dirname [info script]] phaser_ctrl.sdc]
 
+# a 5% derate, late and early, on every cell and net delay
 proc derate_on {} {
   set_timing_derate -late 1.05
   set_timing_derate -early 0.95
@@ -25,6 +18,7 @@ proc derate_on {} {
 derate_on
 
 
+# worst of every check: setup, recovery and clock gating; hold, removal and clock gating
 set setup [sta::worst_slack_cmd max]
 set hold  [sta::worst_slack_cmd min]
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3 > $::env(STA_OUT)/sta_${c}_max.rpt
@@ -48,7 +42,8 @@ proc reg_path {kind {from ""} {to ""}} {
   return [list [get_full_name [get_property $p0 pin]] [get_full_name [get_property $p1 pin]] \
             [expr {[get_property $p1 arrival] - [get_property $p0 arrival]}]]
 }
-# the worst setup path between registers, timed late and early between the same two pins
+# the worst setup path between registers, timed late and early between the same two pins; the
+# derate read back from the timer is its data path delay with and without the derate
 lassign [reg_path max] start_max end_max d_late
 set start_min $start_max
 set end_min $end_max

@@ -1,15 +1,15 @@
-# core.tcl: draws the cell `core` of correctedphaser in Magic (IHP SG13G2) and writes
-# build/layout/core.gds. Run from the project's root by `make layout`:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# Devices come from the kit's generators (sg13g2::*_draw), one cell a size; the wiring is drawn here.
-# Layers: devices and their contacts M1; vertical stubs M2; horizontal tracks and lines M3;
-# vertical buses M4. Every via is 0.2 um square with its metals 0.26 um wide or more.
+# core.tcl: draws the cell `core` of correctedphaser in Magic (IHP SG13G2) and writes its GDS.
 units microns
 snap internal
+# run from the project's root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# which writes build/layout/core.gds
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out/probe
 cd $out
 
+# Layers: devices and their contacts M1; vertical stubs M2; horizontal tracks and lines M3;
+# vertical buses M4. Every via is 0.2 um square with its metals 0.26 um wide or more.
 set TW 0.26   ;# width of a stub (M2) or track (M3, M4)
 set TP 0.5    ;# track pitch
 set OV 0.15   ;# a stub runs this far past the via at its end (directional enclosure 0.045 and more)
@@ -54,6 +54,7 @@ proc netlab {name layer x y} {
 }
 
 # ---- devices: one generated cell for each size, its terminals read from the generator's labels
+# (the kit's generators sg13g2::*_draw); the wiring is drawn here
 set bb [dict create]    ;# cell -> bounding box
 set term [dict create]  ;# cell -> {label {x y} ...}
 proc mkdev {name gen pars} {

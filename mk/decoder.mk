@@ -1,15 +1,8 @@
-# decoder phaser_ctrl: tables, state list for the analog benches, cosim model, Icarus test.
-# Included by the top Makefile (BUILD, PYTHON, SHELL = bash from there).
-#   make decoder-tables        regenerate rtl/phaser_ctrl_tables.svh into build/ and fail if it
-#                              differs from the committed file
-#   make decoder-states        build/decoder/states.txt, states.ctl (and states.inc, the same
-#                              text under the name the benches include)
-#   make decoder-cosim         build/decoder/phaser_ctrl_cosim.vvp for d_cosim (ivlng)
-#   make decoder-test          the self-checking weight/reset/enable bench in Icarus
-#   make decoder-cosim-test    tests/cases/decoder_cosim.sp in plain ngspice (d_cosim + Icarus)
+# decoder phaser_ctrl: tables, state list for the analog benches, cosim model, Icarus tests.
 IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
+# BUILD, PYTHON and SHELL (bash) come from the top Makefile, which includes this file
 DEC      := $(BUILD)/decoder
 DEC_RTL  := rtl/phaser_ctrl.sv rtl/phaser_ctrl_tables.svh
 
@@ -19,6 +12,7 @@ DECODER_BUILD := decoder-tables $(DEC)/states.txt $(DEC)/states.ctl $(DEC)/state
 .PHONY: decoder-tables decoder-states decoder-cosim decoder-test decoder-cosim-test
 build: $(DECODER_BUILD)
 
+# regenerate rtl/phaser_ctrl_tables.svh into build/ and fail if it differs from the committed file
 decoder-tables: scripts/gen_decoder_tables.py rtl/phaser_ctrl_tables.svh
 	@mkdir -p $(DEC)
 	$(PYTHON) scripts/gen_decoder_tables.py $(DEC)/phaser_ctrl_tables.svh
@@ -27,6 +21,8 @@ decoder-tables: scripts/gen_decoder_tables.py rtl/phaser_ctrl_tables.svh
 	  diff -u rtl/phaser_ctrl_tables.svh $(DEC)/phaser_ctrl_tables.svh | head -40; exit 1; }
 	@echo "rtl/phaser_ctrl_tables.svh matches its generator"
 
+# states.txt and states.ctl (and states.inc, the same text under the name the benches include);
+# decoder-cosim: phaser_ctrl_cosim.vvp for d_cosim (ivlng)
 decoder-states: $(DEC)/states.txt $(DEC)/states.ctl $(DEC)/states.inc
 decoder-cosim: $(DEC)/phaser_ctrl_cosim.vvp
 
@@ -56,7 +52,8 @@ $(DEC)/tb_phaser_ctrl.vvp: $(DEC_RTL) tb/tb_phaser_ctrl.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -I rtl -s tb_phaser_ctrl -o $@ rtl/phaser_ctrl.sv tb/tb_phaser_ctrl.sv
 
-# fails on a compile error, a non-zero exit ($fatal) or a failures line that is missing or not 0
+# the self-checking weight/reset/enable bench in Icarus; fails on a compile error, a non-zero exit
+# ($fatal) or a failures line that is missing or not 0
 decoder-test: $(DEC)/tb_phaser_ctrl.vvp
 	set -o pipefail; $(VVP) -n $< | tee $(DEC)/tb_phaser_ctrl.log
 	@for f in decoder_weights_failures decoder_reset_failures decoder_enable_failures; do \
@@ -68,6 +65,7 @@ $(DEC)/decoder_cosim.sp: spice/decoder_cosim.sp
 	@mkdir -p $(@D)
 	sed 's|\$$ROOT/|$(CURDIR)/|' $< > $@
 
+# tests/cases/decoder_cosim.sp in plain ngspice (d_cosim and Icarus)
 decoder-cosim-test: $(DEC)/phaser_ctrl_cosim.vvp $(DEC)/decoder_cosim.sp
 	set -o pipefail; cd tests/cases && $(NGSPICE) -b decoder_cosim.sp 2>&1 | tee $(CURDIR)/$(DEC)/decoder_cosim.log
 	@grep -qx "decoder_cosim_failures = 0" $(DEC)/decoder_cosim.log || { echo "decoder-cosim-test failed"; exit 1; }

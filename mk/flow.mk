@@ -1,11 +1,8 @@
 # decoder phaser_ctrl through the kit's stock OpenROAD flow, and its routed netlist as SPICE.
-# Included by the top Makefile (BUILD, PYTHON, DEC, DEC_RTL from there and mk/decoder.mk).
-#   make decoder-flow      flow/run.sh: ORFS (synthesis to routed, filled GDS) in build/flow, once
-#   make decoder-gl        build/decoder/phaser_ctrl_gl.sp: the routed netlist on the kit's standard
-#                          cells, with each net's extracted capacitance (for benches/powerdown.sp)
-# The flow runs only when its inputs change; the stamp is written only when flow/run.sh ends well
-# (it fails on a flow error or a missing final file).
 FLOW_RES   := $(BUILD)/flow/results/ihp-sg13g2/phaser_ctrl/base
+# BUILD, PYTHON, DEC and DEC_RTL come from the top Makefile and mk/decoder.mk. The flow runs only
+# when its inputs change; the stamp is written only when flow/run.sh ends well (it fails on a flow
+# error or a missing final file).
 FLOW_STAMP := $(BUILD)/flow/flow.done
 FLOW_IN    := flow/run.sh flow/config.mk flow/phaser_ctrl.sdc flow/post_cts.tcl flow/pre_route_fill.tcl \
               flow/make_tracks.tcl flow/fastroute.tcl $(DEC_RTL)
@@ -13,6 +10,8 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 
 .PHONY: decoder-flow decoder-gl
 build: $(DEC)/phaser_ctrl_gl.sp
+# decoder-flow: flow/run.sh, ORFS from synthesis to the routed, filled GDS in build/flow, once;
+# decoder-gl: the routed netlist on the kit's standard cells with each net's extracted capacitance
 decoder-flow: $(FLOW_STAMP)
 decoder-gl: $(DEC)/phaser_ctrl_gl.sp
 

@@ -1,14 +1,14 @@
 # drawn core: layout and the schematic that LVS compares it with.
-# Included by the top Makefile (BUILD, PYTHON, PDK_ROOT, SHELL = bash from there).
-#   make layout       build/layout/core.gds (layout/core.tcl in Magic, then EXTBlock added by
-#                     scripts/gds_extblock.py) and build/core/core.spice
 MAGIC    ?= magic
+# BUILD, PYTHON, PDK_ROOT and SHELL (bash) come from the top Makefile
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT   := $(BUILD)/layout/core.gds
 CORE_SCH := $(BUILD)/core/core.spice
 
 .PHONY: layout
 build: layout
+# build/layout/core.gds (layout/core.tcl in Magic, then EXTBlock added by scripts/gds_extblock.py)
+# and build/core/core.spice
 layout: $(LAYOUT) $(CORE_SCH)
 
 # Magic draws every cell from the kit's generators into a fresh folder; a Tcl error leaves no GDS.

@@ -1,11 +1,7 @@
 # model: the production-trim cases of design review R1 on the real-number model.
-# Included by the top Makefile (BUILD, PYTHON, SHELL = bash from there).
-#   make trim-cases   regenerate tests/cases/trim_* into build/ and fail if they differ from the
-#                     committed files; run each case through model/model_tb.sv (the decoder RTL
-#                     and model/phaser_model.sv in Icarus, the model bench's own trim) and fail
-#                     unless it prints the codes and the failed-trim flag of tests/cases/trim_cases.txt
 IVERILOG ?= iverilog
 VVP      ?= vvp
+# BUILD, PYTHON and SHELL (bash) come from the top Makefile
 MODEL_B  := $(BUILD)/model
 MODEL_TB := $(MODEL_B)/model_tb.vvp
 
@@ -14,6 +10,9 @@ $(MODEL_TB): rtl/phaser_ctrl.sv rtl/phaser_ctrl_tables.svh model/phaser_model.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -I rtl -s model_tb -o $@ rtl/phaser_ctrl.sv model/phaser_model.sv model/model_tb.sv
 
+# regenerate tests/cases/trim_* into build/ and fail if they differ from the committed files; run
+# each case through model/model_tb.sv (the model bench's own trim) and fail unless it prints the
+# codes and the failed-trim flag of tests/cases/trim_cases.txt
 trim-cases: $(MODEL_TB) scripts/gen_trim_cases.py
 	@rm -rf $(MODEL_B)/cases && $(PYTHON) scripts/gen_trim_cases.py $(MODEL_B)/cases
 	@for f in $(MODEL_B)/cases/*; do cmp -s $$f tests/cases/$$(basename $$f) || { \

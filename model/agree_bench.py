@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""agree: the real-number model against the transistors at typ (architecture, "Model"; design
-review R3).
-
-Run by signoff as a command bench (typ). In its run folder it
-1. makes the model's parameters at the corner from the same block simulations as the model bench
-   (model/model_bench.py: the extracted core and the output path), and writes the model's S21 of
-   the 64 untrimmed states at 3.0 GHz through model/model_tb.sv (+dump), the decoder RTL supplying
-   the weights;
-2. simulates the transistor chain (model/agree_chain.sp: the extracted core with the schematic
-   sumload, d2s, sf and bias) over the same 64 states at 3.0 GHz, from the decoder's own table;
-3. prints phase_rms_deg: the rms over the 64 states of the model's phase minus the transistors'
-   phase, each with its mean over the states removed (differences wrapped to (-180, 180]), and
-   gain_rms_db likewise for |S21| in dB, with the two mean S21 figures beside them.
-"""
+"""agree: the real-number model against the transistors at typ (architecture, "Model"; R3)."""
 import os
 import sys
 
@@ -28,6 +15,9 @@ def wrap(d):
 
 def main():
     run = mb.env("SIGNOFF_DIR")
+    # the model's parameters from the model bench's own block simulations (the extracted core and the
+    # output path); model_tb with +dump writes the 64 untrimmed states' S21 at 3.0 GHz, the decoder
+    # RTL supplying the weights
     _, p_corner = mb.block_params(run, with_trim=False)
     mb.model_tb(run, [f"+corner={p_corner}", f"+dump={os.path.join(run, 'agree_model.txt')}"],
                 "model_tb.log")
@@ -39,6 +29,7 @@ def main():
         mb.fail(f"agree_model.txt: {m.shape} values, expected (64, 3)")
     h_model = m[:, 1] + 1j * m[:, 2]
 
+    # the transistor chain over the same 64 states at 3.0 GHz, from the decoder's own table:
     # the chain deck, with phaser.sp less its include of the schematic core (signoff's netlist
     # holds the extracted core)
     top = [l for l in open(os.path.join(mb.ROOT, "spice/phaser.sp"))
@@ -62,6 +53,8 @@ def main():
         mb.fail("agree_states.txt does not hold states 0 to 63 once each")
     h_tr = (t[:, 3] + 1j * t[:, 4])[order]
 
+    # the model's phase less the transistors', each less its mean over the states (differences wrapped
+    # to (-180, 180]), and likewise |S21| in dB
     ideal = 5.625 * np.arange(64)
     e_model = wrap(np.degrees(np.angle(h_model)) - ideal)
     e_tr = wrap(np.degrees(np.angle(h_tr)) - ideal)

@@ -1,20 +1,20 @@
-* agree_chain: the transistor chain (extracted core, schematic sumload, d2s, sf and bias) over the
-* 64 states at 3.0 GHz, for the agree bench (model/agree_bench.py), which writes this deck into its
-* run folder with @HEADER@, @NETLIST@ and @ROOT@ replaced. 50 ohm source (EMF 1 V AC) into rfin,
-* 50 ohm load on rfout: S21 = 2 v(rfout), as in the ac bench. The states are the decoder's own
-* table (build/decoder/states.inc, made by running rtl/phaser_ctrl.sv in Icarus), trims 0.
+* agree_chain: the transistor chain over the 64 states at 3.0 GHz, for the agree bench.
 .include @HEADER@
 .include @NETLIST@
 .include phaser_top.sp
+* @HEADER@, @NETLIST@ and @ROOT@ are replaced by the agree bench, which writes this deck into its run
+* folder; the netlist holds the extracted core with the schematic sumload, d2s, sf and bias
 
 vsup vdd 0 dc {vdd}
 iib 0 ibias dc 50u
 ven en 0 dc {vdd}
+* 1 V EMF behind 50 ohm into rfin, 50 ohm load on rfout: S21 = 2 v(rfout), as in the ac bench
 vs src 0 dc 0 ac 1
 rs src rfin 50
 rl rfout 0 50
 xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 vdd 0 phaser
 .include @ROOT@/benches/pins.inc
+* the decoder's own table (made by running the decoder RTL in Icarus), trims 0
 .include @ROOT@/build/decoder/states.inc
 
 .control
@@ -63,6 +63,7 @@ while n < 64
   end
   let s21 = 2 * v(rfout)
   let st = n + 0 * s21
+  * agree_states.txt: state and S21, appended state by state, read by the agree bench
   wrdata agree_states.txt st s21
   destroy
   set appendwrite

@@ -1,20 +1,4 @@
-// model_tb: the production trim and the 64-state sweep on the real-number model, with the
-// decoder RTL (rtl/phaser_ctrl.sv) supplying the weights. Run by model/model_bench.py in its run
-// folder; it reads two parameter files of model/phaser_model.sv:
-//   +trim=FILE    the model at the trim condition (the corner's process, RC and seed at 1.20 V
-//                 and 27 C): the tester's I-only and Q-only states are all that it needs
-//   +corner=FILE  the model at the corner itself (every parameter)
-// Production trim (architecture, "Logic: decoder"; datasheet, "Production trim"), at 3.0 GHz:
-//   mode 01 (I-only): S21_I;  mode 10 (Q-only): S21_Q;
-//   gain_trim = round(20 log10(|S21_Q / S21_I|) / 0.12)
-//   skew_trim = round(wrap180(arg(S21_Q / S21_I) - 90 deg) / 0.7)
-// A code beyond +-15 is a failed trim (design review R1): trim_failed = 1, and no trimmed
-// figure is printed. Then, with the codes frozen (R4), the 64 states of mode 00 at the corner over
-// the band: rms phase error (state phase less 5.625 deg x phase, mean over the 64 states removed
-// at each frequency, every difference wrapped to (-180, 180]) and rms gain error (dB, mean
-// removed), each the worst over the frequency points. The untrimmed figures (codes 0) are printed
-// beside them. Figures are printed as "name = number". With +dump=FILE (and +corner) it writes the
-// 64 untrimmed states' S21 at 3.0 GHz instead (the agree bench).
+// model_tb: the production trim and the 64-state sweep on the real-number model.
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -59,7 +43,9 @@ module model_tb;
 
   real ph[64][NF], mag_db[64][NF];
 
-  // The 64 states of mode 00 over the band on the model as loaded; worst rms errors.
+  // The 64 states of mode 00 over the band on the model as loaded; worst rms errors: phase error is
+  // the state's phase less 5.625 deg x phase, mean over the states removed at each frequency, every
+  // difference wrapped to (-180, 180]; gain error likewise in dB; each the worst over the points.
   task automatic sweep(output real phase_rms, output real gain_rms, output real s21_mean_db);
     real re, im, mean_ph, mean_db, sum_c, sum_s, e, acc_p, acc_g, mag_sum;
     phase_rms = 0.0;
@@ -127,6 +113,9 @@ module model_tb;
   int  gcode, scode, failed;
 
   initial begin
+    // +corner=FILE: the model at the corner itself (every parameter); +trim=FILE: at the trim
+    // condition (the corner's process, RC and seed at 1.20 V and 27 C), of which the tester's I-only
+    // and Q-only states are all that is needed
     if (!$value$plusargs("corner=%s", corner_file)) $fatal(1, "model_tb: +corner=FILE missing");
 
     // decoder out of reset and enabled
@@ -144,6 +133,9 @@ module model_tb;
     if (!$value$plusargs("trim=%s", trim_file)) $fatal(1, "model_tb: +trim=FILE missing");
 
     // ---- production trim on the model at the trim condition ----
+    // (architecture, "Logic: decoder"; datasheet, "Production trim"), at 3.0 GHz:
+    //   gain_trim = round(20 log10(|S21_Q / S21_I|) / 0.12)
+    //   skew_trim = round(wrap180(arg(S21_Q / S21_I) - 90 deg) / 0.7)
     model.load(trim_file);
     gain_trim = '0;
     skew_trim = '0;
@@ -157,6 +149,7 @@ module model_tb;
     skew_deg = wrap180(arg_deg(q_re, q_im) - arg_deg(i_re, i_im) - 90.0);
     gcode = round_half_away(ratio_db / 0.12);
     scode = round_half_away(skew_deg / 0.7);
+    // a code beyond +-15 is a failed trim (R1), and no trimmed figure is printed
     failed = (gcode > 15 || gcode < -15 || scode > 15 || scode < -15) ? 1 : 0;
     $display("trim_s21_i_db = %.6f", 10.0 * $log10(i_re * i_re + i_im * i_im));
     $display("trim_s21_i_deg = %.6f", arg_deg(i_re, i_im));
@@ -168,7 +161,7 @@ module model_tb;
     $display("trim_skew_code = %0d", scode);
     $display("trim_failed = %0d", failed);
 
-    // ---- the corner: untrimmed, then with the codes frozen ----
+    // ---- the corner: untrimmed, then with the codes frozen (R4) ----
     model.load(corner_file);
     model.require_all(corner_file);
     sweep(ph_rms0, g_rms0, s21m0);

@@ -1,35 +1,4 @@
 // phaser_model: real-number model of correctedphaser (architecture, "Model").
-//
-// For the state that the decoder drives (i_sign, i_mag, q_sign, q_mag) and frequency point fi:
-//
-//     H(f) = Hmute(f; sI, sQ) + Hout(f; N) . [ sum_k bI,k * dgI,k(f; sI) + sum_k bQ,k * dgQ,k(f; sQ) ]
-//
-//   dgV,k(f; s)   slice k of VGA V (I or Q) on minus slice k parked, with the sign bit s as set:
-//                 the change of the short-circuit currents into the two summing nodes (ioutp,
-//                 ioutn), per volt of source EMF at rfin. The sign is inside dg and is never
-//                 applied again (design review R3; sign = 1 means negative).
-//   Hout(f; N)    the output path, sumload + d2s + sf into 50 ohm, loaded by the core's output
-//                 admittance: S21 per ampere injected into ioutp and into ioutn (a row of two;
-//                 "." sums over the two summing nodes). It depends on the state only through the
-//                 summing nodes' DC current, N = |wI| + |wQ| units (the summing load's operating
-//                 point): taken at two unit counts Na, Nb and linear in N between them.
-//   Hmute(f; sI, sQ)  the chain with both magnitudes 0 and the signs as set (R2).
-//   H is S21 (2 V(rfout) for a 1 V EMF behind 50 ohm, as the ac bench takes it).
-//
-// Wake-up: awake rises t_wake_ns after en_a rises, if en_a has stayed high since, and falls with
-// en_a; while en_a is 0 the model's S21 is 0 (every block is off).
-//
-// The parameters are set, not computed here: by load() from a file that the model bench writes
-// from its block simulations (model/model_bench.py), or by the set_* tasks where a bench states
-// its own values (tb/). File lines, one parameter a line ("#" starts a comment):
-//   f      fi hz
-//   hout   N node fi re im                N: unit count (two values); node 0 = ioutp, 1 = ioutn
-//   dg     vga bit sign node fi re im     vga 0 = I, 1 = Q
-//   hmute  sI sQ fi re im
-//   twake  ns
-// A file may leave parameters out (the model bench at the trim condition simulates only the
-// slices that the tester's I-only and Q-only states use); s21() stops ($fatal) on a state that
-// needs a parameter that was not set, and require_all() on any parameter not set.
 `timescale 1ns / 1ps
 
 module phaser_model #(
@@ -44,10 +13,20 @@ module phaser_model #(
 );
 
   // ---- parameters, each with a flag saying it was set ---------------------------------------
+  // Set, not computed here: by load() from a file that the model bench writes from its block
+  // simulations, or by the set_* tasks where a bench states its own values.
   real f_hz   [NF];
+  // Hout(f; N): the output path, sumload + d2s + sf into 50 ohm, loaded by the core's output
+  // admittance: S21 per ampere injected into ioutp and into ioutn. It depends on the state only
+  // through the summing nodes' DC current, N = |wI| + |wQ| units (the summing load's operating
+  // point): taken at two unit counts Na, Nb and linear in N between them.
   real hout_n [2];                                     // the two unit counts Na, Nb
   real hout_re[2][2][NF], hout_im[2][2][NF];           // [anchor][node][fi]
+  // dgV,k(f; s): slice k of VGA V on minus slice k parked, sign bit s as set: the change of the
+  // short-circuit currents into ioutp and ioutn per volt of source EMF at rfin. The sign is inside
+  // dg and is never applied again (R3; sign = 1 means negative).
   real dg_re  [2][6][2][2][NF], dg_im[2][6][2][2][NF]; // [vga][bit][sign][node][fi]
+  // Hmute(f; sI, sQ): the chain with both magnitudes 0 and the signs as set (R2)
   real hm_re  [2][2][NF], hm_im[2][2][NF];             // [sI][sQ][fi]
   real t_wake_ns;
   bit  f_ok[NF], hout_ok[2][2][NF], dg_ok[2][6][2][2][NF], hm_ok[2][2][NF], twake_ok;
@@ -84,7 +63,10 @@ module phaser_model #(
     im = hout_im[0][n][fi] + a * (hout_im[1][n][fi] - hout_im[0][n][fi]);
   endtask
 
-  // S21 of the state on the ports at point fi.
+  // S21 of the state on the ports at point fi (2 V(rfout) for a 1 V EMF behind 50 ohm, as the ac
+  // bench takes it), "." summing over the two summing nodes:
+  //     H(f) = Hmute(f; sI, sQ) + Hout(f; N) . [ sum_k bI,k * dgI,k(f; sI) + sum_k bQ,k * dgQ,k(f; sQ) ]
+  // 0 while en_a is 0 (every block is off); stops ($fatal) on a parameter that was not set.
   task automatic s21(input int fi, output real re, output real im);
     real i_re, i_im, h_re, h_im, units;
     if (!en_a) begin
@@ -107,6 +89,7 @@ module phaser_model #(
   endtask
 
   // ---- wake-up -----------------------------------------------------------------------------
+  // awake rises t_wake_ns after en_a rises, if en_a has stayed high since, and falls with en_a.
   // Each rise of en_a starts a wait; a wait ends in awake only if en_a has not changed since.
   // A wait of t_wake_ns starts when en_a rises and is dropped if en_a falls first.
   initial begin
@@ -176,7 +159,8 @@ module phaser_model #(
     twake_ok = 1;
   endtask
 
-  // Stops unless every parameter is set.
+  // Stops unless every parameter is set. A file may leave parameters out (the model bench at the
+  // trim condition simulates only the slices that the tester's I-only and Q-only states use).
   task automatic require_all(input string what);
     int missing;
     missing = 0;
@@ -188,6 +172,12 @@ module phaser_model #(
     if (missing != 0) $fatal(1, "phaser_model: %s leaves %0d parameters unset", what, missing);
   endtask
 
+  // File lines, one parameter a line ("#" starts a comment):
+  //   f      fi hz
+  //   hout   N node fi re im                N: unit count (two values); node 0 = ioutp, 1 = ioutn
+  //   dg     vga bit sign node fi re im     vga 0 = I, 1 = Q
+  //   hmute  sI sQ fi re im
+  //   twake  ns
   task automatic load(input string file);
     int fd, r, a, b, c, d, e;
     real x, y, u;

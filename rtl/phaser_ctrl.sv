@@ -1,93 +1,15 @@
-// phaser_ctrl: decoder of correctedphaser. Turns a six-bit phase state, two trim codes and a
-// mode into the sign/magnitude weights of the I and Q vector-modulator VGAs.
-//
-// Normal mode (mode 00), theta = 5.625 deg x phase, g = 0.12 dB x gain_trim,
-// delta = 0.7 deg x skew_trim, A = 55:
-//     wI = A * 10^(+g/40) * (cos(theta) + sin(theta) * tan(delta))
-//     wQ = A * 10^(-g/40) *  sin(theta) / cos(delta)
-// each rounded to the nearest integer (half away from zero), split into sign and magnitude
-// (sign = 1 means negative), magnitude clamped at 63. mode 01 I-only gives (+A, 0), mode 10
-// Q-only (0, +A), both untrimmed; mode 11 mute (0, 0). Trim codes are five-bit two's
-// complement -15..+15; -16 reads as -15 (resolved in the generated tables).
-//
-// Datapath: two register stages on the gated clock. The input stage holds cos(theta),
-// sin(theta) and the trim coefficients kI1 = A 10^(+g/40), kI2 = A 10^(+g/40) tan(delta) and
-// kQ = A 10^(-g/40) / cos(delta) (tables of the codes, and one multiply each for kI2 and kQ),
-// with the mode folded in; the weight stage forms wI = kI1 cos + kI2 sin and wQ = kQ sin (two
-// multipliers in parallel and an adder: one multiplier depth between two registers), rounds them
-// and holds them in the output registers.
-//
-// Clocks, reset and enable - exactly what happens
-// ------------------------------------------------
-// Flops on the free-running clk (four, nothing else):
-//   rst_q1, rst_q2  reset synchroniser, D = 1: cleared at once by rst_n low, released on the
-//                   second clk rising edge after rst_n rises. rst_s = rst_q2 is the internal
-//                   reset of everything else.
-//   gen_q1, gen_q2  two-flop synchroniser of en for the clock gate: D = en, cleared by rst_s.
-//                   They change only just after clk rising edges.
-// Clock gate: a latch, transparent while clk is low, holds gen_q2; gclk = clk & latch. The
-//   latch input changes only just after clk rising edges, and the latch is shut while clk is
-//   high, so gclk carries only whole clk high pulses: no glitch, no runt pulse. The latch has
-//   no reset of its own: under reset gen_q2 is 0 and the latch takes it in the first clk-low
-//   phase (gclk stays low meanwhile, since every gclk flop is held in reset anyway).
-// Flops on gclk (everything else):
-//   ena_q1, en_a    the en_a synchroniser, D = 1 into ena_q1, ena_q1 into en_a; both cleared
-//                   at once while en is low or rst_s is low (asynchronous clear, clean rise).
-//   cos_q, sin_q, ki1_q, ki2_q, kq_q
-//                   the input stage, cleared by rst_s; it takes the inputs (through the tables)
-//                   on every gclk edge, whatever ena_q1.
-//   i_sign, i_mag, q_sign, q_mag
-//                   the weights, cleared by rst_s; they load from the input stage on a gclk
-//                   edge only while ena_q1 = 1, that is, on the edge that sets en_a and on
-//                   every later edge while en stays high.
-// Latency: inputs (phase, trims, mode) that are in place before a gclk rising edge n are taken
-//   by the input stage on edge n and reach the outputs on edge n+1, and not before: two clk
-//   rising edges from an input change to the weights. The weights of one input state all
-//   change together on that one edge (phase, trims and mode pass the same two registers).
-//
-// en falls (at any time, clk running or stopped):
-//   - en_a and ena_q1 go to 0 at once through their asynchronous clear: no clock is needed.
-//     The weights stop loading at once (ena_q1 = 0) and hold their last values.
-//   - gen_q1 falls on the next clk rising edge and gen_q2 on the one after; in the clk-low
-//     phase after that the gate latch closes and gclk stays low. The at most two gclk edges
-//     that still pass change no output (en_a, ena_q1 held cleared, weights not loading); only
-//     the input stage may take the inputs on them, and it takes them again on the first gclk
-//     edge of the next wake-up, one edge before the weights load.
-//   - From then on no flop changes while en is low; only the four free-clock flops see clk,
-//     and they hold (D equal to Q). With clk stopped nothing at all moves; if clk restarts
-//     with en still low, gen_q1/gen_q2 fall on its first two edges and the gate closes.
-// en rises (rst_s high, gate shut), clk rising edges counted from the first that sees en high:
-//   edge 1: gen_q1 = 1 (may be metastable, resolved by edge 2)
-//   edge 2: gen_q2 = 1; the gate latch opens in the following clk-low phase
-//   edge 3: first gclk edge: ena_q1 = 1 (its clear was released while gclk was stopped), and
-//           the input stage takes the inputs as they stand
-//   edge 4: en_a = 1 and the weights load from the input stage, on this same edge.
-//   en_a thus rises on a clean edge 30..40 ns after en at 100 MHz, and the weights are valid
-//   from that edge on: never later than en_a. They are those of the inputs as they stood at
-//   edge 3, which comes at least two clk periods after en rises: inputs set before en rises, or
-//   up to two periods (less the setup time) after it, are the ones that the weights show.
-//   If en was low so briefly that the gate never shut, the release of ena_q1's clear is
-//   asynchronous to a running gclk: ena_q1 may go metastable for one cycle (en_a samples it a
-//   whole cycle later), and the weights may load early or partly on that edge while en_a is
-//   still 0; they load again, fully, on the edge on which en_a rises (the input stage has kept
-//   loading throughout).
-// Reset: rst_n low clears every flop at once (the reset synchroniser directly, every other flop
-//   through rst_s, which follows rst_n low without a clock): all outputs 0. With en high when
-//   rst_n rises: rst_s rises on edge 2, gen_q1 on 3, gen_q2 on 4, the gate opens, ena_q1 = 1 and
-//   the input stage loads on 5, and on edge 6 en_a and the weights all leave their reset values
-//   together (one edge, design review finding R5). With en low, nothing moves until en rises,
-//   as above.
+// phaser_ctrl: decoder of correctedphaser: phase state, trims and mode to the VGA weights.
 `timescale 1ns / 1ps
 
 module phaser_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
-    input  logic [5:0] phase,
-    input  logic [4:0] gain_trim,
-    input  logic [4:0] skew_trim,
+    input  logic [5:0] phase,          // theta = 5.625 deg x phase
+    input  logic [4:0] gain_trim,      // g = 0.12 dB x code; -15..+15, -16 reads as -15
+    input  logic [4:0] skew_trim,      // delta = 0.7 deg x code; -15..+15, -16 reads as -15
     input  logic [1:0] mode,
-    output logic       i_sign,
+    output logic       i_sign,         // sign 1 means negative
     output logic [5:0] i_mag,
     output logic       q_sign,
     output logic [5:0] q_mag,
@@ -96,11 +18,22 @@ module phaser_ctrl (
 
 `include "phaser_ctrl_tables.svh"
 
+  // Normal mode (00), A = 55:
+  //     wI = A * 10^(+g/40) * (cos(theta) + sin(theta) * tan(delta))
+  //     wQ = A * 10^(-g/40) *  sin(theta) / cos(delta)
+  // each rounded half away from zero, split into sign and magnitude, the magnitude clamped at 63.
+  // I-only (01) gives (+A, 0), Q-only (10) (0, +A), both untrimmed; mute (11) gives (0, 0).
+  // Trim codes are five-bit two's complement; -16 is resolved in the generated tables.
   localparam logic [1:0] MODE_NORMAL = 2'b00;
   localparam logic [1:0] MODE_IONLY  = 2'b01;
   localparam logic [1:0] MODE_QONLY  = 2'b10;
 
   // ---- reset synchroniser (free clk) ----------------------------------------------------
+  // Only four flops run on the free clk: these two and gen_q1, gen_q2; everything else is on gclk.
+  // rst_n low clears every flop at once (these directly, the others through rst_s, which follows
+  // rst_n low without a clock): all outputs 0. rst_s is released on the second clk rising edge after
+  // rst_n rises; with en high then, gen_q1 rises on edge 3, gen_q2 on 4, ena_q1 and the input stage
+  // load on 5, and en_a and the weights leave their reset values together on edge 6 (R5).
   // rst_n_i is rst_n itself; always_comb (see ena_rst_n below) only makes a simulation see a
   // reset that is low from time zero.
   logic rst_n_i, rst_q1, rst_q2, rst_s;
@@ -116,6 +49,9 @@ module phaser_ctrl (
   assign rst_s = rst_q2;
 
   // ---- enable synchroniser of the clock gate (free clk) ---------------------------------
+  // Changes only just after clk rising edges. en rises: gen_q1 on the first edge that sees it (may
+  // be metastable, resolved by the second), gen_q2 on the second. en falls: gen_q1 falls on the next
+  // edge and gen_q2 on the one after; if clk is stopped, on its first two edges when it restarts.
   logic gen_q1, gen_q2;
   always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
@@ -127,6 +63,10 @@ module phaser_ctrl (
     end
 
   // ---- latch-based clock gate: latch transparent while clk is low ------------------------
+  // gen_q2 changes only just after clk rising edges and the latch is shut while clk is high, so
+  // gclk carries only whole clk high pulses: no glitch, no runt pulse. No reset of its own: under
+  // reset gen_q2 is 0 and the latch takes it in the first clk-low phase. After en falls, the at most
+  // two gclk edges that still pass change no output; from then on no flop changes while en is low.
   logic gate_l, gclk;
   always_latch
     if (!clk) gate_l <= gen_q2;
@@ -136,6 +76,11 @@ module phaser_ctrl (
   // The clear is (rst_s & en) low. always_comb (not assign) runs once at time zero after the
   // flops' processes have started, so a simulation also sees the clear when en is low from the
   // start (with an assign the x-to-0 event can come before the flops wait for it: en_a x).
+  // en rises: ena_q1 = 1 on the first gclk edge (the third clk edge), en_a and the weights on the
+  // fourth, 30..40 ns after en at 100 MHz. If en was low so briefly that the gate never shut, the
+  // clear's release is asynchronous to a running gclk: ena_q1 may go metastable for one cycle (en_a
+  // samples it a cycle later), and the weights may load early or partly on that edge while en_a is
+  // still 0; they load again, fully, on the edge on which en_a rises.
   logic ena_rst_n, ena_q1;
   always_comb ena_rst_n = rst_s & en;
   always_ff @(posedge gclk or negedge ena_rst_n)
@@ -151,8 +96,9 @@ module phaser_ctrl (
   // Registered so that the weight registers see ONE multiplier depth between two registers
   // (the inputs' 2 ns budget, the tables and the trim products end here). Loads on every gclk
   // edge, whatever ena_q1: from the first gclk edge of a wake-up (edge 3) on, one edge before
-  // the weights first load from it. Cleared by rst_s. The mode is folded in here, so that the
-  // weight stage has no mode multiplexer (d = delta):
+  // the weights first load from it. Cleared by rst_s. Latency: inputs in place before gclk edge n
+  // are taken here on edge n and reach the outputs on edge n+1, all of one state on that one edge.
+  // The mode is folded in here, so that the weight stage has no mode multiplexer (d = delta):
   //   mode        cos_q       sin_q       ki1_q          ki2_q                kq_q
   //   00 normal   cos(theta)  sin(theta)  A 10^(+g/40)   A 10^(+g/40) tan(d)  A 10^(-g/40) / cos(d)
   //   01 I-only   1           0           A              0                    A
@@ -242,6 +188,9 @@ module phaser_ctrl (
   assign smq = to_sm(pq_full);
 
   // ---- weight registers (gated clk); load with en_a's edge and every edge after -----------
+  // They load while ena_q1 = 1, so they are valid from en_a's rising edge on, never later, with the
+  // inputs as they stood one edge before: those set before en rises or up to two clk periods (less
+  // the setup time) after it. When en falls they stop loading at once and hold their last values.
   always_ff @(posedge gclk or negedge rst_s)
     if (!rst_s) begin
       i_sign <= 1'b0;

@@ -1,33 +1,12 @@
 #!/usr/bin/env python3
-"""Generate rtl/phaser_ctrl_tables.svh, the fixed-point tables of the decoder phaser_ctrl.
-
-Usage: gen_decoder_tables.py OUTPUT.svh
-
-The decoder computes, in normal mode (architecture, "Logic: decoder phaser_ctrl"),
-    wI = A * 10^(+g/40) * (cos(theta) + sin(theta) * tan(delta))
-    wQ = A * 10^(-g/40) *  sin(theta) / cos(delta)
-with theta = 5.625 deg x phase, g = 0.12 dB x gain_trim, delta = 0.7 deg x skew_trim, A = 55,
-as wI = kI1 * cos(theta) + kI2 * sin(theta) and wQ = kQ * sin(theta), with the trim coefficients
-kI1 = A * 10^(+g/40), kI2 = A * 10^(+g/40) * tan(delta) and kQ = A * 10^(-g/40) / cos(delta)
-registered ahead of the weights (kI2 and kQ as one product of two tables each, truncated to the
-gain scale 2^F_GAIN), and cos, sin registered beside them.
-This script writes one SystemVerilog function per table, indexed by the raw input code:
-    cos_tab, sin_tab   phase[5:0]      cos, sin(theta)          signed, scale 2^F_TRIG
-    gain_i_tab         gain_trim[4:0]  A * 10^(+g/40)           unsigned, scale 2^F_GAIN
-    gain_q_tab         gain_trim[4:0]  A * 10^(-g/40)           unsigned, scale 2^F_GAIN
-    tan_tab            skew_trim[4:0]  tan(delta)               signed, scale 2^F_TAN
-    sec_tab            skew_trim[4:0]  1 / cos(delta)           unsigned, scale 2^F_SEC
-The trim codes are five-bit two's complement, -15..+15; code -16 reads as -15, which is
-resolved here in the tables (entries 16 and 17 are equal), so the logic needs no special case.
-The amplitude A is folded into the gain tables and also emitted as the localparam AMP.
-Before writing, it runs the decoder's normal-mode arithmetic on these tables over every state and
-trim pair (check_datapath) and fails if a register or product overflows its width in the RTL or
-the fixed-point error passes MAX_ERR_LSB.
-Deterministic, standard library only: the same output on every run.
-"""
+"""Generate rtl/phaser_ctrl_tables.svh, the fixed-point tables of the decoder phaser_ctrl."""
 import math
 import sys
 
+# The decoder (architecture, "Logic: decoder phaser_ctrl") forms wI = kI1 cos(theta) + kI2 sin(theta)
+# and wQ = kQ sin(theta), with kI1 = A 10^(+g/40), kI2 = A 10^(+g/40) tan(delta) and
+# kQ = A 10^(-g/40) / cos(delta) registered ahead of the weights (kI2 and kQ each one product of two
+# tables, truncated to the gain scale 2^F_GAIN) and cos, sin registered beside them.
 AMP = 55            # full-scale weight in unit slices (architecture: A = 55 of 63)
 PHASE_LSB_DEG = 5.625
 GAIN_LSB_DB = 0.12
@@ -51,6 +30,8 @@ W_KI2, W_KQ, W_P = 13, 14, 28   # registers ki2_q (signed), kq_q (unsigned); pro
 MAX_ERR_LSB = 0.02              # fixed-point error allowed before the final rounding
 
 
+# Trim codes are five-bit two's complement, -15..+15; -16 is resolved here in the tables (entries 16
+# and 17 equal), so the logic needs no special case.
 def trim_value(code):
     """Five-bit two's-complement code to its value; -16 reads as -15."""
     v = code - 32 if code >= 16 else code
@@ -133,6 +114,7 @@ def check_datapath():
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: gen_decoder_tables.py OUTPUT.svh")
+    # A is folded into the gain tables and also emitted as the localparam AMP
     lines = [
         "// GENERATED FILE - do not edit. Written by scripts/gen_decoder_tables.py",
         "// (regenerate and compare with `make decoder-tables`). Included in the body of module",
@@ -166,13 +148,21 @@ def main():
         sc = check("sec", rnd((1 / math.cos(d)) * (1 << F_SEC)), W_SEC, False)
         tan_e.append((lit(t, W_TAN), f"code {v:+d}, delta = {SKEW_LSB_DEG * v:+.1f} deg"))
         sec_e.append((ulit(sc, W_SEC), f"code {v:+d}, delta = {SKEW_LSB_DEG * v:+.1f} deg"))
+    # one SystemVerilog function per table, indexed by the raw input code:
+    #   cos_tab, sin_tab  phase[5:0]      signed, scale 2^F_TRIG
+    #   gain_i_tab        gain_trim[4:0]  A 10^(+g/40), unsigned, scale 2^F_GAIN
+    #   gain_q_tab        gain_trim[4:0]  A 10^(-g/40), unsigned, scale 2^F_GAIN
+    #   tan_tab           skew_trim[4:0]  tan(delta), signed, scale 2^F_TAN
+    #   sec_tab           skew_trim[4:0]  1 / cos(delta), unsigned, scale 2^F_SEC
     lines += function("cos_tab", f"logic signed [{W_TRIG - 1}:0]", 6, cos_e, "cos(5.625 deg x phase)")
     lines += function("sin_tab", f"logic signed [{W_TRIG - 1}:0]", 6, sin_e, "sin(5.625 deg x phase)")
     lines += function("gain_i_tab", f"logic [{W_GAIN - 1}:0]", 5, gi_e, "A x 10^(+g/40), g = 0.12 dB x gain_trim")
     lines += function("gain_q_tab", f"logic [{W_GAIN - 1}:0]", 5, gq_e, "A x 10^(-g/40), g = 0.12 dB x gain_trim")
     lines += function("tan_tab", f"logic signed [{W_TAN - 1}:0]", 5, tan_e, "tan(delta), delta = 0.7 deg x skew_trim")
     lines += function("sec_tab", f"logic [{W_SEC - 1}:0]", 5, sec_e, "1/cos(delta), delta = 0.7 deg x skew_trim")
+    # before writing: the decoder's arithmetic on these tables over every state and trim pair
     check_datapath()
+    # deterministic, standard library only: the same output on every run
     with open(sys.argv[1], "w", newline="\n") as f:
         f.write("\n".join(lines))
 

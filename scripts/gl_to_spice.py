@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Routed gate-level netlist of the decoder (ORFS 6_final.v) to a SPICE subcircuit on the kit's
-standard cells, with each routed net's extracted capacitance (6_final.spef, total to ground).
-
-    gl_to_spice.py NETLIST.v CELLS.spice OUT.sp [--spef FILE.spef] [--top phaser_ctrl]
-                   [--name phaser_ctrl_gl]
-
-The subcircuit's ports are the module's ports in the RTL's order, each bus MSB first, then vdd and
-vss. Each instance becomes an X line in the pin order of its .subckt in CELLS.spice (the kit's
-sg13g2_stdcell.spice, which OUT.sp includes by absolute path), with VDD and VSS on vdd and vss.
-Constants (1'b0, 1'b1) go to vss and vdd; `assign` joins two nets. Fails on a cell with no
-subcircuit, an unconnected cell input, or two nets that map to one SPICE name.
-"""
+"""Routed decoder netlist (ORFS 6_final.v) to a SPICE subcircuit on the kit's standard cells."""
 import argparse
 import re
 import sys
@@ -101,6 +90,10 @@ def read_spef_caps(path):
 
 
 def main():
+    # gl_to_spice.py NETLIST.v CELLS.spice OUT.sp [--spef FILE.spef] [--top phaser_ctrl]
+    #                [--name phaser_ctrl_gl]
+    # CELLS.spice: the kit's sg13g2_stdcell.spice, which OUT.sp includes by absolute path; --spef:
+    # each routed net's extracted capacitance (total to ground)
     ap = argparse.ArgumentParser()
     ap.add_argument("netlist")
     ap.add_argument("cells")
@@ -113,7 +106,7 @@ def main():
     cells = read_cells(a.cells)
     insts, assigns = parse_verilog(a.netlist, a.top)
 
-    # union of nets joined by assign; constants to the rails
+    # union of nets joined by assign (`assign` joins two nets); constants (1'b0, 1'b1) to the rails
     parent = {}
 
     def find(x):
@@ -153,6 +146,8 @@ def main():
             die("nets %s and %s both map to %s" % (seen[s], r, s))
         return s
 
+    # each instance an X line in the pin order of its .subckt in CELLS.spice, VDD and VSS on vdd and
+    # vss; fails on a cell with no subcircuit, an unconnected cell input, or two nets on one name
     out = []
     used_nets = set()
     counts = {}
@@ -188,6 +183,7 @@ def main():
             total_c += c
             caps.append("c_%s %s vss %.4g" % (spice_name(net), node(net), c))
 
+    # the subcircuit's ports: the module's ports in the RTL's order, each bus MSB first, then vdd, vss
     ports = [spice_name(p) for p in port_bits] + ["vdd", "vss"]
     with open(a.out, "w") as f:
         f.write("* GENERATED FILE - do not edit. Written by scripts/gl_to_spice.py from\n")

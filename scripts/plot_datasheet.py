@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet (docs/datasheet.md), from the run folders of one `signoff run` of
-signoff/correctedphaser.toml (build/signoff/correctedphaser/spec). Each plot's title names the run.
-
-  python3 scripts/plot_datasheet.py SPEC_DIR "RUN LABEL" docs/
-
-writes, into docs/:
-  s21_states.png   |S21| and arg S21 (less state 0's) of the 64 states over 2.8 to 3.2 GHz (ac bench at typ:
-                   transistors with the extracted core), from ac/typ/ac_states.txt
-  trim_corners.png rms phase error over the 64 states before and after the production trim at each
-                   corner and mismatch sample (model bench), from model/*/command.log
-  wakeup.png       the envelope at rfout after en rises (wakeup bench at typ: transistors with the
-                   extracted core, decoder in d_cosim), from wakeup/typ/wake.txt, demodulated as
-                   benches/wakeup_post.py does
-The layout's picture (docs/core_layout.png) is made by scripts/plot_layout.py.
-"""
+"""Plots of the datasheet from the run folders of one `signoff run`, each titled with the run."""
 import glob
 import math
 import os
@@ -28,6 +14,8 @@ import numpy as np  # noqa: E402
 CORNERS = ["typ", "slow_cold", "slow_hot", "slow_hot_lowr", "fast_hot"]
 
 
+# s21_states.png: |S21| and arg S21 (less state 0's) of the 64 states over 2.8 to 3.2 GHz (ac bench
+# at typ: transistors with the extracted core)
 def s21_states(spec, label, out):
     path = os.path.join(spec, "ac", "typ", "ac_states.txt")
     rows = [l.split() for l in open(path) if l.strip() and not l.lstrip().startswith("frequency")]
@@ -64,6 +52,8 @@ def figures(log):
     return vals
 
 
+# trim_corners.png: rms phase error over the 64 states before and after the production trim at
+# each corner and mismatch sample (model bench)
 def trim_corners(spec, label, out):
     fig, ax = plt.subplots(figsize=(6.5, 3.4))
     for i, c in enumerate(CORNERS):
@@ -92,6 +82,8 @@ def trim_corners(spec, label, out):
     fig.savefig(os.path.join(out, "trim_corners.png"), dpi=90)
 
 
+# wakeup.png: the envelope at rfout after en rises (wakeup bench at typ: transistors with the
+# extracted core, decoder in d_cosim), demodulated as benches/wakeup_post.py does
 def wakeup(spec, label, out):
     data = np.loadtxt(os.path.join(spec, "wakeup", "typ", "wake.txt"))
     t, v = data[:, 0], data[:, 1]
@@ -122,6 +114,9 @@ def wakeup(spec, label, out):
 
 
 def main():
+    # python3 scripts/plot_datasheet.py SPEC_DIR "RUN LABEL" docs/, SPEC_DIR being the spec folder
+    # of a run of signoff/correctedphaser.toml (build/signoff/correctedphaser/spec); the layout's
+    # picture is made by scripts/plot_layout.py
     spec, label, out = sys.argv[1:4]
     s21_states(spec, label, out)
     trim_corners(spec, label, out)

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from one sign-off run.
-
-Reads the rows of signoff/correctedphaser.toml and its included limits file, and the figures that a
-`signoff run` (or `signoff sim`) left in its spec/values.csv, and replaces the part of README.md
-between the markers '<!-- results begin -->' and '<!-- results end -->' with a Markdown table:
-row, limit, value at typ, value (or span over its samples) at slow_hot_lowr, range over the
-corners run, and what the run found. The run is named by
---run, which the table prints. Exits non-zero when a file or a marker is missing.
-
-    python3 scripts/results_table.py --values build/signoff/correctedphaser/spec/values.csv \
-        --run "make test at commit abc1234, 2026-12-21" --readme README.md
-"""
+"""Writes the README's table of results from one sign-off run."""
 import argparse
 import csv
 import sys
@@ -41,6 +30,10 @@ def ok(row, value):
 
 
 def main():
+    # python3 scripts/results_table.py --values build/signoff/correctedphaser/spec/values.csv \
+    #     --run "make test at commit abc1234, 2026-12-21" --readme README.md
+    # --run names the run, which the table prints; the rows come from --config and its included
+    # limits file, the figures from the spec/values.csv that a `signoff run` (or `signoff sim`) left
     ap = argparse.ArgumentParser()
     ap.add_argument("--config", default="signoff/correctedphaser.toml")
     ap.add_argument("--values", required=True)
@@ -74,6 +67,7 @@ def main():
         found = "met at every corner run" if not missed else "missed at " + ", ".join(missed)
         lines.append(f"| {row['name']}{kind} | {row['figure']} | {limit(row)} | {typ} | {fifth} | {span} | {found} |")
     text = Path(args.readme).read_text()
+    # replaces the part between the markers; exits non-zero when a file or a marker is missing
     if BEGIN not in text or END not in text:
         sys.exit(f"results_table: {args.readme} has no {BEGIN} ... {END} markers")
     head, rest = text.split(BEGIN, 1)

@@ -1,12 +1,12 @@
-* vga: one VGA of correctedphaser, hand-written SPICE (architecture: cells and ports, V2).
-* vga_ctrl (ibn diode, en-gated sign-quad drivers, magnitude complements) and 63 instances of the
-* unit slice vga_unit, 2^k of them on bit k: each unit has its own tail, pairs and cascodes and its
-* own mismatch draw (never m: copies made with m share one draw). Only the gate lines (inp, inn),
-* the control lines (qs, qx, mag<k>, magb<k>, ibn) and the summing rails (outp, outn) join units,
-* as in the drawn array. Gain is linear in the code: |w| units of 50 uA steered to the signal pairs.
-* Ports: inp inn outp outn sign mag5 mag4 mag3 mag2 mag1 mag0 en ibn vdd vss.
+* vga: one VGA of correctedphaser, hand-written SPICE.
 .subckt vga inp inn outp outn sign mag5 mag4 mag3 mag2 mag1 mag0 en ibn vdd vss
+* ports in the architecture's order (cells and ports, V2)
+* vga_ctrl: the ibn diode, the en-gated sign-quad drivers and the magnitude complements
 xctl sign mag5 mag4 mag3 mag2 mag1 mag0 en ibn qs qx magb5 magb4 magb3 magb2 magb1 magb0 vdd vss vga_ctrl
+* 63 unit slices, 2^k of them on bit k, each its own instance with its own tail, pairs, cascodes and
+* mismatch draw (never m: copies made with m share one draw). Only the gate lines (inp, inn), the
+* control lines (qs, qx, mag<k>, magb<k>, ibn) and the summing rails (outp, outn) join units, as in
+* the drawn array. Gain is linear in the code: |w| units of 50 uA steered to the signal pairs.
 * bit 0: 1 unit
 xu0_0 inp inn outp outn qs qx mag0 magb0 ibn vdd vss vga_unit
 * bit 1: 2 units

@@ -1,32 +1,8 @@
-// decoder_reset: reset test of the decoder phaser_ctrl in Icarus (architecture, "Benches":
-// decoder_reset; design review R5). Run by tb/run_decoder_tb.sh (command bench decoder_reset).
-//
-// Every input starts unknown (x), the clock too, as the pins are before anything drives them.
-// rst_n is driven low first; from then on every output (i_sign i_mag q_sign q_mag en_a) is
-// sampled, and a sample at which any output bit is x or z counts in unknown_outputs. Samples:
-// at every clk edge (rising and falling, just after the edge's updates), every 1 ns in between
-// (ten a clk period, also while the clock is stopped), and at every change of an output.
-//
-// Sequence (100 MHz clk; the pins take defined values step by step, as a tester drives them):
-//   1  rst_n low with every other input x, clk x, then clk running, for 5 cycles
-//   2  en driven low and the data pins (phase, trims, mode) still x; then data driven
-//   3  reset released with en low (between edges), data changing at random times, and x again
-//      for a while (a sleeping decoder ignores its data pins)
-//   4  en rises; normal mode, random data every cycle
-//   5  mode changes (00, 01, 10, 11) with random data
-//   6  en toggling: pulses from 1 ns to several cycles, at random times against clk
-//   7  clock stopped low, en toggled and data changed meanwhile, clock restarted
-//   8  reset applied with en high between edges and released with en high; a 2 ns reset glitch
-//   9  reset applied and released with the clock stopped
-//  10  2,000 cycles of random inputs at random times (en, mode, data, now and then rst_n),
-//      fixed seed
-// Prints samples, unknown_outputs ("name = number"; row decoder_reset, max 0), en_a_rises and
-// weight_loads; ends with $fatal (the bench could not run) when no sample was taken, or en_a
-// never rose, or the weights never loaded (the sequence then tested nothing).
+// decoder_reset: reset test of the decoder phaser_ctrl in Icarus (R5).
 `timescale 1ns / 1ps
 
 module decoder_reset;
-  logic       clk, rst_n, en;          // x until driven
+  logic       clk, rst_n, en;          // x until driven, as the pins before anything drives them
   logic [5:0] phase;
   logic [4:0] gain_trim, skew_trim;
   logic [1:0] mode;
@@ -47,6 +23,9 @@ module decoder_reset;
   end
 
   // ---- sampling ----------------------------------------------------------------------------
+  // From rst_n's first fall on, a sample at which any output bit is x or z counts in
+  // unknown_outputs. Samples: just after every clk edge, every 1 ns (also while the clock is
+  // stopped), and at every change of an output.
   bit armed = 1'b0;                     // set just after rst_n is first driven low
   int samples = 0, unknown_outputs = 0, en_a_rises = 0, weight_loads = 0;
 
@@ -213,10 +192,11 @@ module decoder_reset;
     $display("samples = %0d", samples);
     $display("en_a_rises = %0d", en_a_rises);
     $display("weight_loads = %0d", weight_loads);
+    // a sequence that tested nothing ends with $fatal: the bench could not run
     if (samples == 0 || en_a_rises == 0 || weight_loads == 0)
       $fatal(1, "decoder_reset: the sequence did not exercise the decoder (samples %0d, en_a rises %0d, weight loads %0d)",
              samples, en_a_rises, weight_loads);
-    $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_outputs = %0d", unknown_outputs);  // judged: row decoder_reset, max 0
     $finish;
   end
 endmodule

@@ -1,73 +1,4 @@
-// decoder_tb: the decoder's self-checking bench around the real-number model (architecture,
-// "Benches": decoder_tb). The decoder RTL (rtl/phaser_ctrl.sv) drives the model
-// (model/phaser_model.sv) through its ports, and every check reads the model's S21 (task s21),
-// never the decoder's weights directly. Run by tb/run_decoder_tb.sh (command bench decoder_tb).
-//
-// The model's parameters are IDEAL values stated here (set_f, set_hout, set_dg, set_hmute,
-// t_wake_ns), the same at the five points 2.8 to 3.2 GHz:
-//   dgI,k(s) = (-1)^s * 2^k * G0 on ioutp, the negative on ioutn   (an ideal I VGA, sign inside)
-//   dgQ,k(s) = j * (-1)^s * 2^k * G0 on ioutp, the negative on ioutn (an ideal Q VGA in quadrature)
-//   Hout = (+H0, -H0), Hmute = 0, t_wake_ns = T_WAKE
-// so that S21 = 2 H0 G0 (wI + j wQ), with wI, wQ the signed weights; 2 H0 G0 = 1/A, so the
-// full-scale vector reads |S21| = 1. The trim-effect check adds a NON-IDEAL Q path (below).
-//
-// Checks, each counted in its own failures_* figure and all summed in `failures`:
-//  quadrant  (design review R3) phases 4, 20, 36, 52 (one in each quadrant), trims 0, every
-//            point: arg S21 within TOL_ABS_DEG of 5.625 deg x phase and |S21| within
-//            TOL_MAG_DB of 1. Bound of the rounding: each weight is within 0.52 LSB of its real
-//            value (0.5 from rounding, at most 0.02 from the decoder's fixed point), so the
-//            vector moves at most 0.52 x sqrt(2) = 0.74 LSB against a length of at least
-//            54.26: 0.78 deg and 0.12 dB; TOL_ABS_DEG = 0.8, TOL_MAG_DB = 0.12.
-//  step      every phase step (63 -> 0 too), trims 0, every point: arg(S21(p+1)/S21(p)) within
-//            TOL_STEP_DEG = 1.6 deg of 5.625 deg (two states' rounding bounds, 2 x 0.78).
-//  modes     I-only (01) gives arg 0 and the I axis only (Im S21 = 0), Q-only (10) +90 deg and
-//            the Q axis only (Re S21 = 0), both with |S21| = 1, that is untrimmed, at a spread of
-//            phases and trim codes (set, and to be ignored); mute (11) gives |S21| = 0 (ideal
-//            Hmute). The ideal model makes these exact: tolerance 1e-9.
-//  trim      every gain_trim g and skew_trim d in -15..+15 (961 pairs), 3.0 GHz. The 64 states'
-//            S21 are fitted as alpha cos(theta) + beta sin(theta) (least squares, exact over a
-//            whole period). On this ideal model alpha = (a_c + j b_c)/A and beta = (a_s + j b_s)/A,
-//            where wI = a_c cos + a_s sin, wQ = b_c cos + b_s sin. The weights exactly cancel a
-//            chain whose Q axis is q relative to its I axis when a_s + q b_s = j (a_c + q b_c):
-//                q = (j a_c - a_s) / (b_s - j b_c)
-//            By the architecture's formulas (wI, wQ; "the Q axis taken at 90 deg + delta and the
-//            Q/I axis gain at 10^(g/20)") q = 10^(+0.12 g / 20) exp(j (90 + 0.7 d) deg). The
-//            production trim gives g = round(20 log10|S21_Q/S21_I| / 0.12) and
-//            d = round(wrap180(arg(S21_Q/S21_I) - 90) / 0.7): a Q path measured 0.12 g dB
-//            stronger and 0.7 d deg past 90 deg gets codes g and d, and those codes must cancel
-//            exactly that path. So the check is 20 log10|q| = +0.12 g dB within TOL_TRIM_DB and
-//            arg q = 90 + 0.7 d deg within TOL_TRIM_DEG. Seen from the weights themselves: the
-//            model's Q-axis part over its I-axis part, |beta|/|alpha| at skew 0, moves by
-//            -0.12 dB x g (the Q weights shrink as the code rises), checked within
-//            TOL_TRIM_DB too; and the weights' Q axis, arg(beta/alpha) - 90 deg, has the sign
-//            opposite to d (checked for d != 0). The largest fitted errors are printed
-//            (trim_ratio_err_max_db, trim_skew_err_max_deg); TOL_TRIM_DB = 0.08 dB (two thirds of
-//            a code step) and TOL_TRIM_DEG = 0.35 deg (half a code step) leave the rounding room
-//            and still tell a code from a wrong sign, which errs by 0.24 dB or 1.4 deg a code.
-//  trim_fix  the point of the trim, on a NON-IDEAL model: the Q path is
-//            Gq exp(j dq) times the ideal one, and Hout is turned by phi (design review R1: arg
-//            S21_I near +170 deg and near -175 deg). Two cases: (+0.85 dB, +4.0 deg, phi +170)
-//            and (-1.30 dB, -7.5 deg, phi -175). The bench runs the production trim on the
-//            model (I-only, Q-only, 3.0 GHz; the formulas above, phase difference wrapped)
-//            and checks the codes against round(Gq/0.12) and round(dq/0.7); then, with those
-//            codes frozen, the 64-state rms phase error (each state's arg less 5.625 deg x
-//            phase, wrapped, mean removed) must fall below TRIM_FIX_RMS_DEG = 0.5 deg (the
-//            weights' rounding gives about 0.23 deg, architecture's budget) and below a quarter
-//            of the untrimmed one, and the rms gain error below 0.15 dB.
-//  trim16    gain_trim and skew_trim -16 read as -15: the model's S21 of all 64 states is the
-//            same (bit for bit) with -16 as with -15, for either code and both.
-//  enable    the weights change only on en_a's edge: with en low (en_a cleared at once), the
-//            outputs hold and the model's S21 stays 0 at every clk edge while the inputs change;
-//            when en rises the outputs change once, on the edge on which en_a rises, to the new
-//            state (the model's arg right from that edge); the model's awake rises T_WAKE after
-//            en_a rises (within 1 ps), not before, and falls with en_a.
-//
-// Listed misses (a case that fails stays in; printed as misses_*, not counted in failures):
-//  wake_retrigger  en dropped and raised again while the model is still waking: awake must rise
-//            T_WAKE after the last rise of en_a.
-//
-// Prints "name = number" figures; `failures` is judged (row decoder_bench, max 0). The bench
-// exits 0 when it ran, whatever it found; $fatal (non-zero) only when it could not run.
+// decoder_tb: self-checking bench of the decoder, read through the real-number model.
 `timescale 1ns / 1ps
 
 module decoder_tb;
@@ -75,16 +6,24 @@ module decoder_tb;
   localparam int AMP = 55;                 // the decoder's full-scale weight
   localparam int NF = 5;                   // model points 2.8 to 3.2 GHz
   localparam int FI_3G = 2;                // 3.0 GHz
+  // IDEAL model: dgI,k(s) = (-1)^s 2^k G0 on ioutp, the negative on ioutn; dgQ,k(s) = j times that;
+  // Hout = (+H0, -H0), Hmute = 0. So S21 = 2 H0 G0 (wI + j wQ), and full scale reads |S21| = 1.
   localparam real H0 = 1.0;                // ideal Hout, per ampere
   localparam real G0 = 1.0 / (2.0 * AMP);  // ideal dg of one unit slice: 2 H0 G0 = 1/A
   localparam real T_WAKE = 75.0;           // ns, the ideal model's wake-up delay
 
+  // Each weight is within 0.52 LSB of its real value (0.5 from rounding, at most 0.02 from the
+  // decoder's fixed point), so the vector moves at most 0.52 x sqrt(2) = 0.74 LSB against a length
+  // of at least 54.26: 0.78 deg and 0.12 dB.
   localparam real TOL_ABS_DEG = 0.8;
   localparam real TOL_MAG_DB = 0.12;
-  localparam real TOL_STEP_DEG = 1.6;
-  localparam real TOL_EXACT = 1e-9;
+  localparam real TOL_STEP_DEG = 1.6;      // two states' rounding bounds, 2 x 0.78
+  localparam real TOL_EXACT = 1e-9;        // modes on the ideal model are exact
+  // two thirds of a gain code step and half a skew code step: room for the rounding, and still
+  // far from a wrong sign, which errs by 0.24 dB or 1.4 deg a code
   localparam real TOL_TRIM_DB = 0.08;
   localparam real TOL_TRIM_DEG = 0.35;
+  // the weights' rounding gives about 0.23 deg rms (architecture's budget)
   localparam real TRIM_FIX_RMS_DEG = 0.5;
   localparam real TRIM_FIX_GAIN_DB = 0.15;
 
@@ -174,7 +113,7 @@ module decoder_tb;
   endfunction
 
   // S21 of the state now on the model's ports; an unknown output or en_a low is a failure of
-  // the calling check (returned in bad)
+  // the calling check (returned in bad). Every check reads S21 here, never the weights directly.
   task automatic read_s21(input int fi, output real re, output real im, output bit bad);
     bad = out_unknown() || en_a !== 1'b1;
     model.s21(fi, re, im);
@@ -219,6 +158,8 @@ module decoder_tb;
   endtask
 
   // ---- checks ------------------------------------------------------------------------------
+  // quadrant (R3): phases 4, 20, 36, 52, trims 0, every point: arg S21 within TOL_ABS_DEG of
+  // 5.625 deg x phase and |S21| within TOL_MAG_DB of 1
   task automatic check_quadrants();
     int ps[4] = '{4, 20, 36, 52};
     real re, im, ea, em;
@@ -237,6 +178,7 @@ module decoder_tb;
       end
   endtask
 
+  // step: every phase step (63 -> 0 too), trims 0, every point: within TOL_STEP_DEG of 5.625 deg
   task automatic check_steps();
     real r0, i0, re, im, st;
     bit bad, b0;
@@ -259,6 +201,7 @@ module decoder_tb;
     end
   endtask
 
+  // modes: I-only, Q-only and mute at a spread of phases and trim codes (set, and to be ignored)
   task automatic check_modes();
     real re, im, a;
     bit bad;
@@ -304,6 +247,13 @@ module decoder_tb;
     end
   endtask
 
+  // trim: every code pair (g, d) in -15..+15, 3.0 GHz. On the ideal model the fit gives
+  // alpha = (a_c + j b_c)/A and beta = (a_s + j b_s)/A, where wI = a_c cos + a_s sin and
+  // wQ = b_c cos + b_s sin. The weights exactly cancel a chain whose Q axis is q relative to its I
+  // axis when a_s + q b_s = j (a_c + q b_c), so q = (j a_c - a_s) / (b_s - j b_c). The production
+  // trim gives codes g, d to a Q path measured 0.12 g dB stronger and 0.7 d deg past 90 deg, and
+  // they must cancel exactly that path: 20 log10|q| = +0.12 g dB, arg q = 90 + 0.7 d deg. Also the
+  // weights' own Q/I ratio at skew 0 moves by -0.12 dB x g, and their Q axis skews opposite to d.
   task automatic check_trims();
     real ar, ai, br, bi, nr, ni, dr, di, qr, qi, dd, er, ea, wr, ws;
     bit bad;
@@ -337,7 +287,10 @@ module decoder_tb;
       end
   endtask
 
-  // production trim on a non-ideal model, then the 64 states with the codes frozen
+  // production trim on a non-ideal model, then the 64 states with the codes frozen: the Q path
+  // Gq exp(j dq) times the ideal one, Hout turned by phi (R1). The codes must be round(Gq/0.12) and
+  // round(dq/0.7); the trimmed rms phase error below TRIM_FIX_RMS_DEG and a quarter of the
+  // untrimmed one, the rms gain error below TRIM_FIX_GAIN_DB.
   task automatic trim_case(input string name, input real q_db, input real q_deg, input real phi);
     real ir, ii, qr, qi, nr, ni, ratio_db, skew_deg, ph0, g0r, ph1, g1r;
     int gc, sc, gc_exp, sc_exp;
@@ -378,6 +331,7 @@ module decoder_tb;
     end
   endtask
 
+  // trim16: code -16 reads as -15: all 64 states' S21 the same, bit for bit, for either code and both
   task automatic check_trim16();
     real r15[64], i15[64];
     int cases[3][2] = '{'{-16, 0}, '{0, -16}, '{-16, -16}};
@@ -424,6 +378,9 @@ module decoder_tb;
     end
   endtask
 
+  // enable: the weights change only on en_a's edge; with en low the outputs hold and S21 stays 0;
+  // when en rises they change once, on en_a's edge, to the new state; awake rises T_WAKE after
+  // en_a (within 1 ps), not before, and falls with en_a
   task automatic check_enable();
     logic [13:0] held;
     real re, im;
@@ -484,7 +441,8 @@ module decoder_tb;
     watch = 1'b0;
   endtask
 
-  // listed miss: en low and high again while the model is still waking
+  // listed miss (printed as misses_*, not counted in failures): en low and high again while the
+  // model is still waking; awake must rise T_WAKE after the last rise of en_a
   task automatic check_wake_retrigger();
     realtime t_last;
     @(posedge clk);
@@ -526,6 +484,7 @@ module decoder_tb;
     check_wake_retrigger();
     en = 1'b1;
     repeat (8) @(posedge clk);
+    // arg S21_I near +170 deg and near -175 deg (R1)
     trim_case("trim_case1", 0.85, 4.0, 170.0);
     trim_case("trim_case2", -1.30, -7.5, -175.0);
 
@@ -540,6 +499,8 @@ module decoder_tb;
     $display("failures_trim16 = %0d", f_trim16);
     $display("failures_enable = %0d", f_enable);
     $display("misses_wake_retrigger = %0d", miss_wake_retrigger);
+    // judged: row decoder_bench, max 0. The bench exits 0 when it ran, whatever it found; $fatal
+    // only when it could not run.
     $display("failures = %0d", failures);
     $finish;
   end

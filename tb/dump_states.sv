@@ -1,9 +1,4 @@
-// dump_states: runs the decoder RTL (rtl/phaser_ctrl.sv) and writes the state table that the
-// analog benches use, so that no second mapping exists: the 64 normal states at trims 0, then
-// I-only, Q-only and mute. Usage: vvp dump_states.vvp +out=PATH
-// Each state is applied after a falling clk edge and read after the second rising edge after it
-// (the decoder's input stage takes it on the first, the weights on the second), with en_a high; an unknown output or en_a low ends the run with $fatal (the Makefile writes to a
-// temporary name and keeps the table only when the run ends well).
+// dump_states: the analog benches' state table, written by running the decoder RTL.
 `timescale 1ns / 1ps
 
 module dump_states;
@@ -21,6 +16,10 @@ module dump_states;
   string path;
   int fd;
 
+  // Applied after a falling clk edge and read 1 ns after the second rising edge (the input stage
+  // takes it on the first, the weights load on the second), with en_a high; an unknown output or
+  // en_a low ends the run with $fatal (the Makefile writes to a temporary name and keeps the table
+  // only when the run ends well).
   task automatic put(input string name, input logic [1:0] m, input logic [5:0] p);
     @(negedge clk);
     mode = m; phase = p;
@@ -33,6 +32,7 @@ module dump_states;
   endtask
 
   initial begin
+    // vvp dump_states.vvp +out=PATH: the 64 normal states at trims 0, then I-only, Q-only and mute
     if (!$value$plusargs("out=%s", path)) $fatal(1, "dump_states: give +out=PATH");
     fd = $fopen(path, "w");
     if (fd == 0) $fatal(1, "dump_states: cannot write %s", path);

@@ -1,17 +1,4 @@
 // tb_phaser_ctrl: self-checking Icarus bench of the decoder phaser_ctrl.
-//
-// Weights: every phase at every gain_trim and skew_trim code (0..31, so -16 and +-15 are in),
-// in normal mode, against real-valued arithmetic done here with $cos/$sin/$tan (not from the
-// decoder's tables); a weight is wrong when it differs by more than 1 LSB on either axis.
-// I-only, Q-only and mute at a spread of phases and trims. Latency: each state is applied after
-// a falling edge; the outputs must not move on the next rising edge and must show the new state
-// after the one after (decoder_latency_failures, counted in decoder_weights_failures too). Reset: all outputs 0 and never x/z
-// from reset on, and they leave reset on one clock edge (review finding R5). Enable: en low
-// clears en_a with the clock stopped; while en is low the gated clock is still and no output
-// moves even when the inputs change; en_a rises on the fourth clk edge after en rises with the
-// weights already right on that edge.
-// Prints decoder_weights_failures (latency failures included), decoder_reset_failures,
-// decoder_enable_failures ("name = number") and ends with $fatal when any is non-zero.
 `timescale 1ns / 1ps
 
 module tb_phaser_ctrl;
@@ -61,7 +48,8 @@ module tb_phaser_ctrl;
     return s ? -int'(m) : int'(m);
   endfunction
 
-  // expected (wI, wQ) for the inputs as they stand
+  // expected (wI, wQ) for the inputs as they stand, by real-valued arithmetic here ($cos, $sin,
+  // $tan), not from the decoder's tables; a weight is wrong when it differs by more than 1 LSB
   task automatic expected(output int ei, output int eq);
     real th, g, d, wi, wq;
     case (mode)
@@ -187,6 +175,7 @@ module tb_phaser_ctrl;
     expect_outputs("phase 8 after reset", 1'b0, 39, 1'b0, 39, 1'b1);
 
     // ---- weights: every phase at every trim pair, normal mode ----------------------------
+    // codes 0..31, so -16 and +-15 are in
     for (int gt = 0; gt < 32; gt++)
       for (int st = 0; st < 32; st++)
         for (int p = 0; p < 64; p++)
@@ -296,7 +285,7 @@ module tb_phaser_ctrl;
     $display("decoder_weights_checked = %0d", checked);
     $display("decoder_weights_off_by_one = %0d", off_by_one);
     $display("decoder_latency_failures = %0d", latency_failures);
-    weights_failures += latency_failures;
+    weights_failures += latency_failures;      // latency failures count as weight failures too
     $display("decoder_weights_failures = %0d", weights_failures);
     $display("decoder_reset_failures = %0d", reset_failures);
     $display("decoder_enable_failures = %0d", enable_failures);

@@ -1,18 +1,14 @@
-decoder_cosim: the decoder in d_cosim (Icarus) wakes up at phase 8
-* Runs from tests/cases (`make decoder-cosim-test`); includes the copy of spice/decoder_cosim.sp
-* with $ROOT replaced, which that target writes under build/decoder.
-* clk 100 MHz from 0; rst_n rises at 20 ns; en rises at 103 ns (between clk edges); phase 8
-* (45 deg), trims 0, mode 00. Expected from the RTL: en_a rises on the fourth clk rising edge
-* after en (edges at 105, 115, 125, 135 ns, so about 135.2 ns), with wI = wQ = +39 on that edge.
-* Prints t_en_a_ns, the weights just before and after en_a, and decoder_cosim_failures (which
-* also counts outputs not at their reset values at 1 ns and any measure that failed).
+* decoder_cosim: the decoder in d_cosim (Icarus) wakes up at phase 8
 .param vdd = 1.2
+* run from tests/cases by `make decoder-cosim-test`, which writes this copy of spice/decoder_cosim.sp
+* with $ROOT replaced
 .include ../../build/decoder/decoder_cosim.sp
 
+* clk 100 MHz, rising at 5, 15, ... ns; rst_n rises at 20 ns; en at 103 ns, between clk edges
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
 ven en 0 pwl(0 0 103n 0 103.05n {vdd})
-* phase = 8 = 001000
+* phase = 8 = 001000 (45 deg), trims 0, mode 00
 vp5 p5 0 0
 vp4 p4 0 0
 vp3 p3 0 {vdd}
@@ -220,7 +216,8 @@ echo "i_sign_after = $&i_sign_a"
 echo "i_mag_after = $&i_mag_a"
 echo "q_sign_after = $&q_sign_a"
 echo "q_mag_after = $&q_mag_a"
-* expected: 0 before (reset values), +39 / +39 after, en_a on the fourth clk edge after en
+* expected: 0 before (reset values), +39 / +39 after, en_a on the fourth clk edge after en (edges
+* at 105, 115, 125, 135 ns, so about 135.2 ns)
 if i_mag_b ne 0 | q_mag_b ne 0 | i_sign_b ne 0 | q_sign_b ne 0
   let fails = fails + 1
 end
@@ -230,6 +227,7 @@ end
 if t_en_a_ns lt 135 | t_en_a_ns > 136
   let fails = fails + 1
 end
+* failures also count outputs not at their reset values at 1 ns and any measure that failed
 echo "decoder_cosim_failures = $&fails"
 .endc
 .end
