@@ -29,10 +29,15 @@ ckilln xdut.sn 0 1e-18
 * converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
 * "Source stepping alone failed in one model sample")
 set op_gmin = 0
+set gmin_factor = 10
 if $temp < 0
   set op_gmin = 1
+* gmin divided by 30 a step, not 10: about half the iterations at -40 C, the same solution
+* (Design failures, "Gmin stepping at -40 C")
+  set gmin_factor = 30
 end
 optran 0 $op_gmin 1 0 1u 0
+option gminfactor=$gmin_factor
 option keepopinfo
 let vv = @vsup[dc]
 * results kept in the const plot (every one starts at -1 or a value that fails)
@@ -91,8 +96,10 @@ while n < 4
   if $sim_status = 1
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
+    option gminfactor=10
     ac dec 20 1e4 1e10
     optran 0 $op_gmin 1 0 1u 0
+    option gminfactor=$gmin_factor
     if $sim_status = 1
       echo "op retry failed"
     end
@@ -124,8 +131,10 @@ while n < 4
   if $sim_status = 1
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
+    option gminfactor=10
     ac dec 20 1e4 1e10
     optran 0 $op_gmin 1 0 1u 0
+    option gminfactor=$gmin_factor
     if $sim_status = 1
       echo "op retry failed"
     end

@@ -30,10 +30,15 @@ vpout rfout 0 dc 0 ac 1 portnum 4 z0 1e9
 * converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
 * "Source stepping alone failed in one model sample")
 set op_gmin = 0
+set gmin_factor = 10
 if $temp < 0
   set op_gmin = 1
+* gmin divided by 30 a step, not 10: about half the iterations at -40 C, the same solution
+* (Design failures, "Gmin stepping at -40 C")
+  set gmin_factor = 30
 end
 optran 0 $op_gmin 1 0 1u 0
+option gminfactor=$gmin_factor
 option keepopinfo
 let vv = @vsup[dc]
 let cworst = 1000
@@ -104,8 +109,10 @@ while n < 5
   if $sim_status = 1
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
+    option gminfactor=10
     sp lin 9 2.8e9 3.2e9
     optran 0 $op_gmin 1 0 1u 0
+    option gminfactor=$gmin_factor
     if $sim_status = 1
       echo "op retry failed"
     end

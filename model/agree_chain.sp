@@ -26,10 +26,15 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 * converge ($sim_status 1) runs again with gmin stepping before source stepping (Design failures,
 * "Source stepping alone failed in one model sample")
 set op_gmin = 0
+set gmin_factor = 10
 if $temp < 0
   set op_gmin = 1
+* gmin divided by 30 a step, not 10: about half the iterations at -40 C, the same solution
+* (Design failures, "Gmin stepping at -40 C")
+  set gmin_factor = 30
 end
 optran 0 $op_gmin 1 0 1u 0
+option gminfactor=$gmin_factor
 let vv = @vsup[dc]
 save rfout
 set wr_singlescale
@@ -55,8 +60,10 @@ while n < 64
   if $sim_status = 1
     echo "op retry: gmin stepping"
     optran 0 1 1 0 1u 0
+    option gminfactor=10
     ac lin 1 3g 3g
     optran 0 $op_gmin 1 0 1u 0
+    option gminfactor=$gmin_factor
     if $sim_status = 1
       echo "op retry failed"
     end

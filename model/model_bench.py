@@ -219,9 +219,12 @@ def core_states(trim_only):
 
 
 def condition_lines(vdd, temp):
-    # gmin stepping first below 0 C, where source stepping failed for every point (solved())
+    # gmin stepping first below 0 C, where source stepping failed for every point (solved()), with
+    # gmin divided by 30 a step instead of 10: 80 to 110 iterations a point where 10 took about 190
+    # (Design failures, "Gmin stepping at -40 C")
     return [f"option temp = {temp}", f"alter vsup dc = {vdd}", f"alter ven dc = {vdd}",
-            f"set op_gmin = {1 if temp < 0 else 0}", "optran 0 $op_gmin 1 0 1u 0"]
+            f"set op_gmin = {1 if temp < 0 else 0}", "optran 0 $op_gmin 1 0 1u 0",
+            f"set gmin_factor = {30 if temp < 0 else 10}", "option gminfactor=$gmin_factor"]
 
 
 # Operating points by source stepping first (`optran 0 0 1 0 1u 0`: no plain Newton, no gmin stepping,
@@ -237,8 +240,10 @@ OP_GMIN = "optran 0 1 1 0 1u 0"
 
 def solved(analysis):
     """The analysis, and again with gmin stepping if its operating point did not converge."""
-    return [analysis, "if $sim_status = 1", 'echo "op retry: gmin stepping"', OP_GMIN, analysis,
-            "optran 0 $op_gmin 1 0 1u 0", "if $sim_status = 1", 'echo "op retry failed"', "end", "end"]
+    return [analysis, "if $sim_status = 1", 'echo "op retry: gmin stepping"', OP_GMIN,
+            "option gminfactor=10", analysis, "optran 0 $op_gmin 1 0 1u 0",
+            "option gminfactor=$gmin_factor", "if $sim_status = 1", 'echo "op retry failed"', "end",
+            "end"]
 
 
 def core_control(conds):

@@ -369,7 +369,7 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     GATE low still takes 3.0 uA (its latch toggles), an and2_1 with one input low 0.73 uA, most of
     it the clk pin's own charge (scratch decks at fast_hot). Open: the fix is in the RTL (no flop,
     latch or clock buffer on the running clk in power-down, clk gated at its pin by en, the
-    synchronisers behind the gate); for the lead (signoff/pending, decoder-sleep-current).
+    synchronisers behind the gate); on signoff/pending as decoder-sleep-current.
 67. **The decoder's leakage alone is about 70 uA at fast_hot.** The decoder is 12,135 cells (91,200
     um2 synthesised, 39.9 pF of routed wiring, 67,676 transistors), mostly the four multipliers
     and the flow's buffers (3,779 buf_1). A scratch deck with one instance of each cell type the
@@ -377,7 +377,7 @@ figure. Those that name `signoff sim` or the CI run are that run's.
     over the states and weighted by the routed counts: 70.1 uA at fast_hot and 1.15 uA at typ
     (the kit's Liberty, summed over the synthesised cells: 1.05 uA at typical). At fast_hot an
     inv_1 leaks 3.0 nA, a buf_1 5.5 nA, a dfrbpq_1 22 nA: the 3.28 uA left beside the analog part
-    holds about a thousand minimum cells, clock or no clock. Open, for the lead: a decoder of this
+    holds about a thousand minimum cells, clock or no clock. Open: a decoder of this
     kind cannot sit on the chain's supply in power-down at fast_hot; its supply must be switched
     off with en (a header switch, the inputs held by always-on registers, the outputs harmless
     while en_a is 0), or the decoder made far smaller. As transistors, an operating point of the
@@ -575,3 +575,21 @@ f1fc672, "after" the deck as committed with this note.
     0.37953; agree phase_rms_deg 0.11994 / 0.11994, transistor_s21_mean_db 0.63872 / 0.63874;
     wakeup settle_ns 120.4 / 120.4 (wake_s21_db, no row's figure, -0.2425 / -0.2446). The last
     digits that moved are within the Newton tolerance (note 69).
+82. **Gmin stepping at -40 C took twice the iterations of source stepping elsewhere.** Below 0 C
+    every deck steps gmin first (note 80): about 190 Newton iterations an operating point, against
+    97 by source stepping at typ, so slow_cold's ac runs (one nominal, eight samples) cost more than
+    the other four corners' together. Cause: ngspice's dynamic gmin stepping divides gmin by
+    gminfactor (10 by default) at each step, and at -40 C many steps were rejected and retried.
+    Scratch runs of the ac deck at slow_cold, states 0 to 7 on the merged netlist (note 81),
+    iterations for the eight: factor 10, 1,523; 20, 1,400; 30, 634; 50, 633; 100, 1,433; 1,000,
+    1,050; source stepping with a 1 Tohm shunt on every node, 1,199 (with 10 Tohm it failed); at
+    typ the factor does not help (20: 786, 30: 1,604, source stepping 782). Fix: below 0 C the
+    decks (ac, ppf, d2s, cmfb_loop, agree_chain) and the model bench's cold condition step gmin by
+    30; the gmin-stepping retry of a failed operating point goes back to 10, the setting that
+    converged every point before. `signoff sim ... ac --corner slow_cold --samples 3 -j 4`, before /
+    after: 136 to 140 s / 82 to 113 s a run, no retry in either, and the file of figures
+    (values.csv) identical; ppf, cmfb_loop and the model bench (3 samples) at slow_cold identical
+    too, d2s likewise but for d2s_op_spread_mv, 5.4e-9 / 1.4e-8 mV, the Newton tolerance's noise
+    against a 10 mV row. Model bench at slow_cold, before / after: 89 / 87 s nominal (five of its
+    six trim-condition points, at 27 C, fail source stepping and are solved by the retry in both),
+    31 to 38 / 25 to 33 s a sample.
