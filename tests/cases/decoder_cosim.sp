@@ -224,7 +224,7 @@ end
 if i_mag_a ne 39 | q_mag_a ne 39 | i_sign_a ne 0 | q_sign_a ne 0
   let fails = fails + 1
 end
-if t_en_a_ns lt 135 | t_en_a_ns > 136
+if t_en_a_ns lt 135 | t_en_a_ns gt 136
   let fails = fails + 1
 end
 * failures also count outputs not at their reset values at 1 ns and any measure that failed
