@@ -13,7 +13,8 @@ xdut rfin rfout ibias en isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 
 .control
 * noopiter: plain Newton from zero fails on the whole chain and gmin stepping follows anyway; going
-* straight to it gave the same operating point to the last digit in the ac bench (Design failures, "The ac bench solved every operating point from scratch")
+* straight to it gave the same operating point to the last digit in the ac bench (Design
+* failures, "The ac bench solved every operating point from scratch")
 option noopiter
 let vv = @vsup[dc]
 * two states from the decoder's table: I-only (mode 01: wI = +A, wQ = 0) and phase 32 (wI = -A, wQ = 0)
