@@ -15,7 +15,7 @@ named; a row that is not built yet says so.
 | R4 | the model bench trimmed at the corner it judged | `model` bench trims at 1.20 V, 27 C (the corner's process, RC and mismatch draw, in the same ngspice run) and sweeps the 64 states at the corner with the codes frozen; prints the codes and both figures | shown (CI run of commit 84ae966): at every corner and in 8 samples each, rms phase error 0.34 to 0.70 deg and rms gain error 0.06 to 0.14 dB after trim (rows phase_err_rms_after_trim and gain_err_rms_after_trim, limits 2 deg and 0.8 dB; stretch 1.5 deg met); gain codes -4 to +3, skew codes -3 to +2 |
 | R5 | sign registers had no reset value; unsynchronised reset release | rtl/phaser_ctrl.sv: every output a register with a reset value, rst_n through a two-flop synchroniser; tb/tb_phaser_ctrl.sv checks the reset values and the one-edge release; `decoder_reset` (tb/decoder_reset.sv) samples every output at every clk edge, every 1 ns and at every output change from reset on, with inputs x until driven, reset released with en low and high, mode changes, en toggling, the clock stopped, and 2,000 random cycles | shown: unknown_outputs = 0 over 31,208 samples, en_a rising 101 times (`signoff sim signoff/correctedphaser.toml decoder_reset --corner typ --samples 0 -j 1` on commit 87e7650); a scratch copy of the RTL with i_sign left out of reset gave 343 (that copy is not committed); `make decoder-test` passes |
 | R6 | VCM too low at slow_cold puts the unit tails in triode | bias's VCM replica; `ac` prints vcm_v, tail_v, vocm_v and headroom_tail_v, headroom_pair_v, headroom_casc_v (own rows, every corner) | extracted core (CI run of commit a3024d1): every margin at or above 0 at the four corners (tail 19.0 to 33.4 mV, pair 28.6 to 388 mV, cascode 238 to 340 mV); VCM 0.80 to 0.99 V; see V7 for mismatch |
-| R7 | the S21 budget used the unloaded filter | `ppf` bench loaded by the real `vga` inputs prints loss_db, ratio_db, quad_err_deg at every corner | extracted core (CI run of commit a3024d1): filter loss -7.41 to -7.57 dB (schematic -6.0 to -6.2 dB): the drawn gate lines add about 160 fF an output beyond the budget's 0.2 pF (docs/failures.md, 45); quadrature 0.23 to 0.32 deg |
+| R7 | the S21 budget used the unloaded filter | `ppf` bench loaded by the real `vga` inputs prints loss_db, ratio_db, quad_err_deg at every corner | extracted core (CI run of commit a3024d1): filter loss -7.41 to -7.57 dB (schematic -6.0 to -6.2 dB): the drawn gate lines add about 160 fF an output beyond the budget's 0.2 pF (Design failures, "Filter loss -14.6 dB and summing node 1.0 to 1.3 pF of wiring on the first drawn core"); quadrature 0.23 to 0.32 deg |
 | R8 | the summing node's capacitance halves the VGA gain at 3 GHz | `ac` prints the gain of each block at 3.0 GHz (gain_ppf_db, gain_vga_sum_db, gain_d2s_db, gain_sf_db) and s21_mean_db at every corner | extracted core (CI run of commit a3024d1): VGA and summing node -2.03 dB at typ and -4.02 dB at slow_hot, d2s +12.8 to +16.2 dB (stage 1b), s21_mean_db -4.18 to +0.64 dB (locked -6 dB row met; the -4 dB design target missed by 0.18 dB at slow_hot); summing node 433 to 438 fF a side (core_quad bench) |
 | R9 | dummy current on the summing nodes made the load follow the state | dummy drains go to vdd in `vga`; `ac` prints phase_err_rms_deg and the spread of the summing node's impedance over the 64 states (zsum_spread_db, zsum_spread_deg) | extracted core (CI run of commit a3024d1): summing-node impedance spread over states 0 to 16 at most 0.47 dB and 0.72 deg; rms phase error before trim 0.35 to 0.63 deg |
 | C1 | sleep needed a running decoder clock, whose current the power-down row never counted | rtl/phaser_ctrl.sv: en low clears en_a asynchronously and gates the decoder's clock; tb/tb_phaser_ctrl.sv checks both; the routed decoder's sleep current with clk running added to powerdown.idd_ua | RTL fix built and tested in Icarus; the routed decoder's sleep current with clk running is far over the row (see V8; on signoff/pending as decoder-sleep-current) |
@@ -25,15 +25,15 @@ named; a row that is not built yet says so.
 | V4 | the DC-coupled d2s turned sign-flipped VGA offsets into untrimmable phase error (up to 8.3 deg rms) | the d2s AC-coupled with its own input bias, stage 2's DC gain bounded (4 kohm across its mirror) and stage 1b degenerated at DC; `d2s` prints the output's DC over five states (rows d2s_op_spread, d2s_op_spread_mismatch with 8 samples at typ and slow_hot); `ac` with 8 samples at typ and slow_cold (rows chain_phase_mismatch, chain_gain_mismatch) | shown (CI run of commit a3024d1): d2s output spread below 1e-7 mV at every corner and sample (first cut 57 to 201 mV at typ); untrimmed phase error 0.42 to 0.87 deg rms and gain error 0.10 to 0.16 dB rms over 16 samples |
 | V5 | cmfb_loop and d2s stood in for the VGAs with DC sinks | both benches break and drive the loop inside the whole chain (real core) at phase 0, 8, 16 (and 24, 40 for the d2s) | shown (CI run of commit a3024d1): phase margin 85.6 to 96.3 deg; CMRR 52.1 to 57.0 dB, 47.8 dB worst over 16 samples |
 | V6 | `powerdown` averaged before the floating nodes settled | a 2 ms transient (20 us largest step) averaged over its last quarter, printing the slowest node's last voltage and drift | shown at fast_hot (CI run of commit a3024d1): 1.72 uA, the sf source node at 0.057 V with no drift over the window; the planted sf bias fault (48.6 uA in a scratch run) is caught by `signoff run` |
-| V7 | the unit tail had 3 mV of headroom at slow_cold against about 7 mV of mismatch sigma | VCM replica at 600 uA with an rppd plus rhigh drop placed at slow_cold (xschem/bias.sch); headroom rows with 8 samples at typ and slow_cold | schematic, every unit: tail 19.1 mV (3.5 sigma) and pair 28.5 mV (3.6 sigma, 2.9 sigma on the samples' mean) at slow_cold (`signoff sim ... ac --samples 8` at commit 95df3d4); extracted core, bit-0 units only (CI run of commit a3024d1): tail at least 13.6 mV and pair at least 10.4 mV in every sample; the margin on the extraction is not shown for the higher bits' units, whose inner nets the extraction does not name (docs/failures.md, 55) |
-| V8 | the decoder's sleep current with clk running was not counted, and might alone approach the 5 uA row at fast_hot | the routed decoder (flow/run.sh) as SPICE on the kit's standard cells (scripts/gl_to_spice.py, build/decoder/phaser_ctrl_gl.sp) beside the chain on the same supply in the powerdown deck, clk at 100 MHz over its last 200 ns (prepared, benches/powerdown_decoder.sp, not yet in the configuration); scratch decks at fast_hot on the same cells | not met, far over: on transistors at fast_hot the routed decoder's free-running clock loads take about 25 uA (three clock buf_4 15.1 uA, the four synchroniser flops, gate latch and gate 9.0 uA, clk pin 1.07 uA) and its 12,135 cells (the first routed decoder; 8,152 after the two-stage datapath, not re-measured) leak about 70 uA (cell types in each input state weighted by the routed counts; 1.15 uA at typ), against 3.28 uA left beside the analog 1.72 uA (docs/failures.md, 66 and 67). The fix is architectural (architecture, "Sleep and the decoder's supply"): no flop, latch or buffer on the running clk (an and2_1 gate at the pin with en low: 0.73 uA) and the decoder's supply switched off with en, or a decoder of about a thousand minimum cells at most; on signoff/pending as decoder-sleep-current |
+| V7 | the unit tail had 3 mV of headroom at slow_cold against about 7 mV of mismatch sigma | VCM replica at 600 uA with an rppd plus rhigh drop placed at slow_cold (xschem/bias.sch); headroom rows with 8 samples at typ and slow_cold | schematic, every unit: tail 19.1 mV (3.5 sigma) and pair 28.5 mV (3.6 sigma, 2.9 sigma on the samples' mean) at slow_cold (`signoff sim ... ac --samples 8` at commit 95df3d4); extracted core, bit-0 units only (CI run of commit a3024d1): tail at least 13.6 mV and pair at least 10.4 mV in every sample; the margin on the extraction is not shown for the higher bits' units, whose inner nets the extraction does not name (Design failures, "Headroom of the higher bits' units cannot be probed on the extracted core") |
+| V8 | the decoder's sleep current with clk running was not counted, and might alone approach the 5 uA row at fast_hot | the routed decoder (flow/run.sh) as SPICE on the kit's standard cells (scripts/gl_to_spice.py, build/decoder/phaser_ctrl_gl.sp) beside the chain on the same supply in the powerdown deck, clk at 100 MHz over its last 200 ns (prepared, benches/powerdown_decoder.sp, not yet in the configuration); scratch decks at fast_hot on the same cells | not met, far over: on transistors at fast_hot the routed decoder's free-running clock loads take about 25 uA (three clock buf_4 15.1 uA, the four synchroniser flops, gate latch and gate 9.0 uA, clk pin 1.07 uA) and its 12,135 cells (the first routed decoder; 8,152 after the two-stage datapath, not re-measured) leak about 70 uA (cell types in each input state weighted by the routed counts; 1.15 uA at typ), against 3.28 uA left beside the analog 1.72 uA (Design failures, "Sleep current with clk running far over the power-down row (V8)" and "The decoder's leakage alone is about 70 uA at fast_hot"). The fix is architectural (architecture, "Sleep and the decoder's supply"): no flop, latch or buffer on the running clk (an and2_1 gate at the pin with en low: 0.73 uA) and the decoder's supply switched off with en, or a decoder of about a thousand minimum cells at most; on signoff/pending as decoder-sleep-current |
 | W1 | the filter outputs reach the gate buses through 28 to 141 ohm of unequal wiring, which a capacitance-only extraction cannot see (about 6 deg of quadrature error on an ideal filter) | planned, not built yet: the core's own configuration (signoff/core.toml) extracted with resistance, its quadrature row judged there, and the four outputs' series resistance printed; a planted layout fault for it | open: not built yet; core.toml still extracts capacitance only (parasitics "c"), so no figure in this repository shows the wiring resistance |
 | W2 | capacitive asymmetry in the same wiring (qp to the driven input 0.87 fF, unbalanced I-Q couplings), most of the drawn core's 0.23 to 0.32 deg | planned, not built yet: `ppf` and core_quad without mismatch back near the schematic's 0.02 to 0.04 deg, and ppf_quadrature_mismatch met in its samples | open: ppf_quadrature_mismatch stays on signoff/pending |
 | W3 | the decoder leaks about 70 uA at fast_hot and its free-running clock loads take about 25 uA, against 3.3 uA left by the 5 uA row | planned, not built yet: a decoder of about a thousand cells on its own switched rail, isolation, power-up; `powerdown` at fast_hot counting the switch, the isolation and the clk pin; `wakeup` with the decoder's power-up | open: on signoff/pending as decoder-sleep-current (see V8) |
 | W4 | the headroom rows read the bit-0 unit of each VGA only (2 of 126), and the VCM feed PMOS has 88 mV of Vsd at slow_cold | planned, not built yet: inner nets named at units of every bit at the array's edges and centre, all read by the headroom rows; room for the feed | open: the rows still read xu0_0 of both VGAs (headroom_units = 2) |
 | W5 | `core_quad` biases the core from an ideal VCM and an ideal 50 uA at every corner | planned, not built yet: the bias cell in the core_quad deck | open |
 | W6 | nothing checks the routed decoder against its RTL | planned, not built yet: a gate-level command bench of the routed netlist against the RTL, printing mismatches | open |
-| W7 | CI took 391 CPU-minutes; on two cores it would not finish in 120 minutes | .ci/run prints its CPU time (bash `times`, children included) and ci_cpu_minutes; the benches' costs cut without dropping a row, corner, sample or state (docs/failures.md, 69 to 74), each with its figures at typ before and after | not met with a margin: 239.3 CPU-minutes and 43 min 48 s in the CI run of commit c1592ec, 186.3 CPU-minutes and 36 min 21 s in that of 8dc0266 (the same benches; the machine ran slower in the first); in the CI run of commit c1592ec .ci/run took 239.3 CPU-minutes and 43 min 48 s of wall time with every row, corner, sample and state at five corners (391 CPU-minutes at four before); the ac bench took 129 to 152 s a run at four corners and the wakeup bench about 8.5 CPU-minutes a corner (scratch runs at typ and slow_hot_lowr); operating points started from the previous state's solution, as the review planned, do not work in ngspice 45 (Design failures, "An operating point cannot start from the previous state's solution") |
+| W7 | CI took 391 CPU-minutes; on two cores it would not finish in 120 minutes | .ci/run prints its CPU time (bash `times`, children included) and ci_cpu_minutes; the benches' costs cut without dropping a row, corner, sample or state (Design failures, section "CI time and the fifth corner"), each with its figures at typ before and after | met: 124.7 CPU-minutes and 27 min 51 s of wall time in the CI run of commit 417df6d, every row, corner, sample and state at five corners (239.3 CPU-minutes in the run of commit c1592ec and 186.3 in that of 8dc0266 before the parallel fingers were merged and gmin stepped by 30 at -40 C; 391 at four corners on commit 84ae966); operating points started from the previous state's solution, as the review planned, do not work in ngspice 45 (Design failures, "An operating point cannot start from the previous state's solution") |
 | W8 | the vga_unit tail comment says 1:1 and 50 uA; the model's mismatch sample k is not the chain's sample k | planned, not built yet: the comment and the datasheet corrected | open |
 | W9 | at slow MOS with low-resistance poly (slow_hot_lowr) the chain gave mean S21 about -6.08 dB and unit tails in triode | the locked fifth corner slow_hot_lowr in signoff/core.toml and on every row that runs at every corner (ac, ppf, d2s, cmfb_loop, leak, power, wakeup, core_quad) and on the after-trim rows and trim_ok with their 8 samples; its misses on signoff/pending with their figures | corner in, every row run there (CI run of commit c1592ec): met except s21_mean_3g0 (-6.08 dB against -6 dB) and headroom_tail (-19.4 mV), both on signoff/pending until the chain gets the gain and tail room there; core_quadrature 0.44 deg, wakeup 116.3 ns, after-trim phase error 0.34 to 0.50 deg over its 8 samples |
 | X1 | VCM is set by a poly drop that moves about +-34 mV with the resistor corner while the tail's floor does not; at ss, 1.08 V the tail and pair margins share one 47.6 mV budget | planned, not built yet: a replica tail transistor at the unit's density held at its saturation edge plus a margin in the bias cell, a stack widened by at least 30 mV at 1.08 V; the headroom rows with their samples at every locked corner, and a crossings run outside CI recorded in docs/failures.md | open: the tail still misses at slow_hot_lowr (signoff/pending, headroom_tail) |
