@@ -163,8 +163,8 @@ decoder through the OpenROAD flow (flow/run.sh into build/flow: synthesis to a r
 on two threads, 13 minutes and 24 CPU-minutes in the CI run of commit 417df6d) with its routed netlist as SPICE on the
 kit's standard cells (build/decoder/phaser_ctrl_gl.sp, by scripts/gl_to_spice.py). `make sweep`
 builds only what the sweep reads (the leaf netlists, the core's layout and schematic, the state
-table), not the decoder's flow, and prints each step as it goes: 2 min 32 s on a fresh clone of
-commit c7b5e00.
+table), not the decoder's flow, and prints each step as it goes: 1 min 37 s (1 min 38 s of CPU) on a fresh clone of
+commit 8923d0b.
 
 ## Where things are
 
