@@ -60,7 +60,7 @@ def main():
     header, netlist = mb.env("SIGNOFF_HEADER"), mb.env("SIGNOFF_NETLIST")
     mb.write_spiceinit(run)
     # the extraction less its inert devices, parallel fingers merged: the same node equations for
-    # about 0.4 of the CPU (model_bench.inert_free_netlist)
+    # about half the CPU (model_bench.inert_free_netlist)
     dropped, merged = mb.inert_free_netlist(netlist, os.path.join(run, "cells_active.spice"))
     # phaser.sp and core.sp lose their includes of the schematic core (the netlist holds the
     # extracted one); decoder_cosim.sp gets $ROOT; other includes come from the deck's folder

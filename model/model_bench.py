@@ -57,14 +57,16 @@ def inert_free_netlist(src, dst):
     """The netlist as the chain benches simulate it: the extracted core less its inert devices, with
     its parallel MOS fingers merged; every other cell as it was. Returns (dropped, merged).
 
-    - Inert: drain, gate and source on one net (the dummy ring, all on vss); such a device adds
-      nothing to any node equation (Design failures, "A third of the core's transistors do nothing").
+    - Inert: drain, gate, source and bulk on one net (the dummy ring, all on vss); such a device
+      adds nothing to any node equation (Design failures, "A third of the core's transistors do
+      nothing").
     - Parallel: the extraction gives each finger its own device (a unit's tail is 8 of them). Fingers
       with the same model, w, l, gate, bulk and drain/source nets become one device with m = their
       count and their mean junction areas and perimeters, taken on each finger's own drain and source
       side: the same currents and charges. The kit scales delvto and factuo mismatch by m*w*l, as
       for separate fingers; its w and l mismatch is drawn once for the merged device, where separate
-      fingers averaged theirs, so those two terms spread wider (Design failures, "Parallel fingers").
+      fingers averaged theirs, so those two terms spread wider (Design failures, "Parallel fingers
+      simulated one by one").
     """
     lines = _join_continuations(open(src).readlines())
     out, groups, order = [], {}, []
@@ -81,7 +83,7 @@ def inert_free_netlist(src, dst):
             groups, order = {}, []
             in_core = False
         t = line.split()
-        if line[:1] in "Xx" and len(t) > 5 and "cap_" not in line and t[1] == t[2] == t[3]:
+        if line[:1] in "Xx" and len(t) > 5 and "cap_" not in line and t[1] == t[2] == t[3] == t[4]:
             dropped += 1
             continue
         if in_core and line[:1] in "Xx" and len(t) > 5 and "cap_" not in line:

@@ -126,8 +126,8 @@ free-running clock and about 70 uA of leakage (scratch decks on the first routed
 over the 5 uA row and stays open (design review V8 and W3; signoff/pending, decoder-sleep-current).
 **Capacitance extraction only:** every chain figure above and core_quadrature stand on Magic's
 capacitance extraction, which cannot see the wiring's series resistance; the same drawn core
-extracted with resistance gave 19.8 deg of core quadrature at typ against 0.42 deg here (design
-review X5, a scratch configuration), so the filter's drawn wiring misses the 1 deg row where it
+extracted with resistance gave 19.8 deg of core quadrature at typ against 0.42 deg with capacitance
+only (design review X5, a scratch configuration; 0.417 deg in this run), so the filter's drawn wiring misses the 1 deg row where it
 is measured with resistance (signoff/pending, core-wiring-resistance).
 
 **CI time:** the whole of .ci/run took 27 min 51 s of wall time on eight cores and 124.7
