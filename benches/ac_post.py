@@ -2,6 +2,7 @@
 """Post script of the `ac` bench: figures of the whole chain over the 64 decoder states."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -13,13 +14,10 @@ ZSUM_STATES = 17                      # states 0..16: every (|wI|, |wQ|) pair of
 # cascode = Vdsat at unit density
 TAIL_FLOOR, PAIR_FLOOR, CASC_FLOOR = 0.20, 0.10, 0.10
 BITS = 6
-# the rows' units: bits 0, 3 and 5 of both VGAs, each with mismatch of its own in every sample
-ROW_UNITS = [("xvi", "xu0_0"), ("xvi", "xu3_0"), ("xvi", "xu5_0"),
-             ("xvq", "xu0_0"), ("xvq", "xu3_0"), ("xvq", "xu5_0")]
+# with --schematic the units keep their schematic names: every unit of both VGAs is read
 ALL_UNITS = [(vga, f"xu{b}_{j}") for vga in ("xvi", "xvq") for b in range(BITS) for j in range(2 ** b)]
-# On the extracted core only the bit-0 units keep their schematic names: a higher bit's units are
-# interchangeable in the layout-to-schematic match, so their inner nets have layout names.
-EXTRACTED_UNITS = [("xvi", "xu0_0"), ("xvq", "xu0_0")]   # the units the extraction names
+# MOS lines of the extracted core: name, drain, gate, source, bulk, model, then parameters
+MOS = re.compile(r"^X\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 
 
 def wrap(deg):
@@ -92,8 +90,73 @@ def read_state(path):
     return st
 
 
+def extracted_units(path):
+    """Every unit of both VGAs in the extracted core, found by its devices (the extraction names
+    the inner nets of most units by position only, design review W4): the tail (l = 0.5 um, gate
+    ibn_i or ibn_q) gives t and the unit's own source net; the two switches on t (gates i_mag<k> or
+    q_mag<k>, and the magb line) give s, ds and the bit; the pair devices on s and ds (gates on the
+    filter outputs) give dp, dn, ddp and ddn. Returns [(vga, bit, nets)], nets a dict."""
+    if not os.path.exists(path):
+        sys.exit(f"ac_post: {path} missing")
+    devs, inside = [], False
+    for line in open(path):
+        low = line.strip().lower()
+        if low.startswith(".subckt core "):
+            inside = True
+            continue
+        if inside and low.startswith(".ends"):
+            break
+        m = MOS.match(line.strip()) if inside else None
+        if m:
+            d, g, s_, model, pars = m.groups()
+            l = re.search(r"\bl=(\S+)", pars)
+            devs.append((d.lower(), g.lower(), s_.lower(), model.lower(), l.group(1).lower() if l else ""))
+    if not devs:
+        sys.exit(f"ac_post: {path} has no transistors in .subckt core")
+    on_net = {}
+    for dev in devs:
+        for n in (dev[0], dev[2]):
+            on_net.setdefault(n, []).append(dev)
+
+    def other(dev, net):
+        return dev[2] if dev[0] == net else dev[0]
+
+    units = []
+    for d, g, s_, model, l in devs:
+        if model != "sg13_lv_nmos" or l != "0.5u" or g not in ("ibn_i", "ibn_q") or g in (d, s_):
+            continue                  # not a unit tail (vga_ctrl's ibn diode has its gate on a terminal)
+        if d.startswith("vss"):       # the extraction may give the tail's terminals either way round
+            d, s_ = s_, d
+        vga = g[-1]
+        nets = {"t": d, "src": s_}
+        bit = None
+        for sw in on_net.get(d, []):
+            if sw[4] != "0.13u":
+                continue
+            m = re.fullmatch(f"{vga}_mag(\\d)", sw[1])
+            if m:
+                bit, nets["s"] = int(m.group(1)), other(sw, d)
+            elif re.fullmatch(f"xv{vga}_magb\\d", sw[1]):
+                nets["ds"] = other(sw, d)
+        inp, inn = ("ip", "in") if vga == "i" else ("qp", "qn")
+        for side, pos, neg in (("s", "dp", "dn"), ("ds", "ddp", "ddn")):
+            for dev in on_net.get(nets.get(side, "?"), []):
+                if dev[1] == inp:
+                    nets[pos] = other(dev, nets[side])
+                elif dev[1] == inn:
+                    nets[neg] = other(dev, nets[side])
+        missing = [k for k in ("s", "ds", "dp", "dn", "ddp", "ddn") if k not in nets]
+        if bit is None or missing:
+            sys.exit(f"ac_post: the tail on {d} ({g}): no {'bit' if bit is None else ', '.join(missing)} found")
+        units.append((vga, bit, nets))
+    counts = [sum(1 for u in units if u[:2] == (v, b)) for v in "iq" for b in range(BITS)]
+    if counts != [2 ** b for b in range(BITS)] * 2:
+        sys.exit(f"ac_post: units found per VGA and bit {counts}, not 1, 2, 4, ... 32 twice")
+    return units
+
+
 def headroom(folder):
-    """Margins of each unit at the 45-degree state: {(vga, unit): (tail, pair, casc, signal_pair_on)},
+    """Margins of each unit at the 45-degree state: {unit: (tail, pair, casc, signal_pair_on)},
     and whether the netlist is the flat extracted core."""
     op = read_raw(os.path.join(folder, "ac_op.raw"))
     st = read_state(os.path.join(folder, "ac_op_state.txt"))
@@ -104,27 +167,42 @@ def headroom(folder):
         return op[node]
 
     vsp, vsn, vdd = v("xdut.sp"), v("xdut.sn"), v("vdd")
-    flat = "xdut.xcore.xvi_xu0_0_t" in op
+    flat = "xdut.xcore.xvi.xu0_0.t" not in op     # the schematic (--schematic) keeps its hierarchy
+    if flat:
+        units = [(f"xv{vga}_{bit}_{k}", vga, bit, nets) for k, (vga, bit, nets) in
+                 enumerate(extracted_units(os.path.join(folder, "cells_active.spice")))]
+    else:
+        units = []
+        for vga, unit in ALL_UNITS:
+            pre = f"xdut.xcore.{vga}.{unit}."
+            nets = {n: pre + n for n in ("t", "s", "ds", "dp", "dn", "ddp", "ddn")}
+            units.append((f"{vga}_{unit}", vga[-1], int(unit[2:unit.index("_")]), nets))
+
+    def vc(net):
+        # a net of the core: the extraction's flat name below xdut.xcore; its port vss is the
+        # bench's ground (on the capacitance extraction the whole vss net is one node there)
+        if net.startswith("xdut."):
+            return v(net)
+        return 0.0 if net == "vss" else v("xdut.xcore." + net)
+
     out = {}
-    for vga, unit in (EXTRACTED_UNITS if flat else ALL_UNITS):
-        mag = int(round(st["op_imag" if vga == "xvi" else "op_qmag"]))
-        sign = int(round(st["op_isign" if vga == "xvi" else "op_qsign"]))
-        bit = int(unit[2:unit.index("_")])
+    for name, vga, bit, nets in units:
+        mag = int(round(st["op_imag" if vga == "i" else "op_qmag"]))
+        sign = int(round(st["op_isign" if vga == "i" else "op_qsign"]))
         on = (mag >> bit) & 1 == 1
-        # the extracted core is flat (x1/n becomes x1_n); the schematic (signoff sim --schematic) is not
-        pre = f"xdut.xcore.{vga}_{unit}_" if flat else f"xdut.xcore.{vga}.{unit}."
-        t = v(pre + "t")
+        t = vc(nets["t"]) - (vc(nets["src"]) if "src" in nets else 0.0)
         if on:
-            dp, dn, src = v(pre + "dp"), v(pre + "dn"), v(pre + "s")
+            dp, dn, src = vc(nets["dp"]), vc(nets["dn"]), vc(nets["s"])
             # sign 0: dp to outp (sp), dn to outn (sn); sign 1 crossed
             tops = (vsp, vsn) if sign == 0 else (vsn, vsp)
         else:
-            dp, dn, src = v(pre + "ddp"), v(pre + "ddn"), v(pre + "ds")
+            dp, dn, src = vc(nets["ddp"]), vc(nets["ddn"]), vc(nets["ds"])
             tops = (vdd, vdd)
-        # tail: t less its floor; pair: min(drain) less the common source less its floor; casc: the
-        # smaller Vds of the two conducting cascodes (to the summing nodes, or vdd) less its floor
-        out[(vga, unit)] = (t - TAIL_FLOOR, min(dp, dn) - src - PAIR_FLOOR,
-                            min(tops[0] - dp, tops[1] - dn) - CASC_FLOOR, on)
+        # tail: t above the tail's own source less its floor; pair: min(drain) less the common
+        # source less its floor; casc: the smaller Vds of the two conducting cascodes (to the
+        # summing nodes, or vdd) less its floor
+        out[name] = (t - TAIL_FLOOR, min(dp, dn) - src - PAIR_FLOOR,
+                     min(tops[0] - dp, tops[1] - dn) - CASC_FLOOR, on)
     return out, flat
 
 
@@ -183,12 +261,10 @@ def main():
     vout = s21[0, i3] / 2
 
     hr, flat = headroom(folder)
-    rows = np.array([hr[u][:3] for u in (EXTRACTED_UNITS if flat else ROW_UNITS)])
-    if not flat:
-        # _all: the worst over all 126 units; _sd: the spread over the 78 units whose signal pair
-        # conducts, which in a mismatch sample is the within-chip mismatch spread
-        every = np.array([hr[u][:3] for u in ALL_UNITS])
-        active = np.array([hr[u][:3] for u in ALL_UNITS if hr[u][3]])
+    # the rows: the worst over all 126 units of both VGAs (design review W4); _sd: the spread over
+    # the 78 units whose signal pair conducts, which in a mismatch sample is the within-chip spread
+    rows = np.array([m[:3] for m in hr.values()])
+    active = np.array([m[:3] for m in hr.values() if m[3]])
 
     figures = {
         "phase_err_rms_deg": prms.max(),
@@ -207,17 +283,11 @@ def main():
         "headroom_tail_v": rows[:, 0].min(),
         "headroom_pair_v": rows[:, 1].min(),
         "headroom_casc_v": rows[:, 2].min(),
-        "headroom_units": len(rows),              # 2 on the extracted core, 126 on the schematic
+        "headroom_units": len(rows),              # 126: every unit of both VGAs
+        "headroom_tail_sd_mv": 1e3 * active[:, 0].std(ddof=1),
+        "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
+        "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
     }
-    if not flat:
-        figures.update({
-            "headroom_tail_all_v": every[:, 0].min(),
-            "headroom_pair_all_v": every[:, 1].min(),
-            "headroom_casc_all_v": every[:, 2].min(),
-            "headroom_tail_sd_mv": 1e3 * active[:, 0].std(ddof=1),
-            "headroom_pair_sd_mv": 1e3 * active[:, 1].std(ddof=1),
-            "headroom_casc_sd_mv": 1e3 * active[:, 2].std(ddof=1),
-        })
     for name, value in figures.items():        # "name = number" lines, read by signoff
         print(f"{name} = {value:.4g}")
 

@@ -3,11 +3,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
-* no bias cell here: vcm ideal at about its typical output (the ppf bench's vcm_v at typ) at every
-* corner, and ibn_i, ibn_q 50 uA each, as its mirror legs give
-vvcm vcm 0 0.899
-ibi vdd ibn_i 50u
-ibq vdd ibn_q 50u
+* the bias cell, as in the chain (design review W5): 50 uA into ibias; its vcm and the ibn_i, ibn_q
+* legs to the core, its other legs (sumload, d2s, sf in the chain) left open
+iib 0 ibias dc 50u
+xbias ibias en vcm ibn_i ibn_q ibn_l ibn_d ibn_s vdd vss bias
 * single-ended 50 ohm drive at rfin
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
@@ -18,6 +17,18 @@ xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 .include pins.inc
 .include ../build/decoder/states.inc
 .control
+* the chain decks' operating-point order (benches/ac.sp): source stepping first, gmin stepping
+* first below 0 C with gmin divided by 30 a step; an analysis whose operating point fails runs
+* again with gmin stepping first, and a second failure prints no figure (the row then fails)
+set op_gmin = 0
+set gmin_factor = 10
+if $temp < 0
+  set op_gmin = 1
+  set gmin_factor = 30
+end
+optran 0 $op_gmin 1 0 1u 0
+option gminfactor=$gmin_factor
+set op_ok = 1
 let vv = @vdd[dc]
 let n = 0
 while n < 2
@@ -45,6 +56,18 @@ while n < 2
     let k = k + 1
   end
   ac lin 41 2.8e9 3.2e9
+  if $sim_status = 1
+    echo "op retry: gmin stepping"
+    optran 0 1 1 0 1u 0
+    option gminfactor=10
+    ac lin 41 2.8e9 3.2e9
+    optran 0 $op_gmin 1 0 1u 0
+    option gminfactor=$gmin_factor
+    if $sim_status = 1
+      echo "op retry failed"
+      set op_ok = 0
+    end
+  end
   if n = 0
     let isum = i(vop) - i(von)
     set pi_only = $curplot
@@ -60,8 +83,10 @@ let ew = ew + 360*(ew eq -180)
 * worst |angle(I_Q / I_I) - 90 deg| over the band, wrapped to (-180, 180], and worst |20 log10 |I_Q / I_I||
 let core_quad_err_deg = vecmax(abs(ew))
 let core_ratio_db = vecmax(abs(db(r)))
-echo "core_quad_err_deg = $&core_quad_err_deg"
-echo "core_ratio_db = $&core_ratio_db"
+if $op_ok = 1
+  echo "core_quad_err_deg = $&core_quad_err_deg"
+  echo "core_ratio_db = $&core_ratio_db"
+end
 * summing-node capacitance, I-only state: the source's AC off, 1 V AC on the source that holds ioutp
 * (then ioutn), the other node held; C = |Im(I)| / (2 pi f) at 3.0 GHz, devices and wiring (design
 * target 0.5 pF a side)

@@ -38,6 +38,19 @@ proc via {n x y {dlo v} {dhi v}} {
   pad metal[expr {$n + 1}] $x $y $dhi
   rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
+# via arrays: vstack paints metals lo..hi over the box and a via array between each pair (Magic
+# cuts 0.19 um squares at 0.41 um pitch, 0.06 um in from the metal); tv1 (TopVia1, 0.42 um cuts) and
+# tv2 (TopVia2, 0.9 um cuts) draw the cut area only, their metals drawn by the caller around them
+# (TopMetal1 0.32 um beyond a tv1 box, both metals over a tv2 box)
+proc vstack {x1 y1 x2 y2 lo hi} {
+  for {set n $lo} {$n < $hi} {incr n} {
+    rect metal$n $x1 $y1 $x2 $y2
+    rect metal[expr {$n + 1}] $x1 $y1 $x2 $y2
+    rect via$n [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+  }
+}
+proc tv1 {x1 y1 x2 y2} { rect via5 $x1 $y1 $x2 $y2 }
+proc tv2 {x1 y1 x2 y2} { rect via6 $x1 $y1 $x2 $y2 }
 # vertical wire on `layer` at x from y1 to y2, horizontal wire at y from x1 to x2
 proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x-$w/2}] [expr {min($y1,$y2)}] [expr {$x+$w/2}] [expr {max($y1,$y2)}] }
 proc hwire {layer y x1 x2 {w 0.26}} { rect $layer [expr {min($x1,$x2)}] [expr {$y-$w/2}] [expr {max($x1,$x2)}] [expr {$y+$w/2}] }
@@ -154,31 +167,34 @@ proc checkstubs {cell} {
 # mirrored row pair shares over its gate band. The dummy unit has the same devices, every terminal
 # on vss.
 set UW 12.5
-set UH 12.5
-set YA 3.5      ;# top of row A's source/drain contacts
-set YB 10.0     ;# bottom of row B's
+set WSW 2.5     ;# steering switch finger (MW, MWD 5/0.13 um in two fingers): the widest in row A
+set WCAS 1.75   ;# cascode strip (MCa..MCDd 1.75/0.13 um each, two to a strip)
+set YA [expr {1.5 + $WSW}]        ;# top of row A's source/drain contacts
+set YT [expr {$YA + 0.5}]         ;# the lowest track (vss)
+set YB [expr {$YT + 6.0}]         ;# bottom of row B's contacts, above the twelve tracks
+set UH [expr {$YB + $WCAS + 1.0}] ;# the unit's height (13.25 um)
 # dp and ddp share a track height (their segments lie in the signal and the dummy half), and so do dn
 # and ddn (dn 1 um above dp): the signal and the dummy pair's drains get the same stubs, so a parked unit loads the
 # filter like an active one (design review V1)
 set trk {vss t - s ds - {dp ddp} - {dn ddn} - - vdd}
 set trkswap 0
-set YO [expr {$YB + 0.95}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
+set YO [expr {$YB + $WCAS - 0.55}]   ;# the cascode drains' via stacks (M1 pad 0.37 um below the gate's pad)
 proc ty {net} {
   global trk
   # the mirrored variant (vga_unit_r) has dp and dn on each other's height, so that over a VGA both
   # carry the same stubs
   if {$::trkswap && $net in {dp ddp dn ddn}} { set net [dict get {dp dn ddp ddn dn dp ddn ddp} $net] }
   set i 0
-  foreach t $trk { if {$net in $t} { return [expr {4.0 + 0.5 * $i}] }; incr i }
+  foreach t $trk { if {$net in $t} { return [expr {$::YT + 0.5 * $i}] }; incr i }
   error "no track $net"
 }
 
 mkdev nm_tail sg13_lv_nmos {w 2 l 0.5 nf 8 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
-mkdev nm_sw   sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_sw   sg13_lv_nmos [list w $WSW l 0.13 nf 2 conn_gates 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 mkdev nm_pair sg13_lv_nmos {w 1.2 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
 # two cascodes on one diffusion strip with their drain shared (outer contact | gate | shared drain |
 # gate | outer contact); two gates, not joined, so that LVS sees two devices of 1.5/0.13 um each
-mkdev nm_cas2 sg13_lv_nmos {w 1.5 l 0.13 nf 2 conn_gates 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}
+mkdev nm_cas2 sg13_lv_nmos [list w $WCAS l 0.13 nf 2 conn_gates 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 
 # a device's contacts: list of x (left to right) and the y of their centre; its gates' pads
 proc contacts {cell x0 y0 nf l} {
@@ -255,7 +271,7 @@ proc rowB {cell inst xc w nf l nets gnets dummy} {
     set gx [expr {([lindex $xs $i] + [lindex $xs [expr {$i + 1}]]) / 2.0}]
     incr i
     if {$dummy} {
-      rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] 12.3
+      rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] [expr {$UH - 0.2}]
     } else {
       rect metal1 [expr {$gx - 0.13}] [expr {$yg - 0.08}] [expr {$gx + 0.13}] [expr {$yg + 0.45}]
       via 1 $gx [expr {$yg + 0.2}]
@@ -277,9 +293,9 @@ proc draw_unit {name dummy {rv 0}} {
   box values 0 0 0 0
   ptaprail $UW
   # row A: MW (mag), MT (ibn), MWD (magb); MT's outer contacts on vss, MW's and MWD's middle on t
-  rowA nm_sw   MW  1.6   1.5 2 0.13 {s t s} mag $dummy
+  rowA nm_sw   MW  1.6   $::WSW 2 0.13 {s t s} mag $dummy
   rowA nm_tail MT  6.57  2   8 0.5  {vss t vss t vss t vss t vss} ibn $dummy
-  rowA nm_sw   MWD 11.5  1.5 2 0.13 {ds t ds} magb $dummy
+  rowA nm_sw   MWD 11.5  $::WSW 2 0.13 {ds t ds} magb $dummy
   # row B, left to right: signal half then dummy half. Each pair of cascodes that shares a drain net
   # is one strip with that drain in the middle (MCa/MCd on outp, MCb/MCc on outn; the dummy cascodes
   # MCDa/MCDd and MCDb/MCDc on vdd, paired as the signal ones, so that ddp and ddn reach both dummy
@@ -310,7 +326,7 @@ proc draw_unit {name dummy {rv 0}} {
     MCDbc nm_cas2 2 {ddn vdd ddp} {qs qx}  11.3
   }
   foreach {inst cell nf nets g x} [concat $sig $dum] {
-    set w [expr {$cell eq "nm_cas2" ? 1.5 : 1.2}]
+    set w [expr {$cell eq "nm_cas2" ? $::WCAS : 1.2}]
     rowB $cell $inst $x $w $nf 0.13 $nets $g $dummy
   }
   # vss stub from the ptap rail to the vss track
@@ -319,9 +335,9 @@ proc draw_unit {name dummy {rv 0}} {
   via 2 0.3 [ty vss] v h
   if {$dummy} {
     # row B's gates: one M1 bar on vss, down to the vss track
-    rect metal1 0.17 12.04 [expr {$UW - 0.4}] 12.3
-    via 1 0.3 12.17 h v
-    vwire metal2 0.3 [ty vss] 12.25
+    rect metal1 0.17 [expr {$UH - 0.46}] [expr {$UW - 0.4}] [expr {$UH - 0.2}]
+    via 1 0.3 [expr {$UH - 0.33}] h v
+    vwire metal2 0.3 [ty vss] [expr {$UH - 0.25}]
     via 2 0.3 [ty ddn] v h
     hwire metal3 [ty ddn] 0.17 [expr {$UW - 0.4}]
   }
@@ -335,11 +351,15 @@ proc draw_unit {name dummy {rv 0}} {
     }
     set xs {}
     foreach s $stubs { if {!$dummy && [lindex $s 0] eq $net} { lappend xs [lindex $s 1] } }
-    if {[llength $xs]} { hwire metal3 [ty $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] }
+    if {[llength $xs]} {
+      hwire metal3 [ty $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+      dict set ::segx $name,$net [tcl::mathfunc::min {*}$xs]
+    }
   }
   checkstubs $name
   cellbox $name
 }
+set segx [dict create]   ;# unit,net -> x of the net's first stub on its track (headroom labels)
 set ugates {}   ;# the unit's gate stubs: net, x, side (down or up)
 set uouts {}    ;# the unit's summing-node stacks: net, x, y of the M4 pad
 draw_unit vga_unit 0
@@ -449,6 +469,137 @@ proc placement {} {
   return $cells
 }
 
+# ---- the gate bands' feed: a TopMetal2 spine over each signal line ------------------------------
+# Over each pair's gate band the lower (inp) line's net and the upper (inn) line's net each get a
+# TopMetal2 spine (2.1 um, just covering its taps' TopVia2, outside the band and so clear of the summing
+# rails; 5.75 um spines half over the band doubled each output's wiring capacitance and coupled each
+# output to a summing node by 16 fF (Design failures, "Wide spines over the gate bands")) from the
+# gate buses at the array's left (x = SPX) to the last column; in every column, 10.9 um into the
+# unit (its dummy half, clear of the summing jogs on M4 and of the lines' gate vias), a tap joins
+# the spine to the M3 line: TopVia2, a TopMetal1 pad, TopVia1, M5 and M4 pads between the summing
+# rails (0.22 um clear), three-cut Via4 and Via3. The line then carries a gate's current at most
+# half a column (6 um) from a tap.
+set SPX -35.0
+set TAPX 10.9
+proc spiney {p k} {
+  # the spine of line k (0: inp, 3: inn) of pair p: its bottom and top
+  global UH
+  set yb [expr {[rowy [expr {2 * $p}]] + $UH}]
+  return [expr {$k == 0 ? [list [expr {$yb - 2.0}] [expr {$yb + 0.1}]] : [list [expr {$yb + 5.4}] [expr {$yb + 7.5}]]}]
+}
+proc rfspines {} {
+  global NC UH SPX TAPX
+  set xr [expr {[colx $NC] + 0.0}]
+  foreach p {0 1 2 3} {
+    set yb [expr {[rowy [expr {2 * $p}]] + $UH}]
+    foreach k {0 3} {
+      set d [expr {$k == 0 ? 1 : -1}]
+      set yl [bandy $p $k]
+      lassign [spiney $p $k] s1 s2
+      rect metal7 $SPX $s1 $xr $s2
+      for {set c 0} {$c < $NC} {incr c} {
+        set x0 [expr {[colx $c] + $TAPX}]
+        rect via3 [expr {$x0 - 0.515}] [expr {$yl - 0.1}] [expr {$x0 + 0.515}] [expr {$yl + 0.1}]
+        rect metal4 [expr {$x0 - 0.61}] [expr {$yl - 0.15}] [expr {$x0 + 0.61}] [expr {$yl + 0.15}]
+        rect via4 [expr {$x0 - 0.515}] [expr {$yl - 0.1}] [expr {$x0 + 0.515}] [expr {$yl + 0.1}]
+        set ya [expr {$yl - $d * 0.13}]; set yv [expr {$yl + $d * 0.86}]
+        rect metal5 [expr {$x0 - 0.61}] [expr {min($ya,$yv)}] [expr {$x0 + 0.61}] [expr {max($ya,$yv)}]
+        set yw [expr {$yl + $d * 0.24}]
+        tv1 [expr {$x0 - 0.31}] [expr {min($yw,$yv)}] [expr {$x0 + 0.31}] [expr {max($yw,$yv)}]
+        # TopMetal1 pad: 0.32 um round the TopVia1 box, and the TopVia2 box beside it towards the row
+        set ta [expr {$yb + 2.75 - $d * 0.82}]; set tb [expr {$yb + 2.75 - $d * 4.65}]
+        rect metal6 [expr {$x0 - 1.0}] [expr {min($ta,$tb)}] [expr {$x0 + 1.0}] [expr {max($ta,$tb)}]
+        set va [expr {$tb + $d * 0.05}]; set vb [expr {$tb + $d * 1.95}]
+        tv2 [expr {$x0 - 0.95}] [expr {min($va,$vb)}] [expr {$x0 + 0.95}] [expr {max($va,$vb)}]
+      }
+    }
+  }
+}
+# ---- supplies: a TopMetal1 strap of each over every unit row, tapped in every column -------------
+# vss over the row's control half (unit y -7.5 to 1.5 above the vss track; the straps of two rows
+# that face one control band merge), vdd from 2.36 to 0.54 below the vdd track (1.64 um clear of vss
+# and of the gate band's TopMetal1 pads);
+# both run right to the TopMetal2 straps beyond the control buses (drawn in core, with the ports). A
+# column's taps, 8 um into the unit: Via3, Via4 (three cuts each), M5 and TopVia1 on the vss track
+# and on the vdd track (M5 down to the TopVia1 1.45 um below it).
+set SUPX 8.0
+set SUPR {262.0 272.0 275.0 285.0}   ;# TopMetal2 straps: vss x1 x2, vdd x1 x2
+proc supplies {} {
+  global NR NC SUPX SUPR
+  lassign $SUPR s1 s2 d1 d2
+  set vs [ty vss]; set vd [ty vdd]   ;# the unit's vss and vdd tracks
+  set xr [expr {$d2 + 1.0}]
+  for {set r 0} {$r < $NR} {incr r} {
+    set f [flip $r]
+    set y0 [rowy $r]
+    proc uy {u} "return \[expr {$y0 + $f * \$u}\]"
+    set a [uy -7.5]; set b [uy [expr {$vs + 1.5}]]
+    rect metal6 2.0 [expr {min($a,$b)}] $xr [expr {max($a,$b)}]
+    set a [uy [expr {$vd - 2.36}]]; set b [uy [expr {$vd - 0.54}]]
+    rect metal6 2.0 [expr {min($a,$b)}] $xr [expr {max($a,$b)}]
+    # at the TopMetal2 straps: the vdd strap 4.36 um tall, for two rows of TopVia2
+    set b [uy [expr {$vd + 2.0}]]
+    rect metal6 $d1 [expr {min($a,$b)}] $xr [expr {max($a,$b)}]
+    set a [uy [expr {$vd - 2.31}]]; set b [uy [expr {$vd + 1.95}]]
+    tv2 [expr {$d1 + 0.3}] [expr {min($a,$b)}] [expr {$d2 - 0.3}] [expr {max($a,$b)}]
+    set a [uy -7.45]; set b [uy [expr {$vs + 1.45}]]
+    tv2 [expr {$s1 + 0.3}] [expr {min($a,$b)}] [expr {$s2 - 0.3}] [expr {max($a,$b)}]
+    for {set c 0} {$c < $NC} {incr c} {
+      set x0 [expr {[colx $c] + $SUPX}]
+      foreach u [list $vs $vd] {
+        set yy [uy $u]
+        rect via3 [expr {$x0 - 0.515}] [expr {$yy - 0.1}] [expr {$x0 + 0.515}] [expr {$yy + 0.1}]
+        rect metal4 [expr {$x0 - 0.61}] [expr {$yy - 0.15}] [expr {$x0 + 0.61}] [expr {$yy + 0.15}]
+        rect via4 [expr {$x0 - 0.515}] [expr {$yy - 0.1}] [expr {$x0 + 0.515}] [expr {$yy + 0.1}]
+      }
+      set a [uy [expr {$vs - 0.31}]]; set b [uy [expr {$vs + 0.31}]]
+      rect metal5 [expr {$x0 - 0.61}] [expr {min($a,$b)}] [expr {$x0 + 0.61}] [expr {max($a,$b)}]
+      tv1 [expr {$x0 - 0.31}] [expr {min($a,$b)}] [expr {$x0 + 0.31}] [expr {max($a,$b)}]
+      set a [uy [expr {$vd - 1.76}]]; set b [uy [expr {$vd + 0.15}]]
+      rect metal5 [expr {$x0 - 0.61}] [expr {min($a,$b)}] [expr {$x0 + 0.61}] [expr {max($a,$b)}]
+      set a [uy [expr {$vd - 1.76}]]; set b [uy [expr {$vd - 1.14}]]
+      tv1 [expr {$x0 - 0.31}] [expr {min($a,$b)}] [expr {$x0 + 0.31}] [expr {max($a,$b)}]
+    }
+  }
+}
+# ---- headroom labels (design review W4): the inner nets of the unit nearest the array's centre and
+# the unit farthest from it, for each VGA and bit (bit 0: its one unit), named hr_<vga><bit><c|e>_<node>;
+# kept as {name x y} for core to label on M3 over the unit's own track
+set hrlab {}
+proc hrlabels {cells} {
+  # each bit's units by distance from the centre; the nearest is c, the farthest other unit e (a
+  # bit's units come in point-symmetric pairs at one distance, bit 1 is one such pair)
+  set all [dict create]
+  dict for {rc v} $cells {
+    if {$v eq "dummy"} continue
+    lassign [split $rc ,] r c
+    dict lappend all [join $v ""] [list [expr {($r - 3.5)**2 + ($c - 7.5)**2}] $r $c]
+  }
+  set best [dict create]
+  dict for {key l} $all {
+    set l [lsort -real -index 0 $l]
+    lassign [lindex $l 0] - rn cn
+    lassign [lindex $l end] - rf cf
+    dict set best $key [list - $rn $cn - $rf $cf]
+  }
+  dict for {key v} $best {
+    lassign $v - rn cn - rf cf
+    set which [list c $rn $cn]
+    if {[string index $key end] ne "0"} { lappend which e $rf $cf }
+    foreach {w r c} $which {
+      set rv [expr {($r / 2) % 2}]
+      set cell [expr {$rv ? "vga_unit_r" : "vga_unit"}]
+      foreach node {t s ds dp dn ddp ddn} {
+        set ::trkswap $rv
+        set yy [expr {[rowy $r] + [flip $r] * [ty $node]}]
+        set xx [expr {[colx $c] + [dict get $::segx $cell,$node]}]
+        lappend ::hrlab [list hr_${key}${w}_$node $xx $yy]
+      }
+    }
+  }
+  set ::trkswap 0
+}
+
 proc draw_array {} {
   global NR NC UW UH ugates rowvga blines alines
   load vga_array -silent
@@ -492,7 +643,7 @@ proc draw_array {} {
   # lines 0.3 um at the right. The gate buses at the left belong to the core's trunk.
   set bl [expr {[rowy -1] + 2.0}]
   set bh [expr {[rowy 8] - 2.0}]
-  set lbus [dict create vss -1.5 vdd -4.5 ip -10.0 in -14.0 qp -18.0 qn -22.0]
+  set lbus [dict create vss -1.5 vdd -4.5]
   set rbus [dict create vss [expr {$x1 + 1.5}] vdd [expr {$x1 + 4.5}] outp [expr {$x1 + 9.0}] outn [expr {$x1 + 13.0}]]
   set j 0
   foreach net {qs_i qx_i qs_q qx_q} { dict set rbus $net [expr {$x1 + 17.0 + 0.6 * $j}]; incr j }
@@ -533,8 +684,8 @@ proc draw_array {} {
       set net [lindex $blines $k]
       set ln [lnet $g $net]
       if {$net in {inp inn}} {
-        hwire metal3 $yy [dict get $lbus $ln] [expr {[colx [expr {$NC - 1}]] + $::sigx + 0.25}]
-        via 3 [dict get $lbus $ln] $yy h v
+        # 0.6 um wide (68 ohm end to end at 0.26 um), fed at every column from the pair's spine
+        hwire metal3 $yy [expr {[colx 0] + 0.5}] [expr {[colx [expr {$NC - 1}]] + max($::sigx, $::TAPX + 0.515) + 0.25}] 0.6
       } else {
         hwire metal3 $yy [expr {[colx 0] + 0.5}] [dict get $rbus $ln]
         via 3 [dict get $rbus $ln] $yy h v
@@ -549,6 +700,9 @@ proc draw_array {} {
       via 3 [dict get $rbus ${net}_$g] $yy h v
     }
   }
+  rfspines
+  supplies
+  hrlabels $cells
   set ::lbus $lbus; set ::rbus $rbus; set ::busy [list $bl $bh]
   set ::cuts {}
   cellbox vga_array
@@ -562,19 +716,28 @@ draw_array
 # plate of C1_(k-1)) and B_k (m_k); its own top plates run on TopMetal1 to the next phase's pads.
 # Its output (R2_k and the bottom plate of C2_k) is an M3 line below it, left at E_k.
 # A_0 is in0 (Cin and Rb), A_1..A_3 are vcm.
+# a pad stack at a ring corner (A_k, B_k): M1 to M5 pads 2.4 um square with a 5 x 5 array of each
+# via, and a 2 x 2 TopVia1 array to TopMetal1 (single cuts put about 38 ohm, by the kit's via
+# resistance, in series with C1 and with the C2 of the phase before)
 proc stack {x y {lo 1} {hi 6}} {
   for {set n $lo} {$n < $hi} {incr n} {
     if {$n < 5} {
-      rect metal$n [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-      rect metal[expr {$n+1}] [expr {$x-0.4}] [expr {$y-0.4}] [expr {$x+0.4}] [expr {$y+0.4}]
-      rect via$n [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+      vstack [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}] $n [expr {$n + 1}]
     } else {
-      rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
-      rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-      rect via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+      rect metal5 [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}]
+      rect metal6 [expr {$x-1.2}] [expr {$y-1.2}] [expr {$x+1.2}] [expr {$y+1.2}]
+      tv1 [expr {$x-0.75}] [expr {$y-0.75}] [expr {$x+0.75}] [expr {$y+0.75}]
     }
   }
 }
+# the filter outputs' trunk: R2 at x = R2X of the phase cell; the radial TopMetal2 run RW wide at
+# x = RC, from the landing in to RR from the ring's centre. The four phases' runs meet as a pinwheel
+# (ip from below, qn from the right, in from above, qp from the left) and leave to the right as one
+# bundle that stays within 14 um of the centre line, clear of the gate-band spines of pairs 1 and 2.
+set R2X 5.0
+set RW 2.5
+set RR 14.0
+set RC [expr {$RR - $RW / 2}]
 mkdev rp_r1  rppd {w 4 l 1.28 bar 0 guard 0 vias 0}
 mkdev rp_r2  rppd {w 4 l 2.05 bar 0 guard 0 vias 0}
 mkdev rp_rb  rppd {w 1 l 3.6 bar 0 guard 0 vias 0}
@@ -584,7 +747,6 @@ mkdev cm_dec cap_cmim {w 40.8 l 40.8}
 mkdev cm_in  cap_cmim {w 51.6 l 51.6}
 set PA {-50 -50}    ;# A_0
 set PB {-32 -50}    ;# B_0
-set PE {16 -53}     ;# E_0, the output's exit
 proc draw_phase {} {
   global PA PB term
   load ppf_phase -silent
@@ -596,33 +758,42 @@ proc draw_phase {} {
   set r1 [lindex [dict get $term rp_r1 R1] 0 1]
   set r2 [lindex [dict get $term rp_r2 R1] 0 1]
   place rp_r1 R1 -41 -50 90
-  place rp_r2 R2 -23 -50 90
-  hwire metal1 -50 $ax [expr {-41 - $r1 + 0.1}] 0.5
-  hwire metal1 -50 [expr {-41 + $r1 - 0.1}] [expr {-23 - $r2 + 0.1}] 0.5
-  # the output: R2's right contact, an M3 line at y = -53, the bottom plate of C2
-  hwire metal1 -50 [expr {-23 + $r2 - 0.1}] -19 0.5
-  stack -19 -50 1 3
-  vwire metal3 -19 -50 -53 0.5
-  hwire metal3 -53 -19 16.25 0.5
+  place rp_r2 R2 $::R2X -50 90
+  hwire metal1 -50 $ax [expr {-41 - $r1 + 0.1}] 1.5
+  # m_k from R1 past B to R2, 1.5 um wide: R2 sits next to C2, 45 um on (about 3 ohm in series with
+  # R2's 150, the same on every phase)
+  hwire metal1 -50 [expr {-41 + $r1 - 0.1}] [expr {$::R2X - $r2 + 0.1}] 1.5
+  # the output node: R2's right contact, a via array up to M5, and on M5 straight into C2's bottom
+  # plate (R2 and C2 meet here; the first drawing had 45 ohm of M3 line and single vias between them)
+  set xo [expr {$::R2X + $r2 - 0.08}]
+  vstack $xo -51.9 [expr {$xo + 2.6}] -48.1 1 5
+  rect metal5 $xo -51.9 [expr {$xo + 5.8}] -44.0
   # C1 at (-8, -35): top plate (TM1) down to y = -50 and on to A_1 = (50, -50); bottom plate
   # (M5) to B
   place cm_c1 C1 -8 -35
   vwire metal6 -8 -40 -50 2.0
   hwire metal6 -50 -9 50 2.0
-  rect metal5 -32.5 -40.5 -18 -39.5
-  vwire metal5 -32 -40.5 -50 1.0
-  # C2 at (16, -37): top plate along y = -32 to B_1 = (50, -32); bottom plate down to the M3 line
+  # 6 um and 3 um of M5 (1 um drawn first: about 2 ohm by sheet resistance in series with C1)
+  rect metal5 -33.5 -43 -18 -37
+  vwire metal5 -32 -37 -50 3.0
+  # C2 at (16, -37): top plate along y = -32 to B_1 = (50, -32)
   place cm_c2 C2 16 -37
   hwire metal6 -32 16 50 2.0
-  vwire metal5 16 -44 -53 1.0
-  stack 16 -53 3 5
+  # the trunk's start: M5 down to a TopMetal1 landing (1.64 um clear of C1's top-plate line above it,
+  # and of the vcm ring that three phases face below it), two TopVia2 up to the radial TopMetal2 run
+  # (2.5 um) that leaves towards the ring's centre over C2's own top plate (m_(k+1): C2 itself)
+  rect metal5 $xo -57.0 [expr {$xo + 3.0}] -48.1
+  tv1 [expr {$xo + 0.4}] -56.9 [expr {$xo + 2.6}] -53.1
+  rect metal6 $xo -57.36 [expr {$::RC + 1.75}] -52.64
+  tv2 [expr {$::RC - 1.25}] -57.3 [expr {$::RC + 1.25}] -52.7
+  vwire metal7 $::RC -57.36 [expr {-$::RR}] $::RW
   cellbox ppf_phase
 }
 draw_phase
 
 # ppf: the ring, Rb and Cin at A_0's corner, vcm on TopMetal1 round three sides, the four vcm
 # decoupling capacitors (40.8 um, under the kit's 75 um MIM.g limit, design review V3) in a block at
-# the left. Ports of the cell: rfin (Cin's top plate), the exits E_k (M4), vcm (the TM1 ring), and
+# the left. Ports of the cell: rfin (Cin's top plate), the radial trunk runs (TopMetal2), vcm (the TM1 ring), and
 # vss (a TopMetal2 pad over the decoupling block).
 set PPFX 0; set PPFY 0
 proc draw_ppf {} {
@@ -638,12 +809,13 @@ proc draw_ppf {} {
   vwire metal1 -60 [expr {-34 + $rb - 0.1}] -29 0.5
   stack -60 -29
   # vcm ring (TM1): left side from Rb up, top, right side down to A_1; stubs from A_1, A_2, A_3
-  vwire metal6 -60 -30 67 2.0
-  hwire metal6 60 -61 61 2.0
-  vwire metal6 60 61 -51 2.0
-  hwire metal6 -50 50 61 2.0
+  # 4 um wide, widened outwards: less resistance between the corners A_1..A_3 and the decoupling block
+  rect metal6 -63 -30 -59 67
+  rect metal6 -63 59 63 63
+  rect metal6 59 -51 63 63
+  hwire metal6 -50 50 63 2.0
   hwire metal6 50 50 61 2.0
-  hwire metal6 50 -61 -50 2.0
+  hwire metal6 50 -63 -50 2.0
   # Cin at the corner below-left; its bottom plate (M5) to A_0
   place cm_in Cin -95 -60
   hwire metal5 -50 -69 -50 1.0
@@ -783,63 +955,99 @@ proc draw_ctrl {} {
 draw_ctrl
 
 # ---- core: the array, the ppf ring at its left, the two vga_ctrl cells below its control buses ----
-# The trunk: each ppf output leaves its side of the ring (M3 out of the ring, M4 up or down, M3 to
-# its bus at the array's left), and the four gate buses (M4, 4 um apart) span the same height. A
-# dangling M4 tail on each of ip, in and qn makes its wire as long as qp's, whose exit faces away from
-# the array, so that the four outputs carry the same wire. The control buses run down past the
-# array to the vga_ctrl cells. Every port is labelled on metal drawn in this cell.
+# The trunk: each filter output climbs from its R2-C2 node to a radial TopMetal2 run drawn in the
+# phase cell (the four alike); at the ring's centre they turn right as one bundle with vss shields
+# between the lines, cross the qn side over C1's vcm plate, and meet their TopMetal1 gate buses
+# (4 um) at the array's left, whose middle height they share; each bus feeds its net's two spines.
+# The supplies enter at their ports on TopMetal2 straps right of the control buses. The control
+# buses run down past the array to the vga_ctrl cells. Every port is labelled on metal drawn in this
+# cell.
 proc draw_core {} {
   global lbus rbus busy ctrl_lo ctrl_hi NC
   load core -silent
   box values 0 0 0 0
   place vga_array A 0 0
-  set X0 -95; set Y0 [expr {([rowy 0] + [rowy 7]) / 2.0}]
+  set X0 -100; set Y0 [expr {([rowy 0] + [rowy 7]) / 2.0}]
   place ppf PPF $X0 $Y0
   lassign $busy bl bh
-  # ppf outputs E0 ip, E1 qn, E2 in, E3 qp (xschem/ppf.sch), ring coordinates: the exit, the corner
-  # where M3 turns to M4 (if any), the height of the M3 run to the bus
-  set routes [list ip {16 -53} {} -73   in {-16 53} {} 73   qn {53 16} {66 16} 16   qp {-53 -16} {-65 -16} -76]
-  set len [dict create]
-  foreach {net e k ry} $routes {
-    lassign $e ex ey
-    set bx [dict get $lbus $net]
-    set ry [expr {$Y0 + $ry}]
-    set ex [expr {$X0 + $ex}]; set ey [expr {$Y0 + $ey}]
-    if {[llength $k]} {
-      set kx [expr {$X0 + [lindex $k 0]}]
-      hwire metal3 $ey $ex $kx
-      via 3 $kx $ey h v
-    } else { set kx $ex }
-    if {abs($ry - $ey) > 0.01} { vwire metal4 $kx $ey $ry 0.3; via 3 $kx $ry h v }
-    hwire metal3 $ry $kx $bx
-    via 3 $bx $ry h v
-    # wire of this net outside the array: route, and its two bands' lines from the bus to the array
-    dict set len $net [expr {abs($kx - $ex) + abs($ry - $ey) + abs($bx - $kx) + 2 * (0 - $bx)}]
-    dict set tail $net [list $kx $ry [expr {$ry > $ey ? 1 : -1}]]
+  global RR RC RW SPX SUPR
+  # the gate buses: TopMetal1, 3 um wide, all over the same height (the lowest spine to the highest),
+  # order ip in qp qn from the left, with a vss strip (1.9 um) on each side of each, 1.64 um clear: every
+  # bus has vss for both neighbours (side by side 2 um apart, the inner two had a filter output on
+  # each side and the outer ones vcm or nothing); each spine meets its own bus through 2 TopVia2
+  set gy1 [lindex [spiney 0 0] 0]; set gy2 [lindex [spiney 3 3] 1]
+  set gbus [dict create]
+  set gsh {}
+  set x $SPX
+  foreach net {ip in qp qn -} {
+    lappend gsh $x; rect metal6 $x $gy1 [expr {$x + 1.9}] $gy2
+    set x [expr {$x + 1.9 + 1.64}]
+    if {$net eq "-"} break
+    dict set gbus $net [expr {$x + 1.5}]
+    rect metal6 $x $gy1 [expr {$x + 3.0}] $gy2
+    set x [expr {$x + 3.0 + 1.64}]
   }
-  set lmax [tcl::mathfunc::max {*}[dict values $len]]
-  foreach net {ip in qp qn} {
-    lassign [dict get $tail $net] kx ry dir
-    set t [expr {$lmax - [dict get $len $net]}]
-    if {$t > 0.5} { vwire metal4 $kx $ry [expr {$ry + $dir * $t}] 0.3 }
+  foreach p {0 1 2 3} g {i q q i} {
+    foreach k {0 3} pol {p n} {
+      lassign [spiney $p $k] s1 s2
+      set bx [dict get $gbus $g$pol]
+      tv2 [expr {$bx - 1.45}] [expr {$s1 + 0.05}] [expr {$bx + 1.45}] [expr {$s2 - 0.05}]
+    }
   }
-  # the gate buses, all over the same height
-  set ylo [expr {min($Y0 - 76, [bandy 0 0]) - 0.5}]
-  set yhi [expr {max($Y0 + 73, [bandy 3 3]) + 0.5}]
-  foreach net {ip in qp qn} { vwire metal4 [dict get $lbus $net] $ylo $yhi 0.3 }
-  # the filter outputs named in the top cell (the model bench drives and reads them)
-  foreach net {ip in qp qn} { netlab $net metal4 [dict get $lbus $net] [expr {$ylo + 1.5}] }
-  # ppf's vss (TopMetal2 over the decoupling block) to the array's left vss strap
-  set vy [expr {$Y0 - 6.5}]
-  hwire metal7 $vy [expr {$X0 - 93}] [expr {[dict get $lbus vss] + 1.5}] 3.0
+  # the trunk bundle, ring coordinates (centre X0, Y0), 2.5 um TopMetal2 lines: from the pinwheel of
+  # the phases' radial runs (ip's ends at (RC, -RR) from below, qn's at (RR, RC), in's at (-RC, RR),
+  # qp's at (-RR, -RC)) to the right at y = -12.75 (ip), -4.25 (qp), 4.25 (in), 12.75 (qn), with vss
+  # shields (2 um) between them, 2 um clear; each line runs on over all four buses to x = XE and
+  # meets its own bus through two TopVia2. ip's and qn's lines start 9.5 um left of the centre (the
+  # shorter two: their dangling heads add 21.5 um of the same line, as their paths are 29 and 75 um
+  # shorter than qp's and in's)
+  set xe [expr {[dict get $gbus qn] + 2.5 - $X0}]
+  set h [expr {$RW / 2}]
+  set trunk [dict create ip [list -9.5 [expr {-$RC}]] qp [list [expr {-$RR}] -4.25] in [list [expr {-$RR}] 4.25] qn [list -9.5 $RC]]
+  proc rr {layer x1 y1 x2 y2} "rect \$layer \[expr {$X0 + \$x1}\] \[expr {$Y0 + \$y1}\] \[expr {$X0 + \$x2}\] \[expr {$Y0 + \$y2}\]"
+  dict for {net v} $trunk {
+    lassign $v x1 yc
+    rr metal7 $x1 [expr {$yc - $h}] $xe [expr {$yc + $h}]
+    set bx [expr {[dict get $gbus $net] - $X0}]
+    rr via6 [expr {$bx - 1.45}] [expr {$yc - $h + 0.05}] [expr {$bx + 1.45}] [expr {$yc + $h - 0.05}]
+    # the filter outputs named at their feed (the model bench drives and reads them)
+    netlab $net metal6 [expr {$X0 + $bx}] [expr {$Y0 + $yc}]
+  }
+  # qp's and in's jogs from their radial ends to their lines
+  rr metal7 [expr {-$RR}] [expr {-$RR}] [expr {-$RR + $RW}] -3.0
+  rr metal7 [expr {-$RR}] 3.0 [expr {-$RR + $RW}] $RR
+  # shields, on to the rows' vss strap over the control band of rows 3 and 4 (two TopVia2 each)
+  foreach yc {-8.5 0 8.5} {
+    rr metal7 -9.5 [expr {$yc - 1.0}] [expr {8.0 - $X0}] [expr {$yc + 1.0}]
+    rr via6 [expr {3.0 - $X0}] [expr {$yc - 0.95}] [expr {7.9 - $X0}] [expr {$yc + 0.95}]
+    foreach gx $gsh { tv2 $gx [expr {$Y0 + $yc - 0.95}] [expr {$gx + 1.9}] [expr {$Y0 + $yc + 0.95}] }
+  }
+  # ppf's vss (TopMetal2 pad over the decoupling block) up past the block and along the array's top
+  # to the left vss strap (M4), clear of the trunk and the ring
+  set px [expr {$X0 - 90}]; set ty [expr {[rowy 8] - 8.5}]
+  rect metal7 [expr {$px - 1.5}] [expr {$Y0 - 9.5}] [expr {$px + 1.5}] [expr {$ty + 1.5}]
+  rect metal7 [expr {$px - 1.5}] [expr {$ty - 1.5}] 0.0 [expr {$ty + 1.5}]
   set sx [dict get $lbus vss]
-  rect metal7 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
-  rect metal6 [expr {$sx - 1.5}] [expr {$vy - 1.5}] [expr {$sx + 1.5}] [expr {$vy + 1.5}]
-  rect via6 [expr {$sx - 0.95}] [expr {$vy - 0.95}] [expr {$sx + 0.95}] [expr {$vy + 0.95}]
-  rect metal5 [expr {$sx - 0.8}] [expr {$vy - 0.8}] [expr {$sx + 0.8}] [expr {$vy + 0.8}]
-  rect via5 [expr {$sx - 0.31}] [expr {$vy - 0.31}] [expr {$sx + 0.31}] [expr {$vy + 0.31}]
-  rect metal4 [expr {$sx - 0.4}] [expr {$vy - 0.4}] [expr {$sx + 0.4}] [expr {$vy + 0.4}]
-  rect via4 [expr {$sx - 0.1}] [expr {$vy - 0.1}] [expr {$sx + 0.1}] [expr {$vy + 0.1}]
+  tv2 [expr {$sx - 0.95}] [expr {$ty - 0.95}] [expr {$sx + 0.95}] [expr {$ty + 0.95}]
+  rect metal6 [expr {$sx - 1.0}] [expr {$ty - 1.5}] [expr {$sx + 1.0}] [expr {$ty + 2.6}]
+  tv1 [expr {$sx - 0.31}] [expr {$ty + 1.6}] [expr {$sx + 0.31}] [expr {$ty + 2.22}]
+  rect metal5 [expr {$sx - 0.8}] [expr {$ty - 0.4}] [expr {$sx + 0.8}] [expr {$ty + 2.3}]
+  rect via4 [expr {$sx - 0.1}] [expr {$ty - 0.1}] [expr {$sx + 0.1}] [expr {$ty + 0.1}]
+  rect metal4 [expr {$sx - 0.4}] [expr {$ty - 0.4}] [expr {$sx + 0.4}] [expr {$ty + 0.4}]
+  # the supplies' TopMetal2 straps right of the control buses, over the rows' straps; the ports
+  # vss and vdd are labelled on them at the array's middle height
+  lassign $SUPR s1 s2 d1 d2
+  set sy1 [expr {[rowy 0] - 7.5}]; set sy2 [expr {[rowy 7] + 7.5}]
+  rect metal7 $s1 $sy1 $s2 $sy2
+  rect metal7 $d1 $sy1 $d2 $sy2
+  lab vss metal7 [expr {($s1 + $s2) / 2}] $Y0
+  lab vdd metal7 [expr {($d1 + $d2) / 2}] $Y0
+  # headroom labels (W4) on M3 drawn here over each unit's track
+  foreach l $::hrlab {
+    lassign $l nm xx yy
+    rect metal3 [expr {$xx - 0.13}] [expr {$yy - 0.13}] [expr {$xx + 0.13}] [expr {$yy + 0.13}]
+    netlab $nm metal3 $xx $yy
+  }
   # ppf ports: rfin on Cin's top plate, vcm on the TopMetal1 ring
   rect metal6 [expr {$X0 - 97}] [expr {$Y0 - 62}] [expr {$X0 - 93}] [expr {$Y0 - 58}]
   lab rfin metal6 [expr {$X0 - 95}] [expr {$Y0 - 60}]
@@ -879,10 +1087,6 @@ proc draw_core {} {
   foreach yy $en_y { hwire metal3 $yy [expr {$ex - 0.25}] [expr {$cx + 0.3}]; via 3 $ex $yy h v }
   lab en metal4 $ex [expr {[tcl::mathfunc::min {*}$en_y] - 0.15}]
   # rails: vdd and vss at the bottom of the right straps, ioutp and ioutn at the top of theirs (the top rail)
-  foreach net {vdd vss} {
-    set bx [dict get $rbus $net]
-    lab $net metal4 $bx [expr {-62.0 + [cly $net] - 0.15}]
-  }
   foreach net {outp outn} {
     set bx [dict get $rbus $net]
     set yt [lindex $::outspan 1]

@@ -15,9 +15,9 @@ C {opin.sym} -400 -320 0 0 {name=p8 lab=ibn_s}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p10 lab=vss}
 T {bias: IBIAS (50 uA from the bench) into an NMOS diode, one NMOS leg into a PMOS diode, a PMOS mirror leg of 50 uA out of each ibn pin,} -400 -900 0 0 0.25 0.25 {}
-T {and VCM from a replica of the VGA slice stack: signal device diode-connected at unit density, on a copy of the on-switch and a resistor tail drop,} -400 -870 0 0 0.25 0.25 {}
-T {placed so that the unit tail node and the signal pair's Vds each clear their floor by at least 3 sigma of their mismatch spread at slow_cold (design review V7).} -400 -840 0 0 0.25 0.25 {}
-T {en = 0: ibias node to vss, PMOS mirror gate to vdd, replica switch off and vcm pulled to vss. No self-biased loop: no start-up.} -400 -810 0 0 0.25 0.25 {}
+T {and VCM from a loop: a replica of 8 unit halves (cascode, signal device and switch copies on 4 tail copies at the unit's current density) follows vcm down to rt,} -400 -870 0 0 0.25 0.25 {}
+T {and an OTA holds rt at vref = 5/24 of vdd (0.225 V at 1.08 V, a ratio of one resistor material) by a shunt MSK pulling vcm down through RF from the header: the unit tail node sits at vref whatever the poly corner (design review X1).} -400 -840 0 0 0.25 0.25 {}
+T {en = 0: ibias node to vss, PMOS mirror gate to vdd (every leg, the OTA and the replica off), header off, shunt gate and vcm pulled to vss. The loop needs no start-up: its currents come from the IBIAS mirror.} -400 -810 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Ienp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
@@ -47,95 +47,151 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vss}
 T {1:1 leg, 50 uA into the PMOS diode (8/4 um, as MN0)} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN2 l=4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=pgv}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ibias}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
-T {2:1 leg, 100 uA into the low-density PMOS diode of the VCM feed: twice the current slews the feed gate twice as fast at wake-up} 2040 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP0v l=0.5u w=256u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=pgv}
-C {lab_pin.sym} 2420 30 0 0 {name=l27 lab=pgv}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=vdd}
-T {PMOS diode of the VCM feed, 256/0.5 um at 100 uA (128/0.5 um a 50 uA, weak inversion): the feed works down to about 0.09 V below vdd, where vcm sits at slow_cold} 2440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPpuv l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=pgv}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=vdd}
-T {en = 0: VCM feed gate to vdd} 2840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=MP0 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 250 0 0 {name=l34 lab=pg}
-C {lab_pin.sym} 20 280 0 0 {name=l35 lab=pg}
-C {lab_pin.sym} 20 250 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 20 220 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} -20 250 0 0 {name=l22 lab=pg}
+C {lab_pin.sym} 20 280 0 0 {name=l23 lab=pg}
+C {lab_pin.sym} 20 250 0 0 {name=l24 lab=vdd}
 T {PMOS diode, 64/0.5 um a 50 uA: L for the copy at the ibn pins (about one Vgs above vss)} 40 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MPpu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 220 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 380 250 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 420 280 0 0 {name=l39 lab=pg}
-C {lab_pin.sym} 420 250 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} 420 220 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 380 250 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 420 280 0 0 {name=l27 lab=pg}
+C {lab_pin.sym} 420 250 0 0 {name=l28 lab=vdd}
 T {en = 0: PMOS mirror gate to vdd} 440 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 250 0 0 {name=MP1 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 220 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 780 250 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 820 280 0 0 {name=l43 lab=ibn_i}
-C {lab_pin.sym} 820 250 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} 820 220 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 780 250 0 0 {name=l30 lab=pg}
+C {lab_pin.sym} 820 280 0 0 {name=l31 lab=ibn_i}
+C {lab_pin.sym} 820 250 0 0 {name=l32 lab=vdd}
 T {50 uA out of ibn_i (1:1)} 840 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=MP2 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1180 250 0 0 {name=l46 lab=pg}
-C {lab_pin.sym} 1220 280 0 0 {name=l47 lab=ibn_q}
-C {lab_pin.sym} 1220 250 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1220 220 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 1180 250 0 0 {name=l34 lab=pg}
+C {lab_pin.sym} 1220 280 0 0 {name=l35 lab=ibn_q}
+C {lab_pin.sym} 1220 250 0 0 {name=l36 lab=vdd}
 T {50 uA out of ibn_q (1:1)} 1240 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 250 0 0 {name=MP3 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 220 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 1580 250 0 0 {name=l50 lab=pg}
-C {lab_pin.sym} 1620 280 0 0 {name=l51 lab=ibn_l}
-C {lab_pin.sym} 1620 250 0 0 {name=l52 lab=vdd}
+C {lab_pin.sym} 1620 220 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1580 250 0 0 {name=l38 lab=pg}
+C {lab_pin.sym} 1620 280 0 0 {name=l39 lab=ibn_l}
+C {lab_pin.sym} 1620 250 0 0 {name=l40 lab=vdd}
 T {50 uA out of ibn_l (1:1)} 1640 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 250 0 0 {name=MP4 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 220 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 1980 250 0 0 {name=l54 lab=pg}
-C {lab_pin.sym} 2020 280 0 0 {name=l55 lab=ibn_d}
-C {lab_pin.sym} 2020 250 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 2020 220 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1980 250 0 0 {name=l42 lab=pg}
+C {lab_pin.sym} 2020 280 0 0 {name=l43 lab=ibn_d}
+C {lab_pin.sym} 2020 250 0 0 {name=l44 lab=vdd}
 T {50 uA out of ibn_d (1:1)} 2040 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 250 0 0 {name=MP5 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 220 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 2380 250 0 0 {name=l58 lab=pg}
-C {lab_pin.sym} 2420 280 0 0 {name=l59 lab=ibn_s}
-C {lab_pin.sym} 2420 250 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 2420 220 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 2380 250 0 0 {name=l46 lab=pg}
+C {lab_pin.sym} 2420 280 0 0 {name=l47 lab=ibn_s}
+C {lab_pin.sym} 2420 250 0 0 {name=l48 lab=vdd}
 T {50 uA out of ibn_s (1:1)} 2440 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 250 0 0 {name=MPV l=0.5u w=1536u ng=192 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 220 0 0 {name=l61 lab=vdd}
-C {lab_pin.sym} 2780 250 0 0 {name=l62 lab=pgv}
-C {lab_pin.sym} 2820 280 0 0 {name=l63 lab=vcm}
-C {lab_pin.sym} 2820 250 0 0 {name=l64 lab=vdd}
-T {replica feed, 12 x 50 uA (128/0.5 um each), 6:1 to MP0v: 600 uA lowers the VCM output impedance from 0.85-0.91 to 0.49-0.62 kohm (tau 5.0-6.4 ns with the 9-11 pF decoupling over the corners); about 505 uA at slow_cold, where the feed is near triode} 2840 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MRS l=0.13u w=28.8u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l65 lab=vcm}
-C {lab_pin.sym} -20 500 0 0 {name=l66 lab=vcm}
-C {lab_pin.sym} 20 530 0 0 {name=l67 lab=rs}
-C {lab_pin.sym} 20 500 0 0 {name=l68 lab=vss}
-T {replica signal device: 12 x 2 fingers of the VGA 1.2/0.13 um unit device, 25 uA a finger (unit density), diode-connected} 40 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MRW l=0.13u w=36u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 470 0 0 {name=l69 lab=rs}
-C {lab_pin.sym} 380 500 0 0 {name=l70 lab=en}
-C {lab_pin.sym} 420 530 0 0 {name=l71 lab=rt}
-C {lab_pin.sym} 420 500 0 0 {name=l72 lab=vss}
-T {copy of the on steering switch (12 x 3/0.13 um, one a unit), gate en: replica off when en = 0} 440 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 500 0 0 {name=RT w=4e-6 l=4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 470 0 0 {name=l73 lab=rt}
-C {lab_pin.sym} 800 530 0 0 {name=l74 lab=rth}
-T {tail drop, rppd part: 4 x 4 um (about 280 ohm, +170 ppm/K), in series with RH} 840 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1600 500 0 0 {name=RH w=10.5e-6 l=0.96e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 470 0 0 {name=l79 lab=rth}
-C {lab_pin.sym} 1600 530 0 0 {name=l80 lab=vss}
-T {tail drop, rhigh part: 10.5 x 0.96 um (about 140 ohm, -2300 ppm/K). RT + RH drop 0.22-0.25 V over the corners. The mix cancels the drift of the tail margin between slow_cold and slow_hot (one tail drop of rppd alone gave 18 mV at slow_cold and 32 mV at slow_hot, and at slow_hot the pair Vds it took cost 0.47 dB of mean S21). The drop is placed for the tightest corner: at slow_cold the tail and the pair share about 48 mV above their floors (0.20 V, 0.10 V); this leaves the unit tail 19 mV (3.5 sigma of 5.5 mV) and the pair 28.5 mV (3.6 sigma of 7.8 mV; sigma over the units of 8 fixed-seed samples of the ac bench), and 19-21 mV of tail at slow_hot and fast_hot (3.2-3.6 sigma in scratch DC runs); the tail sits 2-33 mV below the drop (fast_hot to slow_cold), since the real signal device works at Vds 0.2-0.3 V, below the replica's Vds = Vgs.} 1640 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MVpd l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=l75 lab=vcm}
-C {lab_pin.sym} 1180 500 0 0 {name=l76 lab=en_b}
-C {lab_pin.sym} 1220 530 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 1220 500 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1220 470 0 0 {name=l49 lab=vcm}
+C {lab_pin.sym} 1180 500 0 0 {name=l50 lab=en_b}
+C {lab_pin.sym} 1220 530 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 500 0 0 {name=l52 lab=vss}
 T {en = 0: vcm pulled to vss} 1240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MPV l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l54 lab=en_b}
+C {lab_pin.sym} 20 530 0 0 {name=l55 lab=hv}
+C {lab_pin.sym} 20 500 0 0 {name=l56 lab=vdd}
+T {VCM header, gate en_b: a switch, not a current source, so vcm may sit 80 mV under vdd at slow_cold (W4: the old feed had 88 mV and lost current near triode); 100/0.13 um drops under 2 mV at its 0.1-0.5 mA} 40 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 500 0 0 {name=RF w=1e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 470 0 0 {name=l57 lab=hv}
+C {lab_pin.sym} 400 530 0 0 {name=l58 lab=vcm}
+T {RF 1 kohm (1 x 3.6 um): the shunt's load; 75 uA through it at slow_cold, 270 uA at typ (vdd - vcm 81 and 267 mV); lower RF costs current at typ, higher RF slows the loop (1.5 kohm: wake-up to 5 mV 130 ns at slow_cold, scratch transient)} 440 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MSK l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 0 {name=l59 lab=vcm}
+C {lab_pin.sym} 780 500 0 0 {name=l60 lab=gk}
+C {lab_pin.sym} 820 530 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 820 500 0 0 {name=l62 lab=vss}
+T {shunt, 20/0.26 um: 75-490 uA over the corners with its gate at 0.36-0.46 V, inside the OTA's output range} 840 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=CM model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=l63 lab=gk}
+C {lab_pin.sym} 1200 530 0 0 {name=l64 lab=vcm}
+T {CM 0.5 pF, gk to vcm (bottom plate on vcm, beside its 9-11 pF): Miller compensation round MSK; a 20 uA step on vcm settles without ringing (overshoot under 0.5 mV), wake-up to 5 mV in 25-66 ns over the corners; 2 pF from gk to vss instead took 110 ns at slow_cold (scratch transients)} 1240 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 500 0 0 {name=MGpd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=gk}
+C {lab_pin.sym} 1580 500 0 0 {name=l66 lab=en_b}
+C {lab_pin.sym} 1620 530 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1620 500 0 0 {name=l68 lab=vss}
+T {en = 0: shunt gate to vss; no current in use, so the smallest device} 1640 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MP6 l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} -20 750 0 0 {name=l70 lab=pg}
+C {lab_pin.sym} 20 780 0 0 {name=l71 lab=tdg}
+C {lab_pin.sym} 20 750 0 0 {name=l72 lab=vdd}
+T {50 uA into the tail copy's diode (1:1, as MP1-MP5)} 40 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MTD l=0.5u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 720 0 0 {name=l73 lab=tdg}
+C {lab_pin.sym} 380 750 0 0 {name=l74 lab=tdg}
+C {lab_pin.sym} 420 780 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 420 750 0 0 {name=l76 lab=vss}
+T {tail diode, the unit's ibn diode and tail device (16/0.5 um, 8 fingers): the tail copies work at the unit density} 440 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MTR l=0.5u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 720 0 0 {name=l77 lab=rt}
+C {lab_pin.sym} 780 750 0 0 {name=l78 lab=tdg}
+C {lab_pin.sym} 820 780 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 820 750 0 0 {name=l80 lab=vss}
+T {4 tail copies (64/0.5 um): 4 units' current, about 170 uA at rt = 0.22 V, like the unit tails at the same drain} 840 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MRW l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 0 {name=l81 lab=rs}
+C {lab_pin.sym} 1180 750 0 0 {name=l82 lab=en}
+C {lab_pin.sym} 1220 780 0 0 {name=l83 lab=rt}
+C {lab_pin.sym} 1220 750 0 0 {name=l84 lab=vss}
+T {switch copy, 4 x the unit's 5/0.13 um (ng=2); gate en: replica off with en = 0} 1240 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 750 0 0 {name=MRS l=0.13u w=9.6u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 720 0 0 {name=l85 lab=dpr}
+C {lab_pin.sym} 1580 750 0 0 {name=l86 lab=vcm}
+C {lab_pin.sym} 1620 780 0 0 {name=l87 lab=rs}
+C {lab_pin.sym} 1620 750 0 0 {name=l88 lab=vss}
+T {signal device copy, 8 x 1.2/0.13 um, gate on vcm: rt follows vcm down by the unit's Vgs and switch drop; 8 halves for a replica spread of about 3 mV} 1640 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 750 0 0 {name=MCR l=0.13u w=14u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 720 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1980 750 0 0 {name=l90 lab=vdd}
+C {lab_pin.sym} 2020 780 0 0 {name=l91 lab=dpr}
+C {lab_pin.sym} 2020 750 0 0 {name=l92 lab=vss}
+T {cascode copy, 8 x the unit's 1.75/0.13 um, gate and drain at vdd like a dummy cascode: dpr sits at the unit's dp, so the signal copy works at the unit's Vds (0.13 V at slow_cold); the old diode copy at Vds = Vgs needed 39 mV less Vgs} 2040 790 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RV1 w=1e-6 l=144.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 970 0 0 {name=l93 lab=hv}
+C {lab_pin.sym} 0 1030 0 0 {name=l94 lab=vref}
+T {RV1/RV2 (1 um wide, 144.4 and 38 um: 37 and 9.8 kohm): vref = 0.209 hv, 0.225 V at 1.08 V; tail node 22 mV over its floor at every 1.08 V corner, poly low or high (scratch DC runs); the contacts (70 ohm a resistor) move the ratio by 0.1 mV between poly corners} 40 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RV2 w=1e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 970 0 0 {name=l95 lab=vref}
+C {lab_pin.sym} 400 1030 0 0 {name=l96 lab=vss}
+T {RV2: see RV1} 440 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MAT l=0.5u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 780 1000 0 0 {name=l98 lab=pg}
+C {lab_pin.sym} 820 1030 0 0 {name=l99 lab=ta}
+C {lab_pin.sym} 820 1000 0 0 {name=l100 lab=vdd}
+T {OTA tail, 50 uA (1:1)} 840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MA1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l101 lab=ta}
+C {lab_pin.sym} 1180 1000 0 0 {name=l102 lab=rt}
+C {lab_pin.sym} 1220 1030 0 0 {name=l103 lab=a1}
+C {lab_pin.sym} 1220 1000 0 0 {name=l104 lab=vdd}
+T {OTA input on rt, PMOS for a 0.22 V input; 8/0.5 um for an offset of about 2 mV} 1240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MA2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l105 lab=ta}
+C {lab_pin.sym} 1580 1000 0 0 {name=l106 lab=vref}
+C {lab_pin.sym} 1620 1030 0 0 {name=l107 lab=gk}
+C {lab_pin.sym} 1620 1000 0 0 {name=l108 lab=vdd}
+T {OTA input on vref; rt above vref raises gk, MSK pulls vcm and rt down} 1640 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MA3 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l109 lab=a1}
+C {lab_pin.sym} 1980 1000 0 0 {name=l110 lab=a1}
+C {lab_pin.sym} 2020 1030 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=l112 lab=vss}
+T {OTA mirror diode, 4/1 um} 2040 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MA4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 0 {name=l113 lab=gk}
+C {lab_pin.sym} 2380 1000 0 0 {name=l114 lab=a1}
+C {lab_pin.sym} 2420 1030 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 2420 1000 0 0 {name=l116 lab=vss}
+T {OTA mirror out, as MA3} 2440 1040 0 0 0.15 0.15 {}

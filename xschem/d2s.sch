@@ -147,8 +147,8 @@ C {lab_pin.sym} 2380 600 0 0 {name=l83 lab=en}
 C {lab_pin.sym} 2420 570 0 0 {name=l84 lab=sbi}
 C {lab_pin.sym} 2420 630 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 2420 600 0 0 {name=l86 lab=vss}
-T {RO 4k (1u x 15u) from out to the mirror's diode node dd: no current at balance (out = dd); bounds stage 2's DC gain at 4.7 (5.7 with the bare mirror, whose L=0.13u devices set it), costs 0.33 dB at 3 GHz; 2k cost 0.63 dB (scratch AC runs, not committed, typ). With en = 0, out rests at vdd through RO and MOFF instead of floating} 1740 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RO w=1e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RO 8k (1u x 30u, was 4k) from out to the mirror's diode node dd: no current at balance (out = dd); bounds stage 2's DC gain (about 5.2 against 5.7 with the bare mirror, whose L=0.13u devices set it; 4.7 with 4k); gain_d2s_db 10.84 -> 10.99 and S21 +0.15 dB at slow_hot_lowr (signoff sim ac, scratch copy of the project with the new bias); d2s output 0.381..0.512 V (sigma 51 mV, was 0.385..0.504, 46 mV), op spread and CMRR rows unchanged (signoff sim d2s --samples 8, slow_hot, same scratch copy). With en = 0, out rests at vdd through RO and MOFF instead of floating} 1740 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=RO w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l87 lab=out}
 C {lab_pin.sym} 1800 30 0 0 {name=l88 lab=dd}
 T {stage 1b: added because the d2s output and the summing node are capacitance-limited at 3 GHz and a stage here is the cheapest gain: stage 1 now drives 50u gates at 14 uA/um instead of stage 2's 60u at 20 uA/um plus Miller, so its gain rose from +3.1 to +4.4 dB, and stage 1b adds +3.4 dB; d2s +8.15 -> +12.8 dB at slow_hot for 1.34 mA (scratch AC runs of the whole chain, state 0, not committed). Tail 1b 30 x ibn = 1.4 mA as two halves, one under each source (t1ba, t1bb), so that RDEG can degenerate the pair at DC (L=0.5u as tail 1)} 540 870 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {sf: NMOS source follower into 50 ohm through Cout. Ports: in rfout en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
 T {The gate is AC-coupled from the d2s (CC) and biased through RB from a replica: vgb = Vgs(replica) + 200 uA x RS,} -200 -320 0 0 0.2 0.2 {}
-T {so the follower's source sits near 0.36 V and its current source stays saturated. Taus: CC through the d2s output, RB and vgb 4.9 ns (fast_hot) to 6.8 ns (slow_hot);} -200 -295 0 0 0.2 0.2 {}
-T {Cout with RDC 8.7 ns; ibn decoupling with the diode about 2 ns. The CC tau is the corner of the gate node's impedance with the d2s and sumload attached (scratch AC run, not committed, every corner; it was estimated at 11 ns before).} -200 -270 0 0 0.2 0.2 {}
+T {so the follower's source sits near 0.36 V and its current source stays saturated. Taus: CC through the d2s output, RB and vgb about 10 ns (fast_hot) to 14 ns (slow_hot) with CC 3.9 pF (twice the 4.9..6.8 ns measured with 1.9 pF; not re-measured);} -200 -295 0 0 0.2 0.2 {}
+T {Cout with RDC about 42 ns unloaded (about 0.35 ns into the 50 ohm load); ibn decoupling with the diode about 2 ns. The CC tau is the corner of the gate node's impedance with the d2s and sumload attached (scratch AC run, not committed, every corner; it was estimated at 11 ns before).} -200 -270 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -100 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -60 0 0 {name=p2 lab=rfout}
 C {ipin.sym} -400 -20 0 0 {name=p3 lab=en}
@@ -79,12 +79,12 @@ C {lab_pin.sym} 1180 200 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 1220 170 0 0 {name=l42 lab=vgb}
 C {lab_pin.sym} 1220 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vss}
-T {RB 1k to the gate: CC wake-up tau 4.9..6.8 ns over the corners (RB + vgb about 2.4..2.7k, plus the d2s output)} 1340 -90 0 0 0.2 0.2 {}
+T {RB 1k to the gate: CC wake-up tau about 10..14 ns over the corners with CC 3.9 pF (RB + vgb about 2.4..2.7k, plus the d2s output)} 1340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RB w=1e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l45 lab=vgb}
 C {lab_pin.sym} 1400 30 0 0 {name=l46 lab=g}
-T {CC 1.9 pF: about 0.65 dB lost against the follower's 140 fF input} 1540 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CC model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+T {CC 3.9 pF (51 um square, was 1.9 pF): about 0.33 dB lost against the follower's 140 fF input instead of 0.65 dB; gain_sf_db -5.44 -> -5.15, gain_d2s_db 10.94 -> 10.83 (the d2s output carries more plate parasitic), S21 +0.18 dB (signoff sim ac, slow_hot_lowr, scratch copy of the project with the new bias)} 1540 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CC model=cap_cmim w=51e-6 l=51e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l47 lab=in}
 C {lab_pin.sym} 1600 30 0 0 {name=l48 lab=g}
 T {follower 200u: gm about 65 mS at 7.5 mA} 1740 270 0 0 0.2 0.2 {}
@@ -103,8 +103,8 @@ T {Cout 5.4 pF: 0.16 dB against 50 ohm} 1940 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=COUT model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l57 lab=src}
 C {lab_pin.sym} 2000 30 0 0 {name=l58 lab=rfout}
-T {RDC 1.6k: rfout at 0 V when unloaded} 2140 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=RDC w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RDC 7.8k (1u x 30u, was 1.6k): rfout at 0 V when unloaded; against the 50 ohm load it costs 0.05 dB instead of 0.27 dB (gain_sf_db -5.146 -> -5.092, signoff sim ac, slow_hot_lowr, scratch copy)} 2140 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=RDC w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l59 lab=rfout}
 C {lab_pin.sym} 2200 30 0 0 {name=l60 lab=vss}
 T {foot switches, scaled with their legs (MS0 under the diode) so that the mirror ratio holds; with en = 0 the follower path has three off devices in series (leakage at fast_hot)} 1740 670 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {sumload: summing load of the two VGAs. Ports in the architecture's order: outp outn en ibn vdd vss.} -200 -360 0 0 0.3 0.3 {}
 T {DC: each side takes Ib*Rref/Rs (about 1.1 mA, set by the IBIAS ratio, not by the sheet resistance) through Rs to vdd;} -200 -320 0 0 0.2 0.2 {}
-T {the PMOS loads carry the rest (about 0.2..0.85 mA) of the 1.375..1.95 mA a side that the VGAs pour. Differential load Rs || RD about 157 ohm a side at DC.} -200 -295 0 0 0.2 0.2 {}
+T {the PMOS loads carry the rest (about 0.2..0.85 mA) of the 1.375..1.95 mA a side that the VGAs pour. Differential load Rs || RD about 205 ohm a side at DC.} -200 -295 0 0 0.2 0.2 {}
 T {CMFB: cm (centre tap of RD1/RD2) against vref = vdd - Ib*Rref (0.25 V nominal), one-stage NMOS-input amplifier,} -200 -270 0 0 0.2 0.2 {}
 T {dominant pole at its output eo (CC plus the load gates). cmfb_loop breaks the loop at eo.} -200 -245 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=outp}
@@ -106,18 +106,18 @@ C {lab_pin.sym} 2180 0 0 0 {name=l59 lab=eo}
 C {lab_pin.sym} 2220 -30 0 0 {name=l60 lab=vdd}
 C {lab_pin.sym} 2220 30 0 0 {name=l61 lab=outn}
 C {lab_pin.sym} 2220 0 0 0 {name=l62 lab=vdd}
-T {Rs 228 ohm (2u x 1.5u) to vdd: DC path, Ib*Rref/Rs about 1.1 mA a side, so that the PMOS loads carry less and can be narrower; with RD raised to 2 x 500 ohm the node's differential resistance stays about 150 ohm (Rs || RD 157). Rs 228, RD 501, loads 120u: VGA + summing node +0.3 dB at slow_hot (scratch AC run of the whole chain, state 0, not committed); gain_vga_sum_db -6.03 at slow_hot (was -6.29), zsum_spread_deg 0.85 (was 0.91), CMFB dc_loop_gain_db 14.2 (was 18.0), vocm_err_mv 11.5 (was 7.0), pm_deg 95.6 (was 89.0) (signoff sim ac and cmfb_loop, slow_hot, commit 410be57 against 8f845b5). Earlier: 300 ohm, higher than the first cut's 205 ohm so that the node's differential resistance rose (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
+T {Rs 228 ohm (2u x 1.5u) to vdd: DC path, Ib*Rref/Rs about 1.1 mA a side, so that the PMOS loads carry less and can be narrower; with RD (2 x 2.0 kohm) the node's differential resistance is about 205 ohm a side. Rs 228, RD 501, loads 120u: VGA + summing node +0.3 dB at slow_hot (scratch AC run of the whole chain, state 0, not committed); gain_vga_sum_db -6.03 at slow_hot (was -6.29), zsum_spread_deg 0.85 (was 0.91), CMFB dc_loop_gain_db 14.2 (was 18.0), vocm_err_mv 11.5 (was 7.0), pm_deg 95.6 (was 89.0) (signoff sim ac and cmfb_loop, slow_hot, commit 410be57 against 8f845b5). Earlier: 300 ohm, higher than the first cut's 205 ohm so that the node's differential resistance rose (the VGA's real gm is 12-14 mS, not the planned 25)} 2340 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=RS1 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l64 lab=outp}
 C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=RS2 w=2e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2600 30 0 0 {name=l66 lab=outn}
-T {RD 2 x 501 ohm (2u x 3.6u) across the nodes, centre tap = CM sense; Rs || RD = 157 ohm a side differential (was 300 || 300). With 300 ohm: pole at 2.6..2.8 GHz with the node's 0.37..0.46 pF a side on the schematic core (VGAs 2 x 92..128 fF, sumload 105..120, d2s 85), 0.61..0.63 pF on the extracted core; larger RD or Rs gains little more (the node turns capacitive) and widens the phase spread} 2340 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RD1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RD 2 x 2.0 kohm (2u x 14.4u) across the nodes, centre tap = CM sense; Rs || RD = 205 ohm a side differential. The node is capacitive at 3 GHz (about 0.63 pF a side on the extracted core, 84 ohm), so a higher RD still adds gain: 2.0k instead of 501 ohm gave gain_vga_sum_db -4.39 -> -3.90 dB and S21 +0.49 dB at slow_hot_lowr, 4.0k 0.07 dB more, 1.0k 0.33 dB; zsum_spread_deg 0.81 -> 1.14 (signoff sim ac, slow_hot_lowr, scratch copy of the project with this bias; phase error 0.41 -> 0.49 deg rms against the 6 deg row). RD carries no DC (its tap only senses the common mode)} 2340 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RD1 w=2e-6 l=14.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 170 0 0 {name=l67 lab=outp}
 C {lab_pin.sym} 2400 230 0 0 {name=l68 lab=cm}
-C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=RD2 w=2e-6 l=14.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 170 0 0 {name=l69 lab=outn}
 C {lab_pin.sym} 2600 230 0 0 {name=l70 lab=cm}
 T {inverter 1u/0.5u (p/n), L=0.13u: smallest that switches cleanly; it drives only switch gates} -60 -150 0 0 0.15 0.15 {}

@@ -26,13 +26,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {tail, 16/0.5 um in 8 fingers, 1:1 with the ibn diode in vga_ctrl: 50 uA; Vdsat about 0.115 V at slow_cold (budget 0.12 V); L = 0.5 um for matching (V7)} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MW l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MW l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=s}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=mag}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=t}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}
-T {steering switch to the signal pair, 3/0.13 um: about 20 mV at 50 uA with its gate at vdd} 440 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MWD l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {steering switch to the signal pair, 5/0.13 um in two 2.5 um fingers (the widest that row A holds): less drop at 50 uA with its gate at vdd, 13 mV more stack for the pair and tail at slow_cold than 3 um (ac bench; Design failures, "The stack at 1.08 V")} 440 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MWD l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=ds}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=magb}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=t}
@@ -62,49 +62,49 @@ C {lab_pin.sym} 1180 250 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 1220 280 0 0 {name=l27 lab=ds}
 C {lab_pin.sym} 1220 250 0 0 {name=l28 lab=vss}
 T {dummy device, matched to MN} 1240 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MCa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=MCa l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l29 lab=outp}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=qs}
 C {lab_pin.sym} 20 530 0 0 {name=l31 lab=dp}
 C {lab_pin.sym} 20 500 0 0 {name=l32 lab=vss}
-T {sign quad cascode, 1.5/0.13 um: 63 units put about 0.13 pF a side on the summing node (budget 0.5 pF a side in all); dp about 0.38 V at slow_cold} 40 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MCb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sign quad cascode, 1.75/0.13 um: less Vgs than 1.5 um, 13.5 mV more stack at slow_cold for 0.3 dB of S21 at slow_hot_lowr (its drain is on the summing node); 2 um gave 11 mV more for 0.4 dB more, which the -6 dB row at slow_hot_lowr cannot spare (ac bench; Design failures, "The stack at 1.08 V")} 40 540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MCb l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l33 lab=outn}
 C {lab_pin.sym} 380 500 0 0 {name=l34 lab=qs}
 C {lab_pin.sym} 420 530 0 0 {name=l35 lab=dn}
 C {lab_pin.sym} 420 500 0 0 {name=l36 lab=vss}
 T {sign quad, straight: dn to outn} 440 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MCc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MCc l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 470 0 0 {name=l37 lab=outn}
 C {lab_pin.sym} 780 500 0 0 {name=l38 lab=qx}
 C {lab_pin.sym} 820 530 0 0 {name=l39 lab=dp}
 C {lab_pin.sym} 820 500 0 0 {name=l40 lab=vss}
 T {sign quad, crossed: dp to outn} 840 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MCd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MCd l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 0 {name=l41 lab=outp}
 C {lab_pin.sym} 1180 500 0 0 {name=l42 lab=qx}
 C {lab_pin.sym} 1220 530 0 0 {name=l43 lab=dn}
 C {lab_pin.sym} 1220 500 0 0 {name=l44 lab=vss}
 T {sign quad, crossed: dn to outp} 1240 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MCDa l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=MCDa l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} -20 750 0 0 {name=l46 lab=qs}
 C {lab_pin.sym} 20 780 0 0 {name=l47 lab=ddp}
 C {lab_pin.sym} 20 750 0 0 {name=l48 lab=vss}
 T {dummy cascode, a copy of MCa with its drain on vdd: ddp sees one on and one off cascode, as dp does (V1)} 40 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MCDb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 750 0 0 {name=MCDb l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 720 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 380 750 0 0 {name=l50 lab=qs}
 C {lab_pin.sym} 420 780 0 0 {name=l51 lab=ddn}
 C {lab_pin.sym} 420 750 0 0 {name=l52 lab=vss}
 T {dummy cascode, a copy of MCb} 440 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MCDc l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MCDc l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 720 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 780 750 0 0 {name=l54 lab=qx}
 C {lab_pin.sym} 820 780 0 0 {name=l55 lab=ddp}
 C {lab_pin.sym} 820 750 0 0 {name=l56 lab=vss}
 T {dummy cascode, a copy of MCc} 840 790 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MCDd l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=MCDd l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 720 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 1180 750 0 0 {name=l58 lab=qx}
 C {lab_pin.sym} 1220 780 0 0 {name=l59 lab=ddn}
