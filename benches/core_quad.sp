@@ -87,32 +87,5 @@ if $op_ok = 1
   echo "core_quad_err_deg = $&core_quad_err_deg"
   echo "core_ratio_db = $&core_ratio_db"
 end
-* summing-node capacitance, I-only state: the source's AC off, 1 V AC on the source that holds ioutp
-* (then ioutn), the other node held; C = |Im(I)| / (2 pi f) at 3.0 GHz, devices and wiring (design
-* target 0.5 pF a side)
-let x = io_isign * vv
-alter visg dc = $&x
-let x = io_qsign * vv
-alter vqsg dc = $&x
-let k = 0
-while k < 6
-  let x = (floor(io_imag / 2^k) - 2 * floor(io_imag / 2^(k + 1))) * vv
-  alter vim$&k dc = $&x
-  let x = (floor(io_qmag / 2^k) - 2 * floor(io_qmag / 2^(k + 1))) * vv
-  alter vqm$&k dc = $&x
-  let k = k + 1
-end
-alter @vsrc[acmag] = 0
-alter @vop[acmag] = 1
-ac lin 1 3e9 3e9
-let c_ioutp_ff = -1
-let c_ioutp_ff = abs(imag(i(vop))) / (2 * pi * 3e9) * 1e15
-echo "c_ioutp_ff = $&c_ioutp_ff"
-alter @vop[acmag] = 0
-alter @von[acmag] = 1
-ac lin 1 3e9 3e9
-let c_ioutn_ff = -1
-let c_ioutn_ff = abs(imag(i(von))) / (2 * pi * 3e9) * 1e15
-echo "c_ioutn_ff = $&c_ioutn_ff"
 .endc
 .end

@@ -111,7 +111,8 @@ def main():
             if base(vs) != "vss" or base(t) == "vss":
                 continue
             tails.setdefault(base(t), []).append(vs)
-        if param(f, "l") == "0.13u" and param(f, "w") == "1.5u" and "vdd" in (base(d), base(s)):
+        # a dummy cascode: gate on the VGA's qs or qx line, drain on vdd (the only NMOS there)
+        if param(f, "l") == "0.13u" and re.search(r"_q[sx]$", base(g)) and "vdd" in (base(d), base(s)):
             vd, o = (d, s) if base(d) == "vdd" else (s, d)
             cas.setdefault(base(o), []).append(vd)
     if len(tails) != N_UNITS:

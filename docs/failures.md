@@ -593,3 +593,89 @@ f1fc672, "after" the deck as committed with this note.
     against a 10 mV row. Model bench at slow_cold, before / after: 89 / 87 s nominal (five of its
     six trim-condition points, at 27 C, fail source stepping and are solved by the retry in both),
     31 to 38 / 25 to 33 s a sample.
+
+## Wiring judged with resistance, and the tail's room (design review W1, W2, W4, W5, W9, X1, X2, X5)
+
+83. **VCM split the stack by a poly drop (X1, W4).** VCM was the replica's Vgs and switch drop plus
+    600 uA through rppd and rhigh, so the unit tail followed the sheet resistance (19 mV into
+    triode at slow_hot_lowr) and the feed PMOS ran near triode at slow_cold (88 mV of Vsd). A first
+    fix, a replica between two resistors of one material (tail node = 3/4 of vdd less the replica's
+    Vgs and Vds), took the poly out but left the tail 50 mV up at slow_hot_lowr, and the signal pair's
+    gain falls steeply near its saturation edge: S21 -7.59 dB there against -6.08 (scratch copy,
+    `signoff sim ... ac --corner slow_hot_lowr`). Fix: a loop in the bias cell holds a replica tail
+    node (eight unit halves on four tail copies at unit density, with a cascode copy) at 5/24 of vdd
+    through an amplifier and a shunt on vcm; the feed is a switch in series with one poly segment.
+    The tail then sits 19 to 23 mV over its floor at every 1.08 V corner and crossing (note 86), and
+    the pair takes the rest of the stack. Load changes bought back 0.87 dB at slow_hot_lowr (RD 2
+    kohm +0.49 dB, CC 3.9 pF +0.18, RDC 7.8 kohm +0.05, RO 8 kohm +0.15; the same kind of runs).
+84. **The stack at 1.08 V.** Tail and pair margins share V(qs) less the cascode's Vgs, the switch's
+    drop and 0.30 V of floors; VCM only splits it: 47.1 mV at slow_cold. Fix: steering switches 3 to
+    5 um (two 2.5 um fingers, what row A holds once the unit is 0.75 um taller) and sign-quad and
+    dummy cascodes 1.5 to 1.75 um. `signoff sim ... ac --samples 0` on scratch copies with the loop of
+    note 83 and the first drawing's wiring, tail plus pair margin at slow_cold / mean S21 at
+    slow_hot_lowr: 3 um and 1.5 um 47.1 mV / -5.70 dB; 5 and 1.5 um 60.0 / -5.47; 5 and 1.75 um
+    73.6 / -5.79; 5 and 2 um 84.9 / -6.19. The cascode's drain is on the summing node, which at 3
+    GHz is capacitive: 2 um would give the 30 mV target (X1) with room, but costs 0.4 dB more at
+    slow_hot_lowr, which its -6 dB row could not spare; 1.75 um gives 26.5 mV, 3.5 mV short of the
+    target. A schematic study proposed 12 um switches and cascodes of two fingers: row A has no room
+    for 6 um fingers, and the drawn strips already share each cascode pair's drain.
+85. **The headroom rows read two units of 126 (W4).** The extraction names the inner nets of the
+    bit-0 units only, so the rows read those. Fix: benches/ac_post.py finds every unit in the
+    extracted core by its devices (the tail on ibn, the switches on t with their mag line, the
+    pairs on s and ds) and reads the worst of all 126, each tail against its own tail source. The
+    CI run of commit 417df6d read again this way: slow_cold samples' worst tail 2.2 to 11.5 mV and
+    worst pair -6.9 to 9.1 mV over the 126 units (two samples under zero), against 12.6 and 13.3 mV
+    on bit 0; unit spread 4.7 to 5.9 mV (tail) and 6.7 to 8.5 mV (pair) sigma.
+86. **Crossings of the specification's ranges (X1).** One nominal `ac` run a case, with the loop of
+    note 83, the loads of note 83 and the first unit (3 um switches, 1.5 um cascodes) on the first
+    drawing's wiring (scratch configuration outside signoff/ with these corners, run from a copy
+    of commit b8a4db4 with the new bias and load schematics; capacitance with the MOS side where
+    only the resistor corner is named). Tail / pair / cascode margin in mV, mean S21, phase and gain
+    error rms: ss, -40 C, 1.08 V, res bcs: 22.0 / 27.0 / 381.8, -1.44 dB, 0.445 deg, 0.094 dB;
+    ff, 85 C, 1.08 V, res bcs: 22.8 / 161.7 / 225.5, -2.98 dB, 0.687 deg, 0.158 dB; ff, 85 C, 1.08
+    V, res wcs: 21.3 / 159.5 / 185.1, -0.62 dB, 0.640 deg, 0.134 dB; tt, 27 C, 1.08 V, res bcs:
+    22.5 / 95.4 / 304.0, -1.87 dB, 0.450 deg, 0.120 dB; tt, 27 C, 1.08 V, res wcs: 21.4 / 93.8 /
+    262.9, +0.17 dB, 0.402 deg, 0.090 dB; ss, 85 C, 1.08 V, res typ: 19.2 / 71.4 / 309.4, -4.45
+    dB, 0.463 deg, 0.119 dB. Every case meets the headroom and error rows; the -4 dB S21 design
+    target misses at ss, 85 C, res typ. Not rerun on the present unit and wiring (notes 84, 88),
+    which move S21 and the pair's margin.
+87. **Single-via corner stacks in the filter ring (X5).** The corner pads joined R1, R2, C1 and C2
+    through single cuts from Metal1 to TopMetal1, about 38 ohm by the kit's values in series with
+    C1 (about 85 ohm at 3 GHz), and 45 ohm lay between each R2 and its C2. With the outputs already
+    wide, core_quad on the resistance extraction read 11.34 deg at typ. Fix: R2 beside C2 on one
+    node, 5 x 5 via arrays and 2 x 2 TopVia1 at the corners, a 4 um vcm ring, a wider C1 strap;
+    the next run read 1.15 deg at typ, with the bias cell in the deck too (the two not separated).
+88. **The resistance fix cost the filter 1.5 dB.** The outputs now reach their gates through 3.4 to
+    3.9 ohm of trunk and 41.9 to 46.4 ohm in all (core_res), against 100 to 273 ohm, but the
+    TopMetal trunks and buses, their vss shields, a TopMetal2 spine over every gate band and a tap
+    a column (whose Metal5 pads lie 0.22 um beside the summing rails) raised each output's wiring
+    capacitance from 159 to 330 fF (capacitance extraction; 15.8 fF of it to a summing node),
+    gain_ppf_db from -7.46 to -9.56 dB and S21 at slow_hot_lowr to -8.11 dB. Spines cut from 5.75 to
+    2.1 um, over the unit rows and clear of the rails, brought it to 295 fF, -9.0 dB and -7.67 dB.
+    Scratch extractions of further cuts: no vss strips beside the buses -15 fF (but the filter's
+    quadrature on the capacitance extraction went from 0.26 to 1.14 deg without them), band lines
+    0.26 instead of 0.6 um -13 fF, no trunk shields -3 fF. The first drawing met the -6 dB row
+    only because its extraction could not see the resistance that hid the same gates. Open: a
+    filter of lower impedance against its wiring, or load references that do not follow the sheet
+    resistance (signoff/pending, s21_mean_3g0).
+89. **Quadrature on the resistance extraction.** core_quad, at typ unless named, on the bias cell
+    from note 87 on: first drawing 19.8 deg (X5); wide outputs, single-via ring corners 11.34 deg;
+    via arrays, 4 um gate buses with no shields between them 1.08 deg (0.74 slow_cold, 1.43
+    fast_hot); 3 um buses with vss strips between them 1.93 deg (2.20 fast_hot), which took the
+    filter's quadrature on the capacitance extraction from 1.14 to 0.26 deg; the same with 2.1 um spines
+    (note 88) 1.35 deg. The four trunks are
+    within 0.47 ohm and the gates within 0.9 ohm of one another, so resistance alone does not
+    explain the 1 to 2 deg; not found yet (signoff/pending, core:spec:core_quadrature).
+90. **A planted trunk fault that was open.** The first trunk_m3 patch put its via stack outside
+    the Metal5 pad at the bus end, so qp's R2 landed on an unnamed net and core_res failed for a
+    missing terminal, not for resistance. Fix: the stack under the pad; the fault now reads 76.5
+    ohm on qp's trunk with DRC and LVS passing, and trunk_resistance and trunk_match fail.
+91. **core_res in one deck took 6.6 minutes.** Each of its 508 operating points solved every net's
+    pieces together. Fix: one deck a net; the bench takes about 2 s after the extraction.
+92. **Headroom labels of bit 1 on one unit twice.** A bit's units come in point-symmetric pairs at
+    one distance from the centre, so the nearest and the farthest were the same unit. Fix: sorted
+    by distance, the first and the last.
+93. **core_quad's capacitance runs doubled its time on the resistance extraction.** Each `ac`
+    solves its own operating point: about 3 minutes each at typ on the 35,348-resistor extraction,
+    four a run. The two summing-node capacitance runs are gone from the deck (the ac bench's zsum
+    figures cover the summing node).
