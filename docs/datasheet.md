@@ -17,12 +17,15 @@ netlist** (OpenROAD). No figure on this page was measured on silicon. The chain 
 the extraction with the dummy ring's inert devices left out and each set of parallel fingers as one
 device (the same node equations; Design failures, "Parallel fingers simulated one by one"); the
 kit then draws a merged device's w and l mismatch once, a slightly wider spread than separate
-fingers. **The capacitance extraction cannot see the wiring's series resistance:** the same drawn
-core extracted with resistance gave 19.8 deg of core quadrature at typ against 0.42 deg with
-capacitance only (design review X5, a scratch configuration), so the filter's drawn wiring does
-not meet the 1 deg quadrature row where resistance is counted (signoff/pending,
-core-wiring-resistance); every "extracted core" figure on this page is on the capacitance
-extraction.
+fingers. **Which extraction each figure stands on:** every "extracted core" figure on this page is on
+Magic's capacitance extraction of the drawn core, which cannot see the wiring's series resistance;
+the core's own rows (signoff/core.toml: core_quadrature and the core_res rows) are on its
+resistance extraction. There the filter outputs reach their gates through 41.9 to 46.4 ohm
+(trunks 3.39 to 3.87 ohm, 0.47 ohm apart), the vss rise from the pin to any unit's tail source is
+1.07 mV at most (0.20 mV across the array) and the vdd drop 2.49 mV (`core_res`, CI_RUN_CORE); the
+chain's least nominal tail margin, TAIL_MIN mV, exceeds that rise, so the capacitance extraction's
+tail figures stand with the rail counted. The core's quadrature on the resistance extraction is
+CORE_QUAD_RANGE against its 1 deg row (signoff/pending). X5_SENTENCE
 
 ## Pins
 

@@ -663,7 +663,8 @@ f1fc672, "after" the deck as committed with this note.
     via arrays, 4 um gate buses with no shields between them 1.08 deg (0.74 slow_cold, 1.43
     fast_hot); 3 um buses with vss strips between them 1.93 deg (2.20 fast_hot), which took the
     filter's quadrature on the capacitance extraction from 1.14 to 0.26 deg; the same with 2.1 um spines
-    (note 88) 1.35 deg. The four trunks are
+    (note 88) 1.35 deg beside other work, and in CI (commit 5bc2024) 1.06 deg at typ, 1.52 slow_cold, 1.44
+    slow_hot, 0.93 slow_hot_lowr, 0.69 fast_hot. The four trunks are
     within 0.47 ohm and the gates within 0.9 ohm of one another, so resistance alone does not
     explain the 1 to 2 deg; not found yet (signoff/pending, core:spec:core_quadrature).
 90. **A planted trunk fault that was open.** The first trunk_m3 patch put its via stack outside
@@ -679,3 +680,13 @@ f1fc672, "after" the deck as committed with this note.
     solves its own operating point: about 3 minutes each at typ on the 35,348-resistor extraction,
     four a run. The two summing-node capacitance runs are gone from the deck (the ac bench's zsum
     figures cover the summing node).
+94. **The chain's `ac` at typ on the resistance extraction (X5), once, outside CI.** Commit 95455f4
+    (the wiring of note 88 with 5.75 um spines), a scratch configuration with the core extracted
+    with resistance (`parasitics = "rc"`) and the ac deck's 64 states in four runs of 16 (35,348
+    resistors; about 2.2 minutes a state beside other work, 40 minutes a run), merged by the ac
+    post script's formulas: rms phase error 0.819 deg (worst frequency; 0.765 at 3.0 GHz, 2.32 deg
+    worst state), rms gain error 0.132 dB, mean S21 -2.39 dB at 3.0 GHz, against 0.416 deg, 0.091
+    dB and -1.48 dB on the capacitance extraction of the same commit (`signoff sim ... ac --corner
+    typ`). The first drawing had given 10.4 deg, 1.73 dB and -4.86 dB over states 0 to 27 (X5).
+    The resistance left (the gates' own 37 ohm stubs, 3.5 to 3.8 ohm along a bus) still costs 0.9
+    dB and doubles the phase error, within the locked 6 deg before trim.

@@ -27,7 +27,7 @@ named; a row that is not built yet says so.
 | V6 | `powerdown` averaged before the floating nodes settled | a 2 ms transient (20 us largest step) averaged over its last quarter, printing the slowest node's last voltage and drift | shown at fast_hot (CI run of commit a3024d1): 1.72 uA, the sf source node at 0.057 V with no drift over the window; the planted sf bias fault (48.6 uA in a scratch run) is caught by `signoff run` |
 | V7 | the unit tail had 3 mV of headroom at slow_cold against about 7 mV of mismatch sigma | VCM replica at 600 uA with an rppd plus rhigh drop placed at slow_cold (xschem/bias.sch); headroom rows with 8 samples at typ and slow_cold | schematic, every unit: tail 19.1 mV (3.5 sigma) and pair 28.5 mV (3.6 sigma, 2.9 sigma on the samples' mean) at slow_cold (`signoff sim ... ac --samples 8` at commit 95df3d4); extracted core, bit-0 units only (CI run of commit a3024d1): tail at least 13.6 mV and pair at least 10.4 mV in every sample; the margin on the extraction is not shown for the higher bits' units, whose inner nets the extraction does not name (Design failures, "Headroom of the higher bits' units cannot be probed on the extracted core") |
 | V8 | the decoder's sleep current with clk running was not counted, and might alone approach the 5 uA row at fast_hot | the routed decoder (flow/run.sh) as SPICE on the kit's standard cells (scripts/gl_to_spice.py, build/decoder/phaser_ctrl_gl.sp) beside the chain on the same supply in the powerdown deck, clk at 100 MHz over its last 200 ns (prepared, benches/powerdown_decoder.sp, not yet in the configuration); scratch decks at fast_hot on the same cells | not met, far over: on transistors at fast_hot the routed decoder's free-running clock loads take about 25 uA (three clock buf_4 15.1 uA, the four synchroniser flops, gate latch and gate 9.0 uA, clk pin 1.07 uA) and its 12,135 cells (the first routed decoder; 8,152 after the two-stage datapath, not re-measured) leak about 70 uA (cell types in each input state weighted by the routed counts; 1.15 uA at typ), against 3.28 uA left beside the analog 1.72 uA (Design failures, "Sleep current with clk running far over the power-down row (V8)" and "The decoder's leakage alone is about 70 uA at fast_hot"). The fix is architectural (architecture, "Sleep and the decoder's supply"): no flop, latch or buffer on the running clk (an and2_1 gate at the pin with en low: 0.73 uA) and the decoder's supply switched off with en, or a decoder of about a thousand minimum cells at most; on signoff/pending as decoder-sleep-current |
-| W1 | the filter outputs reach the gate buses through 28 to 141 ohm of unequal wiring, which a capacitance-only extraction cannot see (about 6 deg of quadrature error on an ideal filter) | layout/core.tcl: each output from its R2-C2 node on a TopMetal2 trunk to the middle of its 3 um TopMetal1 gate bus, a 2.1 um TopMetal2 spine over each gate band tapped every column; signoff/core.toml extracts with resistance (`parasitics = "rc"`), and its `core_res` bench prints each trunk, nearest and farthest gate and their spreads (rows trunk_resistance 5 ohm, trunk_match 1 ohm, bus_spread 5 ohm); fault trunk_m3 (qp on thin Metal3, single vias) | met for the wiring (`signoff sim signoff/core.toml core_res --corner typ` on commit 704ed7b): trunks 3.39 to 3.87 ohm, 0.47 ohm apart; gates 41.9 to 46.4 ohm, 3.5 to 3.8 ohm along a bus; trunk_m3 reads 76.5 ohm (scratch copy). The quadrature row on that extraction is open: see X5 |
+| W1 | the filter outputs reach the gate buses through 28 to 141 ohm of unequal wiring, which a capacitance-only extraction cannot see (about 6 deg of quadrature error on an ideal filter) | layout/core.tcl: each output from its R2-C2 node on a TopMetal2 trunk to the middle of its 3 um TopMetal1 gate bus, a 2.1 um TopMetal2 spine over each gate band tapped every column; signoff/core.toml extracts with resistance (`parasitics = "rc"`), and its `core_res` bench prints each trunk, nearest and farthest gate and their spreads (rows trunk_resistance 5 ohm, trunk_match 1 ohm, bus_spread 5 ohm); fault trunk_m3 (qp on thin Metal3, single vias) | met for the wiring (`signoff sim signoff/core.toml core_res --corner typ` on commit 704ed7b): trunks 3.39 to 3.87 ohm, 0.47 ohm apart; gates 41.9 to 46.4 ohm, 3.5 to 3.8 ohm along a bus; trunk_m3 caught at 76.5 ohm (CI run of commit 5bc2024). The quadrature row on that extraction is open: see X5 |
 | W2 | capacitive asymmetry in the same wiring (qp to the driven input 0.87 fF, unbalanced I-Q couplings), most of the drawn core's 0.23 to 0.32 deg | the four outputs drawn alike from the ring's centre, away from in0, Cin and Rb, as one bundle with vss shields; the gate buses ip, in, qp, qn with a vss strip on each side; `ppf` and ppf_quadrature_mismatch | open: ppf quad_err_deg 0.258 deg at typ without mismatch (capacitance extraction, `signoff sim ... ppf --corner typ` on commit 704ed7b), not the schematic's 0.02 to 0.04; ppf_quadrature_mismatch stays on signoff/pending |
 | W3 | the decoder leaks about 70 uA at fast_hot and its free-running clock loads take about 25 uA, against 3.3 uA left by the 5 uA row | planned, not built yet: a decoder of about a thousand cells on its own switched rail, isolation, power-up; `powerdown` at fast_hot counting the switch, the isolation and the clk pin; `wakeup` with the decoder's power-up | open: on signoff/pending as decoder-sleep-current (see V8) |
 | W4 | the headroom rows read the bit-0 unit of each VGA only (2 of 126), and the VCM feed PMOS has 88 mV of Vsd at slow_cold | benches/ac_post.py finds all 126 units in the extracted core by their devices and reads the worst, each tail against its own tail source (headroom_units = 126); the VCM feed is a switch in series with one poly segment (xschem/bias.sch) | met: 126 units read at every corner and sample |
@@ -40,4 +40,4 @@ named; a row that is not built yet says so.
 | X2 | on the resistance extraction the unit tails sat 35 to 36 mV above the vss pin (one feed) and vdd dropped 50 to 63 mV to the parked cascodes | TopMetal1 vss and vdd straps over every unit row, tapped every column, into TopMetal2 straps with the ports at mid-height; `core_res` prints the worst vss rise and vdd drop and their spreads (rows vss_rise, vdd_drop 5 mV, vss_spread, vdd_spread 1 mV); the headroom rows read each tail against its own tail source | met (`signoff sim signoff/core.toml core_res --corner typ` on commit 704ed7b): vss rise 1.07 mV, 0.20 mV across the array; vdd drop 2.49 mV, 0.69 mV across; the chain's tail margin (19.4 mV least nominal) exceeds the 1.07 mV rise |
 | X3 | trim coefficients formed only when a code changes stay at reset after the first sleep of a switched decoder | planned, not built yet: coefficients formed combinationally from the held codes; a decoder_tb case across a sleep with the rail off | open: the decoder is not yet on a switched rail, so the case cannot arise in the present design |
 | X4 | isolation keyed on en alone opens while the decoder's rail ramps and its flops hold random levels | planned, not built yet: isolation released on en, power-good and the end of reset together; decoder_reset and wakeup from a ramping rail | open: no switched rail or isolation yet (signoff/pending, decsw and decoder-sleep-current) |
-| X5 | the drawn core on the resistance extraction: 19.8 deg of core quadrature at typ, 100 to 273 ohm from each filter output to its gates | R2 and C2 on one node, via arrays at the ring's corners, the wiring of W1; core_quad on the resistance extraction at the five corners; the chain's ac at typ on the resistance extraction once, outside CI (Design failures) | open: core_quad_err_deg 1.35 deg at typ (`signoff sim signoff/core.toml core_quad --corner typ`, commit 704ed7b) against the 1 deg row; on signoff/pending |
+| X5 | the drawn core on the resistance extraction: 19.8 deg of core quadrature at typ, 100 to 273 ohm from each filter output to its gates | R2 and C2 on one node, via arrays at the ring's corners, the wiring of W1; core_quad on the resistance extraction at the five corners; the chain's ac at typ on the resistance extraction once, outside CI (Design failures) | open: core_quad_err_deg 0.69 to 1.52 deg over the five corners, over 1 deg at typ, slow_cold and slow_hot (CI run of commit 5bc2024), on signoff/pending; the chain's ac at typ on the resistance extraction (scratch, commit 95455f4): 0.82 deg rms phase error, 0.13 dB rms gain error, mean S21 -2.39 dB against 0.42 deg, 0.09 dB and -1.48 dB with capacitance only (Design failures, "The chain's `ac` at typ on the resistance extraction") |
