@@ -1,23 +1,13 @@
 #!/usr/bin/env python3
-"""core_res: DC resistance of the drawn core's filter outputs and supplies on its resistance extraction.
-
-A command bench (cell core): reads the extracted core in $SIGNOFF_NETLIST, writes one ngspice deck
-of DC operating points on the wiring's resistors alone and runs it in $SIGNOFF_DIR.
-- Filter outputs ip, in, qp, qn: from the output node (R2's terminal piece) to the bus feed (the
-  net's own label, where the trunk meets its gate bus) and to each of its MOS gates (signal and dummy
-  pairs); a resistance is read as the voltage of a piece fed 1 A with the other held at 0 V.
-- Supplies: every unit's tail fingers sink 50 uA (the design unit current; typ carries 48.1 uA) from
-  their vss source pieces into the vss net, held at 0 V at its port label; every unit's 50 uA is
-  drawn from vdd at its dummy cascodes' drain pieces (every unit parked, the worst case for vdd).
-Prints figures as "name = number"; exits non-zero when anything it needs is missing or a run fails.
-"""
+"""core_res: DC resistance of the drawn core's filter outputs and supplies on its resistance extraction."""
 import os
 import re
 import subprocess
 import sys
 
-NETS = ["ip", "in", "qp", "qn"]
-I_UNIT = 50e-6
+NETS = ["ip", "in", "qp", "qn"]   # each from R2's terminal piece to its bus feed (its label) and to each gate
+I_UNIT = 50e-6                    # a unit's tail current (typ carries 48.1 uA): sunk at every tail's vss
+                                  # source piece, and drawn from vdd at every dummy cascode drain (all parked)
 N_UNITS = 126
 
 

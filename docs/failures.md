@@ -664,7 +664,9 @@ f1fc672, "after" the deck as committed with this note.
     fast_hot); 3 um buses with vss strips between them 1.93 deg (2.20 fast_hot), which took the
     filter's quadrature on the capacitance extraction from 1.14 to 0.26 deg; the same with 2.1 um spines
     (note 88) 1.35 deg beside other work, and in CI (commit 5bc2024) 1.06 deg at typ, 1.52 slow_cold, 1.44
-    slow_hot, 0.93 slow_hot_lowr, 0.69 fast_hot. The four trunks are
+    slow_hot, 0.93 slow_hot_lowr, 0.69 fast_hot, and in CI again on the same layout (commit e72704e) 1.12, 0.78,
+    0.92, 1.28 and 1.36: the figure moves by up to 0.8 deg between two runs of one layout, which is
+    not traced yet (the extraction's or the operating point's repeatability). The four trunks are
     within 0.47 ohm and the gates within 0.9 ohm of one another, so resistance alone does not
     explain the 1 to 2 deg; not found yet (signoff/pending, core:spec:core_quadrature).
 90. **A planted trunk fault that was open.** The first trunk_m3 patch put its via stack outside

@@ -40,4 +40,4 @@ named; a row that is not built yet says so.
 | X2 | on the resistance extraction the unit tails sat 35 to 36 mV above the vss pin (one feed) and vdd dropped 50 to 63 mV to the parked cascodes | TopMetal1 vss and vdd straps over every unit row, tapped every column, into TopMetal2 straps with the ports at mid-height; `core_res` prints the worst vss rise and vdd drop and their spreads (rows vss_rise, vdd_drop 5 mV, vss_spread, vdd_spread 1 mV); the headroom rows read each tail against its own tail source | met (`signoff sim signoff/core.toml core_res --corner typ` on commit 704ed7b): vss rise 1.07 mV, 0.20 mV across the array; vdd drop 2.49 mV, 0.69 mV across; the chain's tail margin (19.4 mV least nominal) exceeds the 1.07 mV rise |
 | X3 | trim coefficients formed only when a code changes stay at reset after the first sleep of a switched decoder | planned, not built yet: coefficients formed combinationally from the held codes; a decoder_tb case across a sleep with the rail off | open: the decoder is not yet on a switched rail, so the case cannot arise in the present design |
 | X4 | isolation keyed on en alone opens while the decoder's rail ramps and its flops hold random levels | planned, not built yet: isolation released on en, power-good and the end of reset together; decoder_reset and wakeup from a ramping rail | open: no switched rail or isolation yet (signoff/pending, decsw and decoder-sleep-current) |
-| X5 | the drawn core on the resistance extraction: 19.8 deg of core quadrature at typ, 100 to 273 ohm from each filter output to its gates | R2 and C2 on one node, via arrays at the ring's corners, the wiring of W1; core_quad on the resistance extraction at the five corners; the chain's ac at typ on the resistance extraction once, outside CI (Design failures) | open: core_quad_err_deg 0.69 to 1.52 deg over the five corners, over 1 deg at typ, slow_cold and slow_hot (CI run of commit 5bc2024), on signoff/pending; the chain's ac at typ on the resistance extraction (scratch, commit 95455f4): 0.82 deg rms phase error, 0.13 dB rms gain error, mean S21 -2.39 dB against 0.42 deg, 0.09 dB and -1.48 dB with capacitance only (Design failures, "The chain's `ac` at typ on the resistance extraction") |
+| X5 | the drawn core on the resistance extraction: 19.8 deg of core quadrature at typ, 100 to 273 ohm from each filter output to its gates | R2 and C2 on one node, via arrays at the ring's corners, the wiring of W1; core_quad on the resistance extraction at the five corners; the chain's ac at typ on the resistance extraction once, outside CI (Design failures) | open: core_quad_err_deg 0.78 to 1.36 deg over the five corners (CI run of commit e72704e; 0.69 to 1.52 on the same layout in that of 5bc2024: not repeatable within about 0.8 deg), on signoff/pending; the chain's ac at typ on the resistance extraction (scratch, commit 95455f4): 0.82 deg rms phase error, 0.13 dB rms gain error, mean S21 -2.39 dB against 0.42 deg, 0.09 dB and -1.48 dB with capacitance only (Design failures, "The chain's `ac` at typ on the resistance extraction") |
