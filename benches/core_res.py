@@ -144,31 +144,26 @@ def main():
             c += [f"alter ip{i} dc = 1", "op", f"let x = v({t})", f'echo "RES {n} {t} $&x"', f"alter ip{i} dc = 0"]
         c += ["echo core_res_done", ".endc", ".end"]
         text += simulate(n, keep[n], c)
-    # vss: every unit's tail current into its fingers' source pieces, the port label held at 0 V
-    c = ["vref vss 0 0"]
-    for u, ps in sorted(tails.items()):
-        for p in ps:
-            c.append(f"i{len(c)} 0 {p} dc {I_UNIT / len(ps)!r}")
-    c.append(".control")
-    c.append("op")
-    for u, ps in sorted(tails.items()):
-        for p in sorted(set(ps)):
-            c += [f"let x = v({p})", f'echo "VSS {u} {p} $&x"']
-    c += ["echo core_res_done", ".endc", ".end"]
-    text += simulate("vss", keep["vss"], c)
-    # vdd: every unit parked, its current out of its four dummy cascodes' drain pieces
-    c = ["vref vdd 0 0"]
-    for o, ps in sorted(cas.items()):
-        for p in ps:
-            c.append(f"i{len(c)} {p} 0 dc {I_UNIT / 4!r}")
-    c.append(".control")
-    c.append("op")
-    for o, ps in sorted(cas.items()):
-        for p in sorted(set(ps)):
-            c += [f"let x = v({p})", f'echo "VDD {o} {p} $&x"']
-    c += ["echo core_res_done", ".endc", ".end"]
-    text += simulate("vdd", keep["vdd"], c)
+    def rail(net, tag, groups, into, share):
+        # one DC solve of a supply's pieces: each group's current (share of I_UNIT) split over its
+        # pieces, into the net (vss) or out of it (vdd), the port label held at 0 V
+        c = [f"vref {net} 0 0"]
+        for g, ps in sorted(groups.items()):
+            for p in ps:
+                ends = f"0 {p}" if into else f"{p} 0"
+                c.append(f"i{len(c)} {ends} dc {I_UNIT * share / len(ps)!r}")
+        c += [".control", "op"]
+        for g, ps in sorted(groups.items()):
+            for p in sorted(set(ps)):
+                c += [f"let x = v({p})", f'echo "{tag} {g} {p} $&x"']
+        c += ["echo core_res_done", ".endc", ".end"]
+        return simulate(net, keep[net], c)
 
+    # vss: every unit's tail current into its fingers' source pieces
+    text += rail("vss", "VSS", tails, True, 1.0)
+    # vdd: every unit parked, its current out of its dummy cascodes' drain pieces (a unit's two
+    # cascode source nets, ddp and ddn, carry half each)
+    text += rail("vdd", "VDD", cas, False, 0.5)
     rv = {}
     vss, vdd = {}, {}
     for line in text.splitlines():
