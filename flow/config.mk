@@ -28,6 +28,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES      = $(TYP_LIB_FILES)
 
+# Synthesis for area (ABC's area script): the datapath has 100 MHz of slack to spare at both
+# corners, and each cell leaks and loads the switched rail
+export ABC_AREA = 1
+
 # Floorplan: a small block, the platform's core margin holds the power rings
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.60

@@ -29,11 +29,11 @@ set_input_delay -clock clk -min 0.5 $sync_in
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Asynchronous inputs: rst_n (asynchronous assertion, released through the two-flop synchroniser
-# rst_q1/rst_q2) and en (into the two-flop synchroniser gen_q1/gen_q2, and the asynchronous clear
-# of ena_q1/en_a). Their release is resynchronised in the RTL, so no clock edge bounds them; they
-# keep a bound of half a period from the pin to every flop they reach (clock latency ignored),
-# and no hold check.
+# Asynchronous inputs: rst_n (from the always-on side, rst_n & pgood & en: asynchronous assertion,
+# released through the two-flop synchroniser rst_q1/rst_q2) and en (the asynchronous clear of
+# ena_q1/en_a, released only with rst_n's, which follows en). No clock edge bounds them; they keep
+# a bound of half a period from the pin to every flop they reach (clock latency ignored), and no
+# hold check.
 set async_in [get_ports {rst_n en}]
 set_max_delay 5.0 -from $async_in -ignore_clock_latency
 set_false_path -hold -from $async_in

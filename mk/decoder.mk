@@ -4,7 +4,7 @@ VVP      ?= vvp
 NGSPICE  ?= ngspice
 # BUILD, PYTHON and SHELL (bash) come from the top Makefile, which includes this file
 DEC      := $(BUILD)/decoder
-DEC_RTL  := rtl/phaser_ctrl.sv rtl/phaser_ctrl_tables.svh
+DEC_RTL  := rtl/phaser_ctrl.sv rtl/phaser_ctrl_tables.svh tb/phaser_ctrl_power.svh
 
 DECODER_BUILD := decoder-tables $(DEC)/states.txt $(DEC)/states.ctl $(DEC)/states.inc \
                  $(DEC)/phaser_ctrl_cosim.vvp
@@ -28,7 +28,7 @@ decoder-cosim: $(DEC)/phaser_ctrl_cosim.vvp
 
 $(DEC)/dump_states.vvp: $(DEC_RTL) tb/dump_states.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -I rtl -s dump_states -o $@ rtl/phaser_ctrl.sv tb/dump_states.sv
+	$(IVERILOG) -g2012 -Wall -I rtl -I tb -s dump_states -o $@ rtl/phaser_ctrl.sv tb/dump_states.sv
 
 # written under a temporary name and kept only when the run ends well ($fatal exits non-zero)
 $(DEC)/states.txt: $(DEC)/dump_states.vvp
@@ -46,11 +46,11 @@ $(DEC)/states.inc: $(DEC)/states.ctl
 
 $(DEC)/phaser_ctrl_cosim.vvp: $(DEC_RTL) rtl/phaser_ctrl_cosim.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -I rtl -s phaser_ctrl_cosim -o $@ rtl/phaser_ctrl.sv rtl/phaser_ctrl_cosim.sv
+	$(IVERILOG) -g2012 -Wall -I rtl -I tb -s phaser_ctrl_cosim -o $@ rtl/phaser_ctrl.sv rtl/phaser_ctrl_cosim.sv
 
 $(DEC)/tb_phaser_ctrl.vvp: $(DEC_RTL) tb/tb_phaser_ctrl.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -I rtl -s tb_phaser_ctrl -o $@ rtl/phaser_ctrl.sv tb/tb_phaser_ctrl.sv
+	$(IVERILOG) -g2012 -Wall -I rtl -I tb -s tb_phaser_ctrl -o $@ rtl/phaser_ctrl.sv tb/tb_phaser_ctrl.sv
 
 # the self-checking weight/reset/enable bench in Icarus; fails on a compile error, a non-zero exit
 # ($fatal) or a failures line that is missing or not 0

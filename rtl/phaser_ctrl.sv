@@ -3,7 +3,7 @@
 
 module phaser_ctrl (
     input  logic       clk,
-    input  logic       rst_n,
+    input  logic       rst_n,          // from the always-on side: rst_n & pgood & en (X4)
     input  logic       en,
     input  logic [5:0] phase,          // theta = 5.625 deg x phase
     input  logic [4:0] gain_trim,      // g = 0.12 dB x code; -15..+15, -16 reads as -15
@@ -28,14 +28,16 @@ module phaser_ctrl (
   localparam logic [1:0] MODE_IONLY  = 2'b01;
   localparam logic [1:0] MODE_QONLY  = 2'b10;
 
-  // ---- reset synchroniser (free clk) ----------------------------------------------------
-  // Only four flops run on the free clk: these two and gen_q1, gen_q2; everything else is on gclk.
-  // rst_n low clears every flop at once (these directly, the others through rst_s, which follows
-  // rst_n low without a clock): all outputs 0. rst_s is released on the second clk rising edge after
-  // rst_n rises; with en high then, gen_q1 rises on edge 3, gen_q2 on 4, ena_q1 and the input stage
-  // load on 5, and en_a and the weights leave their reset values together on edge 6 (R5).
-  // rst_n_i is rst_n itself; always_comb (see ena_rst_n below) only makes a simulation see a
-  // reset that is low from time zero.
+  // The decoder sits on its own rail, switched off with en (architecture, "Sleep and the decoder's
+  // supply"): it leaves every power-up through reset, so no flop here keeps anything across a
+  // sleep, and no clock gate is needed (no cell is powered in sleep).
+
+  // ---- reset synchroniser ---------------------------------------------------------------------
+  // rst_n low clears every output and control flop at once (these directly, the others through
+  // rst_s, which follows rst_n low without a clock). rst_s is released on the second clk rising
+  // edge after rst_n rises; the input stage loads on every edge, ena_q1 rises on edge 3 and en_a
+  // and the weights leave their reset values together on edge 4 (R5). rst_n_i is rst_n itself;
+  // always_comb only makes a simulation see a reset that is low from time zero.
   logic rst_n_i, rst_q1, rst_q2, rst_s;
   always_comb rst_n_i = rst_n;
   always_ff @(posedge clk or negedge rst_n_i)
@@ -48,42 +50,12 @@ module phaser_ctrl (
     end
   assign rst_s = rst_q2;
 
-  // ---- enable synchroniser of the clock gate (free clk) ---------------------------------
-  // Changes only just after clk rising edges. en rises: gen_q1 on the first edge that sees it (may
-  // be metastable, resolved by the second), gen_q2 on the second. en falls: gen_q1 falls on the next
-  // edge and gen_q2 on the one after; if clk is stopped, on its first two edges when it restarts.
-  logic gen_q1, gen_q2;
-  always_ff @(posedge clk or negedge rst_s)
-    if (!rst_s) begin
-      gen_q1 <= 1'b0;
-      gen_q2 <= 1'b0;
-    end else begin
-      gen_q1 <= en;
-      gen_q2 <= gen_q1;
-    end
-
-  // ---- latch-based clock gate: latch transparent while clk is low ------------------------
-  // gen_q2 changes only just after clk rising edges and the latch is shut while clk is high, so
-  // gclk carries only whole clk high pulses: no glitch, no runt pulse. No reset of its own: under
-  // reset gen_q2 is 0 and the latch takes it in the first clk-low phase. After en falls, the at most
-  // two gclk edges that still pass change no output; from then on no flop changes while en is low.
-  logic gate_l, gclk;
-  always_latch
-    if (!clk) gate_l <= gen_q2;
-  assign gclk = clk & gate_l;
-
-  // ---- en_a synchroniser (gated clk), cleared at once by en low --------------------------
-  // The clear is (rst_s & en) low. always_comb (not assign) runs once at time zero after the
-  // flops' processes have started, so a simulation also sees the clear when en is low from the
-  // start (with an assign the x-to-0 event can come before the flops wait for it: en_a x).
-  // en rises: ena_q1 = 1 on the first gclk edge (the third clk edge), en_a and the weights on the
-  // fourth, 30..40 ns after en at 100 MHz. If en was low so briefly that the gate never shut, the
-  // clear's release is asynchronous to a running gclk: ena_q1 may go metastable for one cycle (en_a
-  // samples it a cycle later), and the weights may load early or partly on that edge while en_a is
-  // still 0; they load again, fully, on the edge on which en_a rises.
+  // ---- en_a, cleared at once by en low ----------------------------------------------------------
+  // The clear is (rst_s & en) low (always_comb: a simulation also sees the clear when en is low
+  // from the start). en_a rises on the second edge after the clear's release.
   logic ena_rst_n, ena_q1;
   always_comb ena_rst_n = rst_s & en;
-  always_ff @(posedge gclk or negedge ena_rst_n)
+  always_ff @(posedge clk or negedge ena_rst_n)
     if (!ena_rst_n) begin
       ena_q1 <= 1'b0;
       en_a   <= 1'b0;
@@ -92,106 +64,136 @@ module phaser_ctrl (
       en_a   <= ena_q1;
     end
 
-  // ---- input stage (gated clk): the phase's table outputs and the trim coefficients -------
-  // Registered so that the weight registers see ONE multiplier depth between two registers
-  // (the inputs' 2 ns budget, the tables and the trim products end here). Loads on every gclk
-  // edge, whatever ena_q1: from the first gclk edge of a wake-up (edge 3) on, one edge before
-  // the weights first load from it. Cleared by rst_s. Latency: inputs in place before gclk edge n
-  // are taken here on edge n and reach the outputs on edge n+1, all of one state on that one edge.
-  // The mode is folded in here, so that the weight stage has no mode multiplexer (d = delta):
-  //   mode        cos_q       sin_q       ki1_q          ki2_q                kq_q
-  //   00 normal   cos(theta)  sin(theta)  A 10^(+g/40)   A 10^(+g/40) tan(d)  A 10^(-g/40) / cos(d)
-  //   01 I-only   1           0           A              0                    A
-  //   10 Q-only   0           1           A              0                    A
-  //   11 mute     0           0           A              0                    A
-  // so that wI = ki1 cos + ki2 sin and wQ = kq sin give (+A, 0), (0, +A) and (0, 0) exactly in
-  // modes 01, 10 and 11. Widths follow the values (scales in scripts/gen_decoder_tables.py):
-  logic signed [14:0] c_t, s_t;          // cos, sin x 2^13 (table)
-  logic        [13:0] gi_t, gq_t;        // A x 10^(+-g/40) x 2^8 (table), <= 15617
-  logic signed [10:0] tan_t;             // tan(delta) x 2^12 (table), |tan_t| <= 759
-  logic        [12:0] sec_t;             // 1 / cos(delta) x 2^12 (table), <= 4166
-  assign c_t   = cos_tab(phase);
-  assign s_t   = sin_tab(phase);
-  assign gi_t  = gain_i_tab(gain_trim);
-  assign gq_t  = gain_q_tab(gain_trim);
-  assign tan_t = tan_tab(skew_trim);
-  assign sec_t = sec_tab(skew_trim);
+  // ---- trim coefficients, combinational from the held codes (X3) --------------------------------
+  // The host writes the codes once; forming them here from the pins on every power-up keeps the
+  // part trimmed after any number of sleeps. d = delta:
+  //   d1 = A (10^(+g/40) - 1)                 the I gain's correction, on |cos|
+  //   k2 = A 10^(+g/40) |tan(d)| = tt + tt h   the skew term, on |sin|, sign of d
+  //   dq = A (10^(-g/40) / cos(d) - 1) = dq0 + sg + dq0 sig   the Q gain's correction, on |sin|
+  // Scales in scripts/gen_decoder_tables.py, which checks every width over every trim pair.
+  logic signed [W_D-1:0]  d1_c, dq0_c;
+  logic        [W_TT-1:0] tt_c;
+  logic signed [W_H-1:0]  h_c;
+  logic        [W_SG-1:0] sg_c;
+  logic        [W_SIG-1:0] sig_c;
+  assign d1_c  = d1_tab(gain_trim);
+  assign h_c   = h_tab(gain_trim);
+  assign dq0_c = dq0_tab(gain_trim);
+  assign tt_c  = tt_tab(skew_trim);
+  assign sg_c  = sg_tab(skew_trim);
+  assign sig_c = sig_tab(skew_trim);
 
-  localparam logic signed [14:0] ONE_TRIG = 15'sd1 <<< F_TRIG;   // 1.0 at the cos/sin scale
-  localparam logic        [13:0] A_GAIN   = 14'(AMP << F_GAIN);  // A at the gain scale
-  localparam logic        [12:0] ONE_SEC  = 13'd1 << F_SEC;      // 1.0 at the 1/cos scale
+  // tt h: |tt h| <= 1.13 at 2^F_D; dq0 sig: |dq0| cut to 2^(F_D-F_SC), <= 0.10 at 2^F_D; each
+  // rounded half up ((x + half) >>> n)
+  logic signed [W_TT+W_H:0] tth;
+  logic signed [W_D+W_SIG-F_SC:0] dqs;
+  logic signed [W_D-F_SC:0] dq0_cut;
+  assign tth     = $signed({1'b0, tt_c}) * h_c;
+  assign dq0_cut = (W_D-F_SC+1)'((dq0_c + (1 <<< (F_SC - 1))) >>> F_SC);
+  assign dqs     = dq0_cut * $signed({1'b0, sig_c});
 
-  logic signed [14:0] c_m, s_m;
-  logic        [13:0] gi_m, gq_m;
-  logic signed [10:0] tan_m;
-  logic        [12:0] sec_m;
-  always_comb begin
-    c_m   = (mode == MODE_NORMAL) ? c_t : (mode == MODE_IONLY) ? ONE_TRIG : 15'sd0;
-    s_m   = (mode == MODE_NORMAL) ? s_t : (mode == MODE_QONLY) ? ONE_TRIG : 15'sd0;
-    gi_m  = (mode == MODE_NORMAL) ? gi_t : A_GAIN;
-    tan_m = (mode == MODE_NORMAL) ? tan_t : 11'sd0;
-    gq_m  = (mode == MODE_NORMAL) ? gq_t : A_GAIN;
-    sec_m = (mode == MODE_NORMAL) ? sec_t : ONE_SEC;
+  logic        [W_K2-1:0] k2_c;
+  logic signed [W_DQ-1:0] dq_c;
+  assign k2_c = W_K2'($signed({1'b0, tt_c}) + ((tth + (1 <<< (F_H - 1))) >>> F_H));
+  assign dq_c = W_DQ'(dq0_c + $signed({1'b0, sg_c}) + ((dqs + (1 <<< (F_S - F_SC - 1))) >>> (F_S - F_SC)));
+
+  // ---- input stage: phase, mode and the coefficients, registered on every edge ------------------
+  // No reset: loaded on every clk edge, during reset too, so they hold the pins' values before
+  // the weights first load from them (the outputs are reset; these never reach a pin unloaded).
+  // Latency: inputs in place before edge n are taken here on edge n and reach the outputs on edge
+  // n+1, all of one state on that one edge.
+  logic [5:0]             phase_q;
+  logic [1:0]             mode_q;
+  logic signed [W_D-1:0]  d1_q;
+  logic        [W_K2-1:0] k2_q;
+  logic                   k2neg_q;       // delta < 0
+  logic signed [W_DQ-1:0] dq_q;
+  always_ff @(posedge clk) begin
+    phase_q <= phase;
+    mode_q  <= mode;
+    d1_q    <= d1_c;
+    k2_q    <= k2_c;
+    k2neg_q <= skew_trim[4];
+    dq_q    <= dq_c;
   end
 
-  // The trim products, truncated to the gain scale 2^8 (floor; at most 2^-8 low, which moves a
-  // weight by less than 0.004 LSB): |A 10^(g/40) tan(d)| <= 11.3 (|ki2| <= 2894, 13-bit signed),
-  // A 10^(-g/40) / cos(d) <= 62.1 (kq <= 15883, 14-bit unsigned).
-  logic signed [25:0] ki2_full;          // scale 2^20
-  logic        [26:0] kq_full;           // scale 2^20
-  assign ki2_full = $signed({1'b0, gi_m}) * tan_m;
-  assign kq_full  = gq_m * sec_m;
+  // ---- weight stage: the quarter wave, three narrow products, two adds, the rounding ------------
+  // theta in quadrant quad at index i: |cos| = quarter(j), |sin| = quarter(16 - j), j = i in the
+  // even quadrants and 16 - i in the odd ones; cos < 0 in quadrants 1 and 2, sin < 0 in 2 and 3.
+  logic [1:0] quad;
+  logic [4:0] j, k;
+  assign quad = phase_q[5:4];
+  assign j = quad[0] ? 5'd16 - {1'b0, phase_q[3:0]} : {1'b0, phase_q[3:0]};
+  assign k = 5'd16 - j;
 
-  logic signed [14:0] cos_q, sin_q;
-  logic        [13:0] ki1_q, kq_q;
-  logic signed [12:0] ki2_q;
-  always_ff @(posedge gclk or negedge rst_s)
-    if (!rst_s) begin
-      cos_q <= '0;
-      sin_q <= '0;
-      ki1_q <= '0;
-      ki2_q <= '0;
-      kq_q  <= '0;
+  logic [W_C-1:0] cj, ck;                // c, s at 2^F_C
+  logic [W_T-1:0] tj, tk;                // A c, A s at 2^F_T
+  assign cj = c_tab(j);
+  assign ck = c_tab(k);
+  assign tj = t_tab(j);
+  assign tk = t_tab(k);
+
+  // products at 2^(F_D+F_C), rounded to 2^F_T
+  localparam int SP = F_D + F_C - F_T;
+  logic signed [W_D+W_C:0] p1_f, p3_f;
+  logic        [W_K2+W_C-1:0] p2_f;
+  logic signed [W_P-1:0] p1, p3;
+  logic        [W_P-1:0] p2;
+  assign p1_f = d1_q * $signed({1'b0, cj});
+  assign p2_f = k2_q * ck;
+  assign p3_f = dq_q * $signed({1'b0, ck});
+  assign p1 = W_P'((p1_f + (1 <<< (SP - 1))) >>> SP);
+  assign p2 = W_P'((p2_f + (1 << (SP - 1))) >> SP);
+  assign p3 = W_P'((p3_f + (1 <<< (SP - 1))) >>> SP);
+
+  // |kI1 cos| = A c + d1 c and |kI2 sin| = k2 s, each >= 0; wI is their signed sum. |wQ| = A s +
+  // dq s. Magnitudes before rounding <= 63 x 2^F_T < 2^14, at 2^F_T.
+  logic        sa, ss, sb;
+  logic [W_T:0] a, b, qm, im;
+  logic        isg;
+  assign sa = (quad == 2'd1) || (quad == 2'd2);
+  assign ss = quad[1];
+  assign sb = ss ^ k2neg_q;
+  assign a  = (W_T+1)'($signed({2'b0, tj}) + p1);
+  assign b  = (W_T+1)'(p2);
+  assign qm = (W_T+1)'($signed({2'b0, tk}) + p3);
+  always_comb begin
+    if (sa == sb) begin
+      im  = a + b;
+      isg = sa;
+    end else if (a >= b) begin
+      im  = a - b;
+      isg = sa;
     end else begin
-      cos_q <= c_m;
-      sin_q <= s_m;
-      ki1_q <= gi_m;
-      ki2_q <= 13'(ki2_full >>> F_TAN);
-      kq_q  <= 14'(kq_full >> F_SEC);
+      im  = b - a;
+      isg = sb;
     end
+  end
 
-  // ---- weight stage: two multipliers in parallel, an adder, the rounding -----------------
-  // Scale 2^21 (gain 2^8 x cos/sin 2^13). |pi|, |pq| <= 62.1 x 2^21 < 2^27: 28-bit signed
-  // (scripts/gen_decoder_tables.py checks the bound over every state and trim pair).
-  logic signed [27:0] pi_full, pq_full;
-  assign pi_full = 28'($signed({1'b0, ki1_q}) * cos_q) + 28'(ki2_q * sin_q);
-  assign pq_full = 28'($signed({1'b0, kq_q}) * sin_q);
-
-  // sign and magnitude, rounded half away from zero, clamped at 63. |p| is taken as p XOR its
-  // sign plus the sign (one's complement plus one), and that "+ sign" rides on the rounding
-  // constant's add: r = (p ^ s + 2^(SH-1) + s) >> SH, one carry chain.
-  localparam int SH = F_TRIG + F_GAIN;   // 21
-  function automatic logic [6:0] to_sm(input logic signed [27:0] p);
-    logic [26:0] a1;                      // |p| - sign: p, or ~p for p < 0
-    logic [27:0] a;
-    logic [6:0]  r;                       // |p| < 2^27: rounded magnitude <= 64
-    a1 = p[27] ? ~p[26:0] : p[26:0];
-    a  = {1'b0, a1} + (28'd1 << (SH - 1)) + 28'(p[27]);
-    r  = a[27:SH];
-    if (r > 7'd63) r = 7'd63;
-    // a value that rounds to 0 gets sign 0 (no negative zero)
-    to_sm = {p[27] && (r != 7'd0), r[5:0]};
+  // rounded half away from zero (the magnitude half up), clamped at 63; a weight that rounds to 0
+  // gets sign 0 (no negative zero)
+  function automatic logic [6:0] to_sm(input logic s, input logic [W_T:0] m);
+    logic [W_T:0] r;
+    r = (m + (1 << (F_T - 1))) >> F_T;
+    if (r > 63) r = 63;
+    to_sm = {s && (r != 0), r[5:0]};
   endfunction
 
-  logic [6:0] smi, smq;        // {sign, magnitude}
-  assign smi = to_sm(pi_full);
-  assign smq = to_sm(pq_full);
+  logic [6:0] smi_n, smq_n, smi, smq;    // {sign, magnitude}
+  assign smi_n = to_sm(isg, im);
+  assign smq_n = to_sm(ss, qm);
+  always_comb
+    case (mode_q)
+      MODE_NORMAL: begin smi = smi_n;          smq = smq_n;         end
+      MODE_IONLY:  begin smi = 7'(AMP);        smq = 7'd0;          end
+      MODE_QONLY:  begin smi = 7'd0;           smq = 7'(AMP);       end
+      default:     begin smi = 7'd0;           smq = 7'd0;          end
+    endcase
 
-  // ---- weight registers (gated clk); load with en_a's edge and every edge after -----------
-  // They load while ena_q1 = 1, so they are valid from en_a's rising edge on, never later, with the
-  // inputs as they stood one edge before: those set before en rises or up to two clk periods (less
-  // the setup time) after it. When en falls they stop loading at once and hold their last values.
-  always_ff @(posedge gclk or negedge rst_s)
+  // ---- weight registers; load with en_a's edge and every edge after ----------------------------
+  // They load while ena_q1 = 1, so they are valid from en_a's rising edge on, with the inputs as
+  // they stood one edge before. When en falls they stop loading at once and hold their values.
+  always_ff @(posedge clk or negedge rst_s)
     if (!rst_s) begin
       i_sign <= 1'b0;
       i_mag  <= 6'd0;

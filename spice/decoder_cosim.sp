@@ -1,26 +1,29 @@
 * phaser_ctrl_dig: the decoder as a SPICE subcircuit, its RTL run in Icarus by d_cosim.
 
-* ports in the architecture's order, then the supply; vdd and vss carry no current (a behavioural
-* stand-in: the decoder's own supply current is not modelled), and vss must be the bench's ground
+* ports in the architecture's order, then the supply: vdd is the decoder's own rail (vdd_dec in the
+* IP), read only to tell whether the rail is up; vdd and vss carry no current (a behavioural
+* stand-in: a bench models the rail's load itself), and vss must be the bench's ground
 .subckt phaser_ctrl_dig clk rst_n en phase5 phase4 phase3 phase2 phase1 phase0
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
 + skew_trim4 skew_trim3 skew_trim2 skew_trim1 skew_trim0 mode1 mode0
 + i_sign i_mag5 i_mag4 i_mag3 i_mag2 i_mag1 i_mag0
 + q_sign q_mag5 q_mag4 q_mag3 q_mag2 q_mag1 q_mag0 en_a vdd vss
 
-aadc [clk rst_n en phase5 phase4 phase3 phase2 phase1 phase0
+aadc [vdd clk rst_n en phase5 phase4 phase3 phase2 phase1 phase0
 + gain_trim4 gain_trim3 gain_trim2 gain_trim1 gain_trim0
 + skew_trim4 skew_trim3 skew_trim2 skew_trim1 skew_trim0 mode1 mode0]
-+ [d_clk d_rst_n d_en d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
++ [d_rail d_clk d_rst_n d_en d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
 + d_g4 d_g3 d_g2 d_g1 d_g0 d_s4 d_s3 d_s2 d_s1 d_s0 d_m1 d_m0] dec_in
-* one threshold at vdd/2 (in_low = in_high), so an input is never unknown on its way through: an
+* The first bridge reads the rail: up from half the supply, where the cells hold levels (the IP's
+* power-good comes later, at its own threshold). One threshold at vdd/2 (in_low = in_high), so an
+* input is never unknown on its way through: an
 * unknown clk would give Icarus two rising events (0->x, x->1) on one edge. Bridge delays 50 ps,
 * about a gate delay at this node, finite so the analog solver is not given a step (the XSPICE
 * default of 1 ns each would move en_a and the weights by more than a real gate does)
 .model dec_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * one input vector, one output vector: bit order in rtl/phaser_ctrl_cosim.sv
-adec [d_clk d_rst_n d_en d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
+adec [d_rail d_clk d_rst_n d_en d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
 + d_g4 d_g3 d_g2 d_g1 d_g0 d_s4 d_s3 d_s2 d_s1 d_s0 d_m1 d_m0]
 + [d_isg d_im5 d_im4 d_im3 d_im2 d_im1 d_im0 d_qsg d_qm5 d_qm4 d_qm3 d_qm2 d_qm1 d_qm0 d_ena]
 + dec_rtl

@@ -1,6 +1,8 @@
 // decoder_reset: reset test of the decoder phaser_ctrl in Icarus (R5).
 `timescale 1ns / 1ps
 
+`include "phaser_ctrl_power.svh"
+
 module decoder_reset;
   logic       clk, rst_n, en;          // x until driven, as the pins before anything drives them
   logic [5:0] phase;
@@ -23,10 +25,12 @@ module decoder_reset;
   end
 
   // ---- sampling ----------------------------------------------------------------------------
-  // From rst_n's first fall on, a sample at which any output bit is x or z counts in
-  // unknown_outputs. Samples: just after every clk edge, every 1 ns (also while the clock is
-  // stopped), and at every change of an output.
-  bit armed = 1'b0;                     // set just after rst_n is first driven low
+  // From the rail's first rise on, a sample at which any output bit is x or z counts in
+  // unknown_outputs, except while the rail is off: a dead decoder's outputs are x by nature and
+  // the always-on isolation holds them off the chain. Samples: just after every clk edge, every
+  // 1 ns (also while the clock is stopped), and at every change of an output.
+  bit armed = 1'b0;                     // the rail is up (set at each rail-on, cleared at rail-off)
+  int power_ups = 0;
   int samples = 0, unknown_outputs = 0, en_a_rises = 0, weight_loads = 0;
 
   function automatic bit unknown();
@@ -81,13 +85,58 @@ module decoder_reset;
     #(0.5 * (1 + rnd(19)));
   endtask
 
+  // ---- the rail (architecture, "Sleep and the decoder's supply") ------------------------------
+  // The always-on side drives this bench's rst_n as rst_n & pgood & en: low from before the rail
+  // rises until pgood. rail_off: every flop x; rail_on: the rail up with the reset still held.
+  task automatic rail_off();
+    armed = 1'b0;
+    `PHASER_CTRL_RAIL_OFF(dut)
+  endtask
+  task automatic rail_on();
+    `PHASER_CTRL_RAIL_ON(dut)
+    power_ups++;
+    #0.001 armed = 1'b1;
+  endtask
+
+  // a sleep and a wake-up: en and the reset fall together (the always-on side), the rail goes
+  // off; the host changes data; en rises, the rail ramps for ramp_ns, pgood comes pg_ns later and
+  // releases the reset
+  task automatic sleep_wake(input int ramp_ns, input int pg_ns, input bit stop_clk);
+    jitter();
+    en = 1'b0;
+    rst_n = 1'b0;
+    #(1 + rnd(20)) rail_off();
+    repeat (1 + rnd(4)) begin
+      @(posedge clk);
+      jitter();
+      random_data(1);
+    end
+    if (stop_clk) begin
+      @(negedge clk);
+      clk_run = 1'b0;
+    end
+    jitter();
+    en = 1'b1;
+    #(ramp_ns) rail_on();
+    #(pg_ns) rst_n = 1'b1;
+    if (stop_clk) #(1 + rnd(15)) clk_run = 1'b1;
+    repeat (8) begin
+      @(posedge clk);
+      jitter();
+      random_data(0);
+    end
+  endtask
+
   // ---- sequence ----------------------------------------------------------------------------
   initial begin
-    // 1: reset with every input x
-    // sampling starts 1 ps after rst_n falls: in the same time step the reset is still
-    // propagating through zero-delay events
+    // 0: power-up: the rail off from time 0 (every flop x), every input x but the reset, which
+    // the always-on side holds low; the rail comes up with the clock still x, then the clock runs
+    rst_n = 1'b0;
+    rail_off();
+    #17 rail_on();
+
+    // 1: reset with every input x but rst_n (already low), the clock started
     #2 rst_n = 1'b0;
-    #0.001 armed = 1'b1;
     #1 clk_on = 1'b1;
     repeat (5) @(posedge clk);
 
@@ -189,13 +238,19 @@ module decoder_reset;
     en = 1'b1;
     repeat (10) @(posedge clk);
 
+    // 11: sleeps with the rail off and power-ups from a ramping rail, pgood at random times
+    // against clk, one with the clock stopped across the ramp
+    for (int k = 0; k < 24; k++) sleep_wake(5 + rnd(40), 1 + rnd(15), k == 7);
+    repeat (10) @(posedge clk);
+
     $display("samples = %0d", samples);
+    $display("power_ups = %0d", power_ups);
     $display("en_a_rises = %0d", en_a_rises);
     $display("weight_loads = %0d", weight_loads);
     // a sequence that tested nothing ends with $fatal: the bench could not run
-    if (samples == 0 || en_a_rises == 0 || weight_loads == 0)
-      $fatal(1, "decoder_reset: the sequence did not exercise the decoder (samples %0d, en_a rises %0d, weight loads %0d)",
-             samples, en_a_rises, weight_loads);
+    if (samples == 0 || en_a_rises == 0 || weight_loads == 0 || power_ups != 25)
+      $fatal(1, "decoder_reset: the sequence did not exercise the decoder (samples %0d, en_a rises %0d, weight loads %0d, power-ups %0d)",
+             samples, en_a_rises, weight_loads, power_ups);
     $display("unknown_outputs = %0d", unknown_outputs);  // judged: row decoder_reset, max 0
     $finish;
   end

@@ -1,6 +1,8 @@
 // decoder_tb: self-checking bench of the decoder, read through the real-number model.
 `timescale 1ns / 1ps
 
+`include "phaser_ctrl_power.svh"
+
 module decoder_tb;
   localparam real PI = 3.14159265358979323846;
   localparam int AMP = 55;                 // the decoder's full-scale weight
@@ -12,9 +14,10 @@ module decoder_tb;
   localparam real G0 = 1.0 / (2.0 * AMP);  // ideal dg of one unit slice: 2 H0 G0 = 1/A
   localparam real T_WAKE = 75.0;           // ns, the ideal model's wake-up delay
 
-  // Each weight is within 0.52 LSB of its real value (0.5 from rounding, at most 0.02 from the
-  // decoder's fixed point), so the vector moves at most 0.52 x sqrt(2) = 0.74 LSB against a length
-  // of at least 54.26: 0.78 deg and 0.12 dB.
+  // Each weight is within 0.53 LSB of its real value (0.5 from rounding, at most 0.03 from the
+  // decoder's fixed point; at trims 0, where the quadrant and step checks run, it is the nearest
+  // integer), so the vector moves at most 0.53 x sqrt(2) = 0.75 LSB against a length of at least
+  // 54.26: 0.79 deg and 0.12 dB.
   localparam real TOL_ABS_DEG = 0.8;
   localparam real TOL_MAG_DB = 0.12;
   localparam real TOL_STEP_DEG = 1.6;      // two states' rounding bounds, 2 x 0.78
@@ -28,20 +31,23 @@ module decoder_tb;
   localparam real TRIM_FIX_GAIN_DB = 0.15;
 
   logic       clk = 1'b0, rst_n = 1'b1, en = 1'b0;
+  logic       pgood = 1'b1;                // the rail's power-good: low only in check_sleep
   logic [5:0] phase = '0;
   logic [4:0] gain_trim = '0, skew_trim = '0;
   logic [1:0] mode = 2'b00;
   logic       i_sign, q_sign, en_a, awake;
   logic [5:0] i_mag, q_mag;
 
-  phaser_ctrl dut (.*);
+  // the always-on side holds the decoder's reset until the rail is up (architecture, "Sleep and the
+  // decoder's supply"); check_enable drives en with the rail up, as the RTL alone sees it
+  phaser_ctrl dut (.rst_n(rst_n & pgood), .*);
   phaser_model #(.NF(NF)) model (.en_a(en_a), .i_sign(i_sign), .i_mag(i_mag), .q_sign(q_sign),
                                   .q_mag(q_mag), .awake(awake));
 
   always #5 clk = ~clk;  // 100 MHz
 
   int f_quadrant = 0, f_step = 0, f_modes = 0, f_trim = 0, f_trim_fix = 0, f_trim16 = 0;
-  int f_enable = 0;
+  int f_enable = 0, f_sleep = 0;
   int miss_wake_retrigger = 0;
   real trim_ratio_err_max = 0.0, trim_skew_err_max = 0.0;
 
@@ -441,6 +447,44 @@ module decoder_tb;
     watch = 1'b0;
   endtask
 
+  // sleep (design review X3): trims set, a sleep with the decoder's rail off (every flop x), a
+  // wake-up with no trim write in between: S21 after the wake equals the trimmed S21 before it,
+  // bit for bit, at every point, for each case's state and codes
+  task automatic check_sleep();
+    int cases[4][3] = '{'{8, 9, -6}, '{45, -15, 15}, '{23, 15, -16}, '{60, -4, 11}};
+    real r0[NF], i0[NF], re, im;
+    bit bad;
+    foreach (cases[c]) begin
+      apply(2'b00, cases[c][0], cases[c][1], cases[c][2]);
+      for (int fi = 0; fi < NF; fi++) begin
+        read_s21(fi, re, im, bad);
+        r0[fi] = re;
+        i0[fi] = im;
+        if (bad) f_sleep++;
+      end
+      // sleep: en low, the reset held by the always-on side (pgood low), then the rail off
+      @(posedge clk);
+      #3 en = 1'b0;
+      pgood = 1'b0;
+      #4 `PHASER_CTRL_RAIL_OFF(dut)
+      repeat (6) @(posedge clk);
+      // wake-up: en, the rail up 25 ns later with the reset held, pgood 8 ns after that
+      #2 en = 1'b1;
+      #25 `PHASER_CTRL_RAIL_ON(dut)
+      #8 pgood = 1'b1;
+      @(posedge en_a);
+      #1;
+      for (int fi = 0; fi < NF; fi++) begin
+        read_s21(fi, re, im, bad);
+        if (bad || re != r0[fi] || im != i0[fi]) begin
+          f_sleep++;
+          $display("FAIL sleep: phase %0d trims %0d %0d point %0d: S21 %g %+gj after the wake, %g %+gj before",
+                   cases[c][0], cases[c][1], cases[c][2], fi, re, im, r0[fi], i0[fi]);
+        end
+      end
+    end
+  endtask
+
   // listed miss (printed as misses_*, not counted in failures): en low and high again while the
   // model is still waking; awake must rise T_WAKE after the last rise of en_a
   task automatic check_wake_retrigger();
@@ -484,11 +528,14 @@ module decoder_tb;
     check_wake_retrigger();
     en = 1'b1;
     repeat (8) @(posedge clk);
+    #(T_WAKE);
+    check_sleep();
+    repeat (8) @(posedge clk);
     // arg S21_I near +170 deg and near -175 deg (R1)
     trim_case("trim_case1", 0.85, 4.0, 170.0);
     trim_case("trim_case2", -1.30, -7.5, -175.0);
 
-    failures = f_quadrant + f_step + f_modes + f_trim + f_trim_fix + f_trim16 + f_enable;
+    failures = f_quadrant + f_step + f_modes + f_trim + f_trim_fix + f_trim16 + f_enable + f_sleep;
     $display("trim_ratio_err_max_db = %0.4f", trim_ratio_err_max);
     $display("trim_skew_err_max_deg = %0.4f", trim_skew_err_max);
     $display("failures_quadrant = %0d", f_quadrant);
@@ -498,6 +545,7 @@ module decoder_tb;
     $display("failures_trim_fix = %0d", f_trim_fix);
     $display("failures_trim16 = %0d", f_trim16);
     $display("failures_enable = %0d", f_enable);
+    $display("failures_sleep = %0d", f_sleep);
     $display("misses_wake_retrigger = %0d", miss_wake_retrigger);
     // judged: row decoder_bench, max 0. The bench exits 0 when it ran, whatever it found; $fatal
     // only when it could not run.

@@ -12,7 +12,7 @@ esac
 dir=${SIGNOFF_DIR:-build/$bench}
 mkdir -p "$dir"
 rm -f "$dir/$bench.vvp" "$dir/$bench.log"
-iverilog -g2012 -Wall -I rtl -s "$bench" -o "$dir/$bench.vvp" "${srcs[@]}"
+iverilog -g2012 -Wall -I rtl -I tb -s "$bench" -o "$dir/$bench.vvp" "${srcs[@]}"
 vvp -n "$dir/$bench.vvp" | tee "$dir/$bench.log"
 # a bench that could not run, or printed no judged figure, is never a pass
 grep -Eq "^$figure = [0-9]+\$" "$dir/$bench.log" || {

@@ -121,9 +121,6 @@ module tb_phaser_ctrl;
       else if ($realtime != t_first) edge_failures++;
     end
 
-  int gclk_edges = 0;
-  always @(posedge dut.gclk) gclk_edges++;
-
   int clk_edges = 0;
   always @(posedge clk) clk_edges++;
 
@@ -136,7 +133,7 @@ module tb_phaser_ctrl;
     end
   endtask
 
-  int k, n0, g0;
+  int k, n0;
   logic [14:0] held;
 
   initial begin
@@ -156,15 +153,15 @@ module tb_phaser_ctrl;
       reset_failures++;
       $display("FAIL reset: outputs %b during reset, clk running", {i_sign, i_mag, q_sign, q_mag, en_a});
     end
-    // release reset mid-cycle with en high: all outputs leave reset on one edge, the sixth
+    // release reset mid-cycle with en high: all outputs leave reset on one edge, the fourth
     @(negedge clk);
     #2 rst_n = 1'b1;
     watch_edges = 1'b1;
     n0 = clk_edges;
     @(posedge en_a);
-    if (clk_edges - n0 != 6) begin
+    if (clk_edges - n0 != 4) begin
       reset_failures++;
-      $display("FAIL reset: en_a rose on clk edge %0d after reset release, not 6", clk_edges - n0);
+      $display("FAIL reset: en_a rose on clk edge %0d after reset release, not 4", clk_edges - n0);
     end
     repeat (3) @(posedge clk);
     watch_edges = 1'b0;
@@ -191,7 +188,6 @@ module tb_phaser_ctrl;
     @(negedge clk);
     clk_run = 1'b0;
     #20;
-    g0 = gclk_edges;
     en = 1'b0;
     #0.5;
     expect_outputs("en low, clk stopped", 1'b0, 39, 1'b0, 39, 1'b0);
@@ -199,15 +195,10 @@ module tb_phaser_ctrl;
     phase = 6'd40;
     #20;
     expect_outputs("en low, clk stopped, phase changed", 1'b0, 39, 1'b0, 39, 1'b0);
-    // clock restarts with en still low: at most two gclk edges pass, then none; no output moves
+    // clock restarts with en still low: no output moves
     clk_run = 1'b1;
     repeat (3) @(posedge clk);
     #1;
-    if (gclk_edges - g0 > 2) begin
-      enable_failures++;
-      $display("FAIL gate: %0d gclk edges in the first three clk edges with en low", gclk_edges - g0);
-    end
-    g0 = gclk_edges;
     held = {i_sign, i_mag, q_sign, q_mag, en_a};
     watch_edges = 1'b1;
     t_first = -1.0;
@@ -220,16 +211,12 @@ module tb_phaser_ctrl;
     end
     #1;
     watch_edges = 1'b0;
-    if (gclk_edges != g0) begin
-      enable_failures++;
-      $display("FAIL gate: gated clock ran %0d edges while en was low", gclk_edges - g0);
-    end
     if (out_changes != 0 || {i_sign, i_mag, q_sign, q_mag, en_a} !== held) begin
       enable_failures++;
-      $display("FAIL gate: outputs changed %0d times while en was low", out_changes);
+      $display("FAIL enable: outputs changed %0d times while en was low", out_changes);
     end
 
-    // ---- en rises: en_a on the fourth clk edge, weights right on that edge ---------------
+    // ---- en rises: en_a on the second clk edge, weights right on that edge ---------------
     @(negedge clk);
     mode = 2'b00; phase = 6'd24; gain_trim = 5'd0; skew_trim = 5'd0;
     #2 en = 1'b1;
@@ -240,9 +227,9 @@ module tb_phaser_ctrl;
     edge_failures = 0;
     @(posedge en_a);
     #0.001;
-    if (clk_edges - n0 != 4) begin
+    if (clk_edges - n0 != 2) begin
       enable_failures++;
-      $display("FAIL wake: en_a rose on clk edge %0d after en rose, not 4", clk_edges - n0);
+      $display("FAIL wake: en_a rose on clk edge %0d after en rose, not 2", clk_edges - n0);
     end
     // phase 24 = 135 deg: wI = -39, wQ = +39
     expect_outputs("wake at phase 24", 1'b1, 39, 1'b0, 39, 1'b1);
@@ -254,8 +241,8 @@ module tb_phaser_ctrl;
     end
 
     // ---- en falls with the clock running: en_a clears at once ----------------------------
-    // en low for 2 ns between two clk edges, so the gate never shuts: en_a comes back through
-    // its synchroniser, on the second gclk edge, never earlier
+    // en low for 2 ns between two clk edges: en_a comes back through ena_q1, on the second clk
+    // edge, never earlier
     @(posedge clk);
     #3 en = 1'b0;
     #0.1;

@@ -4,7 +4,8 @@
 * with $ROOT replaced
 .include ../../build/decoder/decoder_cosim.sp
 
-* clk 100 MHz, rising at 5, 15, ... ns; rst_n rises at 20 ns; en at 103 ns, between clk edges
+* clk 100 MHz, rising at 5, 15, ... ns; the decoder's rail rises at 8 ns with rst_n low; rst_n
+* rises at 20 ns; en at 103 ns, between clk edges
 vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 vrst rst_n 0 pwl(0 0 20n 0 20.05n {vdd})
 ven en 0 pwl(0 0 103n 0 103.05n {vdd})
@@ -16,7 +17,7 @@ vp2 p2 0 0
 vp1 p1 0 0
 vp0 p0 0 0
 vz z 0 0
-vsup vdd 0 {vdd}
+vsup vdd 0 pwl(0 0 8n 0 8.2n {vdd})
 
 xdec clk rst_n en p5 p4 p3 p2 p1 p0 z z z z z z z z z z z z
 + isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0 en_a vdd 0 phaser_ctrl_dig
@@ -26,16 +27,23 @@ set num_threads = 1
 save clk en en_a isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm0
 tran 10p 200n
 let fails = 0
-* reset values from the start (an unknown output would sit at vdd/2)
+* with the rail down the outputs are unknown, at vdd/2; reset values once the rail is up with
+* rst_n low, at 10 ns
+let x_at1 = -1
+meas tran x_at1 find v(en_a) at = 1n
+if x_at1 lt 0.5 | x_at1 gt 0.7
+  let fails = fails + 1
+  echo "decoder_cosim: en_a not unknown (vdd/2) with the rail down at 1 ns"
+end
 let e_at1 = -1
 let m_at1 = -1
 let s_at1 = -1
-meas tran e_at1 find v(en_a) at = 1n
-meas tran m_at1 find v(im0) at = 1n
-meas tran s_at1 find v(isg) at = 1n
+meas tran e_at1 find v(en_a) at = 10n
+meas tran m_at1 find v(im0) at = 10n
+meas tran s_at1 find v(isg) at = 10n
 if e_at1 lt 0 | e_at1 gt 0.1 | m_at1 lt 0 | m_at1 gt 0.1 | s_at1 lt 0 | s_at1 gt 0.1
   let fails = fails + 1
-  echo "decoder_cosim: outputs not at their reset values at 1 ns"
+  echo "decoder_cosim: outputs not at their reset values at 10 ns"
 end
 let t_en_a = -1
 meas tran t_en_a when v(en_a) = 0.6 rise = 1
@@ -216,15 +224,15 @@ echo "i_sign_after = $&i_sign_a"
 echo "i_mag_after = $&i_mag_a"
 echo "q_sign_after = $&q_sign_a"
 echo "q_mag_after = $&q_mag_a"
-* expected: 0 before (reset values), +39 / +39 after, en_a on the fourth clk edge after en (edges
-* at 105, 115, 125, 135 ns, so about 135.2 ns)
+* expected: 0 before (reset values), +39 / +39 after, en_a on the second clk edge after en (edges
+* at 105, 115 ns, so about 115.2 ns)
 if i_mag_b ne 0 | q_mag_b ne 0 | i_sign_b ne 0 | q_sign_b ne 0
   let fails = fails + 1
 end
 if i_mag_a ne 39 | q_mag_a ne 39 | i_sign_a ne 0 | q_sign_a ne 0
   let fails = fails + 1
 end
-if t_en_a_ns lt 135 | t_en_a_ns gt 136
+if t_en_a_ns lt 115 | t_en_a_ns gt 116
   let fails = fails + 1
 end
 * failures also count outputs not at their reset values at 1 ns and any measure that failed
