@@ -34,10 +34,14 @@ def resolve(deck, run):
             continue
         path = os.path.normpath(os.path.join(here, m.group(1)))
         rel = os.path.relpath(path, ROOT)
-        if rel in ("spice/phaser.sp", "spice/core.sp"):
+        if rel in ("spice/phaser.sp", "spice/core.sp", "spice/correctedphaser.sp"):
             if rel == "spice/phaser.sp":
                 without_includes(path, os.path.join(run, "phaser_top.sp"))
                 out.append(".include phaser_top.sp\n")
+            if rel == "spice/correctedphaser.sp":
+                # the IP's top; the deck includes spice/phaser.sp itself
+                without_includes(path, os.path.join(run, "correctedphaser_top.sp"))
+                out.append(".include correctedphaser_top.sp\n")
             # spice/core.sp: the netlist holds the extracted core
             continue
         if rel == "spice/decoder_cosim.sp":
@@ -62,8 +66,9 @@ def main():
     # the extraction less its inert devices, parallel fingers merged: the same node equations for
     # about half the CPU (model_bench.inert_free_netlist)
     dropped, merged = mb.inert_free_netlist(netlist, os.path.join(run, "cells_active.spice"))
-    # phaser.sp and core.sp lose their includes of the schematic core (the netlist holds the
-    # extracted one); decoder_cosim.sp gets $ROOT; other includes come from the deck's folder
+    # phaser.sp, correctedphaser.sp and core.sp lose their includes of the schematic core (the
+    # netlist holds the extracted one); decoder_cosim.sp gets $ROOT; other includes come from the
+    # deck's folder
     body = resolve(args.deck, run)
     with open(os.path.join(run, "deck.sp"), "w") as fh:
         fh.write(f"* {os.path.basename(args.deck)}, written by benches/run_deck.py\n")

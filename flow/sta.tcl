@@ -17,6 +17,39 @@ proc derate_on {} {
 }
 derate_on
 
+# STA_POWER=1: the routed block's power at this corner instead of its timing, clk at the SDC's
+# 100 MHz (two transitions a period), en and rst_n high, normal mode (00), the trims held (duty
+# 0.5). power_CORNER_uw: the phase held too, the clock running (what an enabled decoder draws
+# between updates). power_CORNER_busy_uw: a new random phase every period (each bit toggles with
+# probability 1/2: activity 0.5 a period, duty 0.5), an upper bound: OpenSTA carries the input
+# activities through the logic by probability, a gate's inputs taken as independent, and through
+# the multipliers' XOR trees that adds up far beyond what a simulation toggles.
+if {[info exists ::env(STA_POWER)] && $::env(STA_POWER)} {
+  proc power_figures {what} {
+    set p [sta::design_power [sta::cmd_scene]]
+    if {[llength $p] < 4} { puts "sta.tcl: report of the design's power unread"; exit 1 }
+    lassign $p internal switching leakage total
+    if {!($total > 0)} { puts "sta.tcl: no power at $::env(STA_CORNER)"; exit 1 }
+    foreach {n v} [list "" $total _internal $internal _switching $switching _leakage $leakage] {
+      puts [format "power_%s%s%s_uw = %.3f" $::env(STA_CORNER) $what $n [expr {$v * 1e6}]]
+    }
+  }
+  proc held_inputs {} {
+    set_power_activity -input_ports [get_ports {gain_trim[*] skew_trim[*]}] -activity 0 -duty 0.5
+    set_power_activity -input_ports [get_ports {mode[*]}] -activity 0 -duty 0
+    set_power_activity -input_ports [get_ports {en rst_n}] -activity 0 -duty 1
+  }
+  set_power_activity -input_ports [get_ports {phase[*]}] -activity 0 -duty 0.5
+  held_inputs
+  report_power -digits 6 > $::env(STA_OUT)/power_$::env(STA_CORNER).rpt
+  power_figures ""
+  set_power_activity -input_ports [get_ports {phase[*]}] -activity 0.5 -duty 0.5
+  held_inputs
+  report_power -digits 6 > $::env(STA_OUT)/power_$::env(STA_CORNER)_busy.rpt
+  power_figures "_busy"
+  exit 0
+}
+
 
 # worst of every check: setup, recovery and clock gating; hold, removal and clock gating
 set setup [sta::worst_slack_cmd max]

@@ -8,12 +8,14 @@ FLOW_IN    := flow/run.sh flow/config.mk flow/phaser_ctrl.sdc flow/post_cts.tcl 
               flow/make_tracks.tcl flow/fastroute.tcl $(DEC_RTL)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.PHONY: decoder-flow decoder-gl
-build: $(DEC)/phaser_ctrl_gl.sp
+.PHONY: decoder-flow decoder-gl decoder-rail
+build: $(DEC)/phaser_ctrl_gl.sp $(DEC)/rail.inc
 # decoder-flow: flow/run.sh, ORFS from synthesis to the routed, filled GDS in build/flow, once;
-# decoder-gl: the routed netlist on the kit's standard cells with each net's extracted capacitance
+# decoder-gl: the routed netlist on the kit's standard cells with each net's extracted capacitance;
+# decoder-rail: rail.inc, the switched rail's c_rail and r_rail for the wake-up bench
 decoder-flow: $(FLOW_STAMP)
 decoder-gl: $(DEC)/phaser_ctrl_gl.sp
+decoder-rail: $(DEC)/rail.inc
 
 $(FLOW_STAMP): $(FLOW_IN)
 	rm -f $@
@@ -24,3 +26,9 @@ $(DEC)/phaser_ctrl_gl.sp: $(FLOW_STAMP) scripts/gl_to_spice.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/gl_to_spice.py $(FLOW_RES)/6_final.v $(STDCELL_SPICE) $@.tmp --spef $(FLOW_RES)/6_final.spef
 	mv $@.tmp $@
+
+# c_rail from each placed cell type on the kit's cell SPICE and the routed wiring, r_rail from
+# OpenROAD's power at typ (flow/sta.tcl); about half a minute, work files in $(DEC)/rail
+$(DEC)/rail.inc: $(FLOW_STAMP) scripts/decoder_rail.py flow/sta.tcl flow/phaser_ctrl.sdc
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/decoder_rail.py $(FLOW_RES) $@

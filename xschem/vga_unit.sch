@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=t}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail, 16/0.5 um in 8 fingers, 1:1 with the ibn diode in vga_ctrl: 50 uA; Vdsat about 0.115 V at slow_cold (budget 0.12 V); L = 0.5 um for matching (V7)} 40 40 0 0 0.15 0.15 {}
+T {tail, 16/0.5 um in 8 fingers, the size of the ibn diode in vga_ctrl (50 uA in): the unit carries 48.7 uA at typ and 42.1 uA at slow_cold, since its drain sits at the tail node, not at the diode's Vds (an op of the power bench's state on the schematic; Design failures, "The unit's tail current is not the diode's"); Vdsat about 0.115 V at slow_cold (budget 0.12 V); L = 0.5 um for matching (V7)} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MW l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=s}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=mag}

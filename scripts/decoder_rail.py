@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+"""The decoder rail's capacitance and active current, from the routed block, as ngspice parameters."""
+# The wake-up bench models the decoder's switched rail vdd_dec as c_rail and r_rail, both to vss.
+#  c_rail: the charge that the rail gives the block as it rises to the typical 1.2 V, over 1.2 V:
+#    - the cells: each cell type the routed block places (fill and antenna cells too) on the kit's
+#      cell SPICE at typ, 25 C, its supply ramped 0 to 1.2 V in 20 ns, the charge it draws less its
+#      leakage; once with every input tied low and once tied to its own supply (an input driven by a
+#      cell whose output ends high, which is charged by the same rail), the two averaged: a net
+#      ends high or low with even odds. Input pin charge is counted in the cell it enters, so
+#      nothing is counted twice; the cells' own supply rails are not extracted;
+#    - the wiring: half the routed nets' total SPEF capacitance, the nets that end high (the
+#      same even odds; the rail charges a net only to its high end).
+#  r_rail: 1.2 V / I with I = P / 1.2 V, P from OpenROAD's report_power at typ and 100 MHz
+#    (flow/sta.tcl with STA_POWER=1; it states the activities): a resistor draws a current in
+#    proportion to the rail's voltage, as switching does (C V f). r_rail: the inputs held, the
+#    clock running, as through a wake-up; r_rail_busy: a new phase every period, OpenSTA's
+#    probabilistic upper bound.
+# One ngspice transient for all types (a few seconds); the routed block on transistors is far too
+# slow for a build (Design failures, "The routed decoder on transistors is too slow for a CI bench").
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+V_RAIL = 1.2          # the typical corner's supply, as the typ Liberty's
+T_RAMP = 20e-9        # the rail's rise in the deck
+T_END = 60e-9         # the charge is read from 0 to here; leakage from T_LEAK on
+T_LEAK = 50e-9
+WIRE_SHARE = 0.5      # the share of the routed wiring that ends high
+ARGS = None
+
+
+def die(msg):
+    sys.exit("decoder_rail: " + msg)
+
+
+def read_def_cells(path):
+    """count of each cell type among the DEF's components (every placed cell, fill included)"""
+    text = open(path).read()
+    m = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M)
+    if not m:
+        die("no COMPONENTS section in " + path)
+    counts = {}
+    for inst, cell in re.findall(r"^\s*-\s+(\S+)\s+(\S+)", m.group(1), re.M):
+        counts[cell] = counts.get(cell, 0) + 1
+    if not counts:
+        die("no components read from " + path)
+    return counts
+
+
+def read_subckts(path):
+    """pins and device lines of each .subckt in the cell SPICE"""
+    cells, cur = {}, None
+    for line in open(path):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = t[1]
+            cells[cur] = {"pins": t[2:], "devices": 0, "mos": 0}
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur and t[0][0].lower() in "xmdrcq":
+            cells[cur]["devices"] += 1
+            if t[0][0].lower() == "m" or any(w.startswith("sg13_") for w in t[1:]):
+                cells[cur]["mos"] += 1
+    return cells
+
+
+def read_inputs(path):
+    """input pins of each module of the cell Verilog"""
+    ins = {}
+    for name, body in re.findall(r"^module\s+(\w+)\s*\(.*?\);(.*?)^endmodule", open(path).read(), re.S | re.M):
+        ins[name] = set(p.strip() for decl in re.findall(r"^\s*input\s+([^;]+);", body, re.M)
+                        for p in decl.split(","))
+    return ins
+
+
+def read_spef_cap(path):
+    """total capacitance of every net in the SPEF, in farads"""
+    unit, total, n = None, 0.0, 0
+    units = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9, "F": 1.0}
+    for line in open(path):
+        if line.startswith("*C_UNIT"):
+            _, mult, u = line.split()
+            unit = float(mult) * units[u.upper()]
+        elif line.startswith("*D_NET"):
+            if unit is None:
+                die("no *C_UNIT before the nets in " + path)
+            total += float(line.split()[2]) * unit
+            n += 1
+    if n == 0:
+        die("no nets in " + path)
+    return total, n
+
+
+def cell_nodes(cell, sub, inputs, tag, state):
+    """the instance's nodes: VDD on its own source, VSS at 0, inputs low or on VDD, outputs free"""
+    if cell not in inputs:
+        die("%s has devices but no Verilog model to give its inputs" % cell)
+    if "VDD" not in sub["pins"] or "VSS" not in sub["pins"]:
+        die("%s has no VDD and VSS pins" % cell)
+    nodes = []
+    for p in sub["pins"]:
+        if p == "VDD":
+            nodes.append("vdd_" + tag)
+        elif p == "VSS":
+            nodes.append("0")
+        elif p in inputs[cell]:
+            nodes.append("0" if state == "lo" else "vdd_" + tag)
+        else:
+            nodes.append("%s_%s" % (tag, p))
+    return nodes
+
+
+def run_ngspice(work, name, lines):
+    """one batch run in the work folder (its .spiceinit: one thread, the kit's OSDI models)"""
+    open(os.path.join(work, name + ".sp"), "w").write("\n".join(lines) + "\n")
+    open(os.path.join(work, ".spiceinit"), "w").write(
+        "set num_threads=1\nset ng_nomodcheck\n" +
+        "".join("osdi %s\n" % os.path.join(ARGS.osdi, f)
+                for f in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    log = os.path.join(work, name + ".log")
+    try:
+        with open(log, "w") as f:
+            r = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, stdout=f, stderr=subprocess.STDOUT,
+                               timeout=300)
+    except subprocess.TimeoutExpired:
+        die("ngspice timed out on %s.sp (see %s)" % (name, log))
+    text = open(log).read()
+    if r.returncode != 0 or re.search(r"^\s*Error|fatal|timestep too small", text, re.M | re.I):
+        die("ngspice failed on %s.sp (see %s)" % (name, log))
+    return text
+
+
+def cell_charges(types, subckts, inputs, work):
+    """charge each type draws from its supply as the rail rises to V_RAIL, inputs low and high (C)"""
+    head = [".lib %s mos_tt" % ARGS.mos_lib, ".lib %s dio_tt" % ARGS.dio_lib,
+            ".include %s" % ARGS.cells_spice, ".temp 25"]
+    # cells with transistors: a transient of the rail's rise, the charge less the leakage
+    lines = ["* decoder rail: each routed cell type's charge from its supply as it rises, inputs held"] + head + \
+            [".options method=gear reltol=1e-4", ".param vr=%g" % V_RAIL]
+    # cells of junctions alone (antenna diodes): Q = integral of C(v) dv, C from an AC run at each
+    # bias (the kit's dantenna stalls a transient at a few tens of mV of reverse bias)
+    biases = [V_RAIL * i / 12 for i in range(13)]
+    jlines = ["* decoder rail: junction-only cells' supply capacitance at each bias, inputs held"] + head + \
+             [".param vb=0"]
+    jctl = [".control", "foreach vb %s" % " ".join("%g" % b for b in biases), "  alterparam vb = $vb",
+            "  reset", "  ac lin 1 1meg 1meg"]
+    runs, jruns = [], []
+    for k, cell in enumerate(sorted(types)):
+        sub = subckts[cell]
+        if sub["devices"] == 0:
+            continue                                   # fill: no device, no charge
+        for state in ("lo", "hi"):
+            tag = "c%d%s" % (k, state)
+            nodes = cell_nodes(cell, sub, inputs, tag, state)
+            if sub["mos"]:
+                lines.append("v%s vdd_%s 0 pwl(0 0 %g vr %g vr)" % (tag, tag, T_RAMP, T_END))
+                lines.append("x%s %s %s" % (tag, " ".join(nodes), cell))
+                lines.append(".meas tran q_%s integ i(v%s) from=0 to=%g" % (tag, tag, T_END))
+                lines.append(".meas tran il_%s avg i(v%s) from=%g to=%g" % (tag, tag, T_LEAK, T_END))
+                runs.append((cell, state, tag))
+            else:
+                jlines.append("v%s vdd_%s 0 dc {vb} ac 1" % (tag, tag))
+                jlines.append("x%s %s %s" % (tag, " ".join(nodes), cell))
+                jctl.append("  let cj = -imag(i(v%s)) / (2 * pi * 1e6)" % tag)
+                jctl.append("  echo junction %s $vb $&cj" % tag)
+                jruns.append((cell, state, tag))
+    charge = {}
+    if runs:
+        text = run_ngspice(work, "rail_cells", lines + [".tran 20p %g" % T_END, ".end"])
+        meas = {m.group(1).lower(): float(m.group(2))
+                for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+        for cell, state, tag in runs:
+            q, il = meas.get("q_" + tag), meas.get("il_" + tag)
+            if q is None or il is None or not math.isfinite(q) or not math.isfinite(il):
+                die("measure of %s (%s) missing in rail_cells.log" % (cell, state))
+            # the source's current is negative while it delivers; leakage runs from mid-ramp on
+            charge[(cell, state)] = -(q - il * (T_END - T_RAMP / 2))
+    if jruns:
+        text = run_ngspice(work, "rail_junctions", jlines + jctl + ["end", ".endc", ".end"])
+        caps = {}
+        for tag, vb, c in re.findall(r"^junction (\w+) ([-+0-9.eE]+) ([-+0-9.eE]+)$", text, re.M):
+            caps.setdefault(tag, []).append((float(vb), float(c)))
+        for cell, state, tag in jruns:
+            pts = sorted(caps.get(tag, []))
+            if len(pts) != len(biases) or not all(math.isfinite(c) and c >= 0 for _, c in pts):
+                die("AC capacitance of %s (%s) missing in rail_junctions.log" % (cell, state))
+            charge[(cell, state)] = sum((v1 - v0) * (c0 + c1) / 2 for (v0, c0), (v1, c1) in zip(pts, pts[1:]))
+    return charge
+
+
+def openroad_power(args, work):
+    """held-input and busy power at typ (W), from flow/sta.tcl's power figures"""
+    env = dict(os.environ, STA_CORNER="typ", STA_POWER="1", STA_LIB=args.typ_lib,
+               FLOW_RESULTS=args.results, STA_OUT=work)
+    log = os.path.join(work, "power_typ.log")
+    with open(log, "w") as f:
+        r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", args.sta_tcl], env=env,
+                           stdout=f, stderr=subprocess.STDOUT, timeout=600)
+    figs = {m.group(1): float(m.group(2)) * 1e-6
+            for m in re.finditer(r"^(power_typ\w*_uw) = ([-+0-9.eE]+)$", open(log).read(), re.M)}
+    if r.returncode != 0 or "power_typ_uw" not in figs or "power_typ_busy_uw" not in figs:
+        die("openroad gave no power at typ (see %s)" % log)
+    if not (figs["power_typ_uw"] > 0 and figs["power_typ_busy_uw"] > 0):
+        die("zero power at typ (see %s)" % log)
+    return figs["power_typ_uw"], figs["power_typ_busy_uw"]
+
+
+def main():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        die("PDK_ROOT is not set")
+    kit = os.path.join(pdk, "ihp-sg13g2")
+    cells = os.path.join(kit, "libs.ref", "sg13g2_stdcell")
+    models = os.path.join(kit, "libs.tech", "ngspice", "models")
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("results", help="the flow's results folder (6_final.def, .spef, .odb)")
+    ap.add_argument("out", help="the .inc to write")
+    ap.add_argument("--sta-tcl", default="flow/sta.tcl")
+    ap.add_argument("--cells-spice", default=os.path.join(cells, "spice", "sg13g2_stdcell.spice"))
+    ap.add_argument("--cells-verilog", default=os.path.join(cells, "verilog", "sg13g2_stdcell.v"))
+    ap.add_argument("--typ-lib", default=os.path.join(cells, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib"))
+    ap.add_argument("--mos-lib", default=os.path.join(models, "cornerMOSlv.lib"))
+    ap.add_argument("--dio-lib", default=os.path.join(models, "cornerDIO.lib"))
+    ap.add_argument("--osdi", default=os.path.join(kit, "libs.tech", "ngspice", "osdi"))
+    global ARGS
+    args = ARGS = ap.parse_args()
+    args.results = os.path.abspath(args.results)
+    args.sta_tcl = os.path.abspath(args.sta_tcl)
+    for f in (os.path.join(args.results, n) for n in ("6_final.def", "6_final.spef", "6_final.odb")):
+        if not os.path.isfile(f) or os.path.getsize(f) == 0:
+            die("%s is missing (run the flow)" % f)
+    work = os.path.join(os.path.dirname(os.path.abspath(args.out)), "rail")
+    os.makedirs(work, exist_ok=True)
+
+    types = read_def_cells(os.path.join(args.results, "6_final.def"))
+    subckts = read_subckts(args.cells_spice)
+    missing = sorted(c for c in types if c not in subckts)
+    if missing:
+        die("no SPICE subcircuit for " + " ".join(missing))
+    charge = cell_charges(types, subckts, read_inputs(args.cells_verilog), work)
+    q_cells = sum(n * (charge[(c, "lo")] + charge[(c, "hi")]) / 2
+                  for c, n in types.items() if (c, "lo") in charge)
+    c_cells = q_cells / V_RAIL
+    c_wire, n_nets = read_spef_cap(os.path.join(args.results, "6_final.spef"))
+    c_rail = c_cells + WIRE_SHARE * c_wire
+    p_held, p_busy = openroad_power(args, work)
+    r_held, r_busy = V_RAIL ** 2 / p_held, V_RAIL ** 2 / p_busy
+
+    with open(os.path.join(work, "cell_charges.txt"), "w") as f:
+        f.write("# cell count C_inputs_low_fF C_inputs_high_fF (charge to %.2f V over %.2f V)\n" % (V_RAIL, V_RAIL))
+        for c in sorted(types):
+            lo, hi = charge.get((c, "lo"), 0.0), charge.get((c, "hi"), 0.0)
+            f.write("%s %d %.3f %.3f\n" % (c, types[c], lo / V_RAIL * 1e15, hi / V_RAIL * 1e15))
+    n_cells = sum(types.values())
+    tmp = args.out + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("* decoder rail vdd_dec from the routed block (scripts/decoder_rail.py): c_rail and r_rail to vss\n")
+        f.write("* c_rail: %d placed cells %.2f pF (charge to %.2f V at typ, inputs low and high averaged)"
+                " + %.2f of %d nets' %.2f pF routed wiring\n"
+                % (n_cells, c_cells * 1e12, V_RAIL, WIRE_SHARE, n_nets, c_wire * 1e12))
+        f.write("* r_rail: (%.2f V)^2 / %.1f uW, typ, 100 MHz, inputs held, clock running (I = %.3f mA at"
+                " %.2f V); r_rail_busy: %.1f uW, a new phase every period, an upper bound (I = %.3f mA)\n"
+                % (V_RAIL, p_held * 1e6, p_held / V_RAIL * 1e3, V_RAIL, p_busy * 1e6, p_busy / V_RAIL * 1e3))
+        f.write(".param c_rail=%.4e r_rail=%.4g r_rail_busy=%.4g\n" % (c_rail, r_held, r_busy))
+        f.write(".param c_rail_cells=%.4e c_rail_wire=%.4e\n" % (c_cells, WIRE_SHARE * c_wire))
+    os.replace(tmp, args.out)
+    print("decoder_rail: cells = %d with devices (%d placed, fill included)"
+          % (sum(n for c, n in types.items() if subckts[c]["devices"]), n_cells))
+    print("decoder_rail: c_rail_pf = %.3f (cells %.3f, wiring %.3f of %.3f)"
+          % (c_rail * 1e12, c_cells * 1e12, WIRE_SHARE * c_wire * 1e12, c_wire * 1e12))
+    print("decoder_rail: i_active_ma = %.4f (r_rail %.4g ohm); busy %.4f (r_rail_busy %.4g ohm)"
+          % (p_held / V_RAIL * 1e3, r_held, p_busy / V_RAIL * 1e3, r_busy))
+
+
+if __name__ == "__main__":
+    main()

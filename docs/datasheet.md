@@ -77,7 +77,9 @@ and fast corners with a 5 % derate is in the table below (decoder_flow).
 Corners of the sign-off: typ (tt, 1.20 V, 27 C), slow_cold (ss, wcs RC, 1.08 V, -40 C), slow_hot
 (ss, wcs RC, 1.08 V, 85 C), slow_hot_lowr (ss MOS, bcs resistors, wcs capacitors, 1.08 V, 85 C:
 the corner where the resistive loads lose their gain, design review W9), fast_hot (ff, bcs RC,
-1.32 V, 85 C); mismatch rows use 8 fixed-seed samples at the corners they name.
+1.32 V, 85 C); mismatch rows use 8 fixed-seed samples at the corners they name. A sample number
+names a seed, not a draw of devices: the model's sample k and the chain's sample k each draw their
+mismatch from their own netlist with seed k, so the two are not the same silicon (design review W8).
 
 ## Rows and figures
 
