@@ -32,9 +32,9 @@ set op_gmin = 0
 set gmin_factor = 10
 if $temp < 0
   set op_gmin = 1
-* gmin divided by 30 a step, not 10: about half the iterations at -40 C, the same solution
-* (Design failures, "Gmin stepping at -40 C")
-  set gmin_factor = 30
+* gmin divided by 3 a step: with the bias cell's VCM loop fewer iterations at -40 C than 30 or
+* 10, the same figures (Design failures, "The VCM loop tripled the ac bench's iterations at -40 C")
+  set gmin_factor = 3
 end
 optran 0 $op_gmin 1 0 1u 0
 option gminfactor=$gmin_factor

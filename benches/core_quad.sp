@@ -18,13 +18,15 @@ xdut rfin ioutp ioutn vcm isg im5 im4 im3 im2 im1 im0 qsg qm5 qm4 qm3 qm2 qm1 qm
 .include ../build/decoder/states.inc
 .control
 * the chain decks' operating-point order (benches/ac.sp): source stepping first, gmin stepping
-* first below 0 C with gmin divided by 30 a step; an analysis whose operating point fails runs
+* first below 0 C with gmin divided by 3 a step; an analysis whose operating point fails runs
 * again with gmin stepping first, and a second failure prints no figure (the row then fails)
 set op_gmin = 0
 set gmin_factor = 10
 if $temp < 0
   set op_gmin = 1
-  set gmin_factor = 30
+* 3, not 30: 252 Newton iterations a run where 30 took 269 at slow_cold, the same figures
+* (Design failures, "The VCM loop tripled the ac bench's iterations at -40 C")
+  set gmin_factor = 3
 end
 optran 0 $op_gmin 1 0 1u 0
 option gminfactor=$gmin_factor

@@ -692,3 +692,77 @@ f1fc672, "after" the deck as committed with this note.
     typ`). The first drawing had given 10.4 deg, 1.73 dB and -4.86 dB over states 0 to 27 (X5).
     The resistance left (the gates' own 37 ohm stubs, 3.5 to 3.8 ohm along a bus) still costs 0.9
     dB and doubles the phase error, within the locked 6 deg before trim.
+
+## The decoder on a switched rail (design review W3, W6, W8, X3, X4)
+
+95. **The unit's tail current is not the diode's (W8).** The vga_unit schematic said its tail was
+    1:1 with the ibn diode at 50 uA. An operating point of the power bench's state (phase 8) on the
+    schematic, with a 0 V source in each unit's tail (scratch decks, commit 265df40): 48.7 uA at
+    typ and 42.1 uA at slow_cold in every unit read (I bit 0, I bit 5, Q bit 3). Cause: the tail's
+    drain sits at the stack's tail node, not at the diode's Vds. Fix: the comment gives the
+    measured currents.
+96. **The small decoder is about 3.8 thousand cells, not one thousand.** The plan asked for about
+    a thousand routed cells with the same trim steps and two-edge latency. Measured floors, Yosys
+    `synth` and ABC on the typ Liberty (scratch runs), on the design of rtl/phaser_ctrl.sv (the
+    coefficients combinational from the held codes, three narrow products of them and the
+    quarter-wave table): 2,668 cells at 0.029 LSB of fixed-point error, of which about 960 are the
+    tables, adds, rounding, mode and 57 flops before any product (each product of 10 by 10 bits
+    about 520 cells; the kit has no full-adder cell). Attempts: narrower widths, 2,286 cells at
+    0.049 LSB, 1,830 at 0.116, 1,324 at 0.354 (no width set gives a thousand at a usable error);
+    the I weight as (1 + h)(A cos + A tan(d) sin), two products in series, 2,499; a signed
+    datapath from 64-entry tables, 3,496; Yosys's Booth multipliers, no better. ORFS's own
+    synthesis gave 4,226 cells with its speed script and 3,330 with ABC's area script
+    (flow/config.mk now sets ABC_AREA), and the routed block has 3,787 (494 of them the flow's
+    timing-repair buffers; `signoff sim ... decoder_flow`, setup slack +0.26 ns at slow, hold
+    +0.12 ns), against 8,152 before. The size no longer bears on the power-down row (the header
+    cuts the rail off); it sets the rail's capacitance (25.9 pF) and the wake-up's inrush. Kept at
+    0.03 LSB; on signoff/pending as decoder-size.
+97. **A reset held low did not clear the flops when the rail came up with en low.** The power
+    model of the benches (tb/phaser_ctrl_power.svh) lets the flops go at rail-on still unknown and
+    makes the reset net's level fall from x, which clears them; `make decoder-cosim-test`, whose
+    rail rises with en low, still read en_a unknown. Cause: ena_q1 and en_a clear on ena_rst_n =
+    rst_s & en, already 0 with en low, so no falling edge reached them (in silicon the clear is a
+    level). Fix: ena_rst_n is held at x with the rail off too and takes its level at rail-on;
+    decoder_reset's sleep and power-up cases cover the rise with en high, the cosim test with en
+    low.
+98. **d_cosim showed a dead decoder's outputs at 0, not mid-rail.** With the rail off from time 0
+    every output is x, but the bridges read 0 until the first change (the cosim test at 1 ns).
+    Cause: d_cosim hands an output over only when it changes, and x is the outputs' first value.
+    Fix: rtl/phaser_ctrl_cosim.sv holds them at 0 for the first picosecond; the bridges then put
+    the dead rail's outputs at vdd/2 (`make decoder-cosim-test`: en_a 0.60 V at 1 ns).
+99. **An en change inside the clock tree's delay put en_a on another edge in the gate-level
+    bench.** A first tb/decoder_gl.sv changed en 0.5 to 2 ns after the clk edge. The routed tree
+    reaches the flops 0.4 to 0.8 ns after the clk port, so the release of ena_q1's clear fell
+    before some flops' edges in the routed block and after the edge in the RTL: mismatches = 1,
+    en_a one period early after a one-period en low (the routed block before this decoder).
+    Cause: en is asynchronous and the SDC bounds only its path. Fix: en and rst_n change 3 to 6 ns
+    after the edge; mismatches = 0 on both routed blocks (`signoff sim ... decoder_gl`).
+100. **The kit's antenna diode stalls an ngspice transient.** The charge deck of
+    scripts/decoder_rail.py timed out after 10 minutes with the step shrinking at about 1.5 ns.
+    Cause: sg13g2_antennanp's diode, reverse-biased by a ramp, stalls under every option tried
+    (gear, trtol, reltol, chgtol, abstol, gmin; scratch decks). Fix: cells with no transistors are
+    measured by their AC capacitance at 13 biases, integrated (1.119 fF, against 1.12 fF from a
+    transient of the other diode); the script takes about 30 s.
+101. **The VCM loop tripled the ac bench's iterations at -40 C.** ac took 63 CPU-minutes in the
+    CI run of commit e72704e against 34 in that of 417df6d; slow_cold's nine runs took 219 to 309 s
+    against 84 to 160 s. The netlist had not grown (1,296 inert devices left out and 1,156 fingers
+    merged in both; 2,020 MOS against 2,012). Cause: the bias cell's VCM loop. Gmin stepping by 30
+    took about 306 Newton iterations a state at slow_cold, against about 77 with the earlier bias
+    cell on the same core (117 against 97 at typ, by source stepping). Iterations a state by
+    factor (scratch decks on CI's run folders): 100: 245, 10: 232, 5: 135, 3: 121, 2: 176; source
+    stepping first still fails. Fix: gmin divided by 3 a step below 0 C in ac, core_quad, ppf, d2s
+    and cmfb_loop. `signoff sim ... ac --corner slow_cold --samples 0` 236 to 114 s of CPU with
+    identical figures (headroom_*_sd_mv, a spread without mismatch, moved in its third digit at
+    2e-6 mV); CI's slow_cold sample 1 224 to 110 s, identical; core_quad at slow_cold 359 to 311 s,
+    identical; ppf 9.2 to 7.6 s, d2s 19.5 to 10.3 s, cmfb_loop 34.2 to 16.9 s, identical printed
+    figures. The model bench at 3 moved t_wake_ns by 0.06 ns and keeps 30.
+102. **Two runs of one layout give two resistance extractions.** Three extractions of one
+    core.gds (the md5 of CI's) by `signoff sim signoff/core.toml core_quad` gave core_quad at typ
+    1.119 (CI of commit e72704e), 1.374 and 0.979 deg. Magic's two flat .ext files differ only in
+    the order of their lines (sorted, only the timestamp differs), but the resistance networks
+    built from them differ: 36 unit tail-source nets have 8 pieces in one and 9 in the other, and
+    one has an 829 ohm link between two tail-finger pieces. This is the spread of note 89: the
+    core_quadrature verdict on the resistance extraction is not repeatable while the extraction is
+    not (signoff/pending, a tool reason). Dropping the dummies from that deck (their terminals on
+    separate vss pieces, found by the net name before "__") saved no CPU: KLU's factorisation is
+    91% of the run, and core_ratio_db moved in its fifth digit. Not used.
