@@ -3,14 +3,15 @@
 .include ../spice/correctedphaser.sp
 .include ../spice/decoder_cosim.sp
 * c_rail and r_rail: the routed decoder's rail capacitance and active load (build/decoder/rail.inc,
-* written from the routed block by scripts/rail_params.py)
+* written from the routed block by scripts/decoder_rail.py)
 .include ../build/decoder/rail.inc
 
 vsup vdd 0 dc {vdd}
 * clk: a 100 MHz sine between 0 and vdd, rising through vdd/2 (the decoder's input threshold) at
-* 2 ns, 12 ns, ...: the decoder sees the same edges as from a pulse, and the analog solver gets no
-* breakpoint at each edge (a breakpoint restarts the integration at first order, a one-step
-* damping of the carrier every 5 ns; Design failures, "The wake-up transient's step")
+* 2 ns, 12 ns, ...; decclk passes it on as clk_dec once en is high: the decoder sees the same edges
+* as from a pulse, a gate delay later, and the analog solver gets no breakpoint at each edge (a
+* breakpoint restarts the integration at first order, a one-step damping of the carrier every
+* 5 ns; Design failures, "The wake-up transient's step")
 vclk clk 0 sin({vdd/2} {vdd/2} 100meg 0 0 -72)
 * the host's rst_n, high from 5 ns; the decoder's own reset (rst_dec) is held by the always-on side
 * until the rail's power-good, and in sleep
@@ -22,7 +23,7 @@ iib 0 ibias pwl(0 0 20n 0 20.05n 50u)
 * phase = 8 = 001000b; gain_trim = +5 = 00101b; skew_trim = -3 = 11101b; mode = 00 (trims set,
 * design review X3: the decoder forms them from the held codes at every power-up)
 vhi hi 0 dc {vdd}
-xdec clk rst_dec en 0 0 hi 0 0 0 0 0 hi 0 hi hi hi hi 0 hi 0 0
+xdec clk_dec rst_dec en 0 0 hi 0 0 0 0 0 hi 0 hi hi hi hi 0 hi 0 0
 + isg_d im5_d im4_d im3_d im2_d im1_d im0_d qsg_d qm5_d qm4_d qm3_d qm2_d qm1_d qm0_d ena_d
 + vdd_dec 0 phaser_ctrl_dig
 * the rail's load: the routed decoder's capacitance and its active current as a resistor (the
@@ -34,8 +35,8 @@ rrail rail 0 {r_rail}
 vs src 0 sin(0 20m 3g)
 rs src rfin 50
 rl rfout 0 50
-xdut rfin rfout ibias en rst_n rst_dec vdd_dec ena_d isg_d im5_d im4_d im3_d im2_d im1_d im0_d
-+ qsg_d qm5_d qm4_d qm3_d qm2_d qm1_d qm0_d vdd 0 correctedphaser
+xdut rfin rfout ibias en rst_n clk rst_dec clk_dec vdd_dec ena_d isg_d im5_d im4_d im3_d im2_d
++ im1_d im0_d qsg_d qm5_d qm4_d qm3_d qm2_d qm1_d qm0_d vdd 0 correctedphaser
 
 .control
 save v(rfout) v(en) v(vdd_dec) v(rst_dec) v(xdut.ena) i(vrail)

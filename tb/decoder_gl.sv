@@ -33,10 +33,11 @@ module decoder_gl;
   always #(T_CLK / 2) clk = ~clk;         // first rising edge at 5 ns
 
   // ---- comparison --------------------------------------------------------------------------
-  // Once per period, T_CMP after the rising edge: en_a always; the weights only from the
-  // TRIM_HOLD-th edge after a trim change on. A held trim code may reach the weights over more
-  // than one period (a multicycle trim path): until then only the RTL's weights are defined.
-  // An x or z on a routed output is a mismatch whatever the RTL shows.
+  // Once per period, T_CMP after the rising edge, every output: the trim codes are registered
+  // beside the phase and reach the weights on the same two edges (no multicycle path), so the
+  // weights are compared in every period too, trim changes included (cmp_w stays 1; the trims
+  // are still held TRIM_HOLD periods, as a host writes them). An x or z on a routed output is a
+  // mismatch whatever the RTL shows.
   int  edge_n = 0, trim_edge = -100;      // rising edges so far; the edge after which trims moved
   realtime t_edge = 0.0;                  // the last rising edge
   bit  armed = 1'b0, cmp_w;
@@ -44,7 +45,7 @@ module decoder_gl;
   always @(posedge clk) begin
     edge_n++;
     t_edge = $realtime;
-    cmp_w = (edge_n - trim_edge) >= TRIM_HOLD;
+    cmp_w = 1'b1;
     #(T_CMP);
     if (armed) compare();
   end

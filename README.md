@@ -22,8 +22,12 @@ parameters from block simulations of the extracted core and the output path, mad
 bench at each corner and mismatch sample; that bench runs the production trim on the model at
 1.20 V and 27 C and judges the 64 states at the corner with the codes frozen (the headline rows),
 and `agree` compares the model with the transistors at typ. The decoder has a self-checking bench
-around the model, a reset test and the kit's stock OpenROAD flow (flow/). docs/datasheet.md is
-the datasheet. signoff/pending lists every figure not met yet.
+around the model, a reset test from a ramping rail, the kit's stock OpenROAD flow (flow/) and a
+gate-level bench of the routed netlist against the RTL. The decoder's cells sit on their own rail,
+switched off with en by a header (decsw); its clock is gated by en (decclk) and its outputs enter
+the always-on chain through isolation gates (deciso), so a sleeping IP draws only the chain's, the
+header's and the gates' leakage. docs/datasheet.md is the datasheet. signoff/pending lists every
+figure not met yet.
 
 ## Block diagram
 
@@ -36,13 +40,19 @@ RFIN --||--+-- in0 -[R1,C1]-[R2,C2]- ip, in --> 6 binary slices  --+--> RL, PMOS
 
 decoder phaser_ctrl (rtl/phaser_ctrl.sv): clk rst_n en phase[5:0] gain_trim[4:0] skew_trim[4:0] mode[1:0]
     -> registered i_sign i_mag[5:0] q_sign q_mag[5:0] en_a (sign = 1 means negative)
+
+the IP's top (spice/correctedphaser.sp), always-on side on vdd:
+    decsw:  en -> header (vdd to vdd_dec, soft start), pgood from vdd_dec
+    decclk: clk & en -> clk_dec (the decoder's clock, at 0 in sleep)
+    deciso: rst_dec = rst_n & pgood & en; open = en & pgood & en_a; each weight = open & w
+    the chain (phaser) enabled by en itself; the decoder on vdd_dec, clocked by clk_dec
 ```
 
 | cell | kind | file |
 |---|---|---|
-| ppf, vga_unit, vga_ctrl, bias, sumload, d2s, sf | leaf cells, xschem, kept by hand | xschem/ |
+| ppf, vga_unit, vga_ctrl, bias, sumload, d2s, sf, decsw, decclk, deciso | leaf cells, xschem, kept by hand | xschem/ |
 | core layout (ppf ring, common-centroid array of vga_unit, two vga_ctrl) | one Magic script | layout/core.tcl |
-| vga (vga_ctrl + 63 vga_unit, 2^k on bit k), core (ppf + two vga), phaser (the top) | hand-written SPICE | spice/ |
+| vga (vga_ctrl + 63 vga_unit, 2^k on bit k), core (ppf + two vga), phaser (the chain), correctedphaser (the IP's top: chain, decsw, decclk, deciso) | hand-written SPICE | spice/ |
 | phaser_ctrl | synthesisable SystemVerilog, tables from scripts/gen_decoder_tables.py | rtl/ |
 | phaser_model | real-number model (SystemVerilog), its bench and block decks | model/ |
 
