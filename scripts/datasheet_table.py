@@ -16,11 +16,14 @@ CHAIN = "transistors: extracted core, schematic sumload, d2s, sf, bias"
 BASIS = {
     "model": "model (parameters from block simulations of the extracted core and the schematic output path at the corner and sample)",
     "agree": "model and transistors (extracted core) at typ",
-    "ppf": CHAIN, "ac": CHAIN, "power": CHAIN, "powerdown": CHAIN + "; the decoder not counted (design review V8 and W3, open)",
-    "cmfb_loop": CHAIN, "d2s": CHAIN, "leak": CHAIN, "wakeup": CHAIN + "; decoder RTL in d_cosim",
+    "ppf": CHAIN, "ac": CHAIN, "power": CHAIN,
+    "powerdown": CHAIN + ", decsw, decclk, deciso; the decoder's rail off (its header's off-current counted)",
+    "cmfb_loop": CHAIN, "d2s": CHAIN, "leak": CHAIN,
+    "wakeup": CHAIN + ", decsw, decclk, deciso; decoder RTL in d_cosim on a rail loaded as the routed block",
     "decoder_tb": "decoder RTL and the model with ideal parameters (Icarus)",
     "decoder_reset": "decoder RTL (Icarus)",
     "decoder_flow": "routed decoder (OpenROAD, slow and fast Liberty)",
+    "decoder_gl": "routed decoder on the kit's cell models with its delays at typ, against the RTL (Icarus)",
 }
 
 

@@ -758,7 +758,7 @@ f1fc672, "after" the deck as committed with this note.
     figures. The model bench at 3 moved t_wake_ns by 0.06 ns and keeps 30.
 102. **Two runs of one layout give two resistance extractions.** Three extractions of one
     core.gds (the md5 of CI's) by `signoff sim signoff/core.toml core_quad` gave core_quad at typ
-    1.119 (CI of commit e72704e), 1.374 and 0.979 deg. Magic's two flat .ext files differ only in
+    1.119 (CI of commit e72704e), 1.374 and 0.979 deg; the CI run of commit a6e1c07 read 1.395. Magic's two flat .ext files differ only in
     the order of their lines (sorted, only the timestamp differs), but the resistance networks
     built from them differ: 36 unit tail-source nets have 8 pieces in one and 9 in the other, and
     one has an 829 ohm link between two tail-finger pieces. This is the spread of note 89: the
@@ -766,3 +766,26 @@ f1fc672, "after" the deck as committed with this note.
     not (signoff/pending, a tool reason). Dropping the dummies from that deck (their terminals on
     separate vss pieces, found by the net name before "__") saved no CPU: KLU's factorisation is
     91% of the run, and core_ratio_db moved in its fifth digit. Not used.
+103. **The header's soft start was a third slower at slow_hot than at slow_cold.** With a long NMOS
+    pulling the header's gate down (Vgs = VDD), its current fell with mobility at 85 C: en to
+    pgood 71 ns at slow_hot against 48 ns at slow_cold (scratch decks of decsw on 10 to 60 pF).
+    Fix: a 9.4 kohm rppd behind a switch sets the pull-down current: 34.7 and 32.7 ns on 60 pF;
+    on the routed decoder's 25.9 pF pgood comes 17.4 to 29.5 ns after en (CI run of commit
+    a6e1c07).
+104. **The clk pin was more than half of the power-down figure.** The first powerdown deck on the
+    IP's top drove the routed decoder's first clock buffer and its 17.8 fF net from the clk pin:
+    2.77 of 4.81 uA at fast_hot (about 21 fF at 1.32 V and 100 MHz; scratch run on the earlier
+    routed decoder). Cause: the free-running clock reached the dead decoder's clock tree. Fix: the
+    clock gated by en at the pin on the always-on side (xschem/decclk.sch, clk's NMOS at the foot
+    of the NAND so that clk charges no node from vdd): asleep clk reaches one gate's input. 1.76
+    uA remain (the gate's input and a 10 fF allowance for the pin's wire, which the top does not
+    draw yet); the whole IP 3.82 uA (CI run of commit a6e1c07), against the 2.5 uA design target.
+105. **Figures lost between runs of one deck.** ngspice keeps each transient's measures in that
+    run's plot, so a `let` after a later run found nothing ("no such variable"; the row was not
+    measured). Fix: the figures copied into a vector made before the first run.
+106. **powerdown took 10 minutes a run on the IP's top.** Its 45 s before (the 2 ms transient of
+    the chain) became 10.2 minutes with three level runs started awake and two 40 ns clocked runs
+    of the whole chain at 10 ps steps (`signoff sim ... powerdown --corner fast_hot`). Fix: the level
+    runs start asleep (they only rank the levels), the clock drives a copy of decclk while the
+    top's clk pin sits at 0, one clocked period of 10 ns, steps of at most 200 ps between the
+    edges: 2.6 minutes, 3.824 uA against 3.823 uA before.
