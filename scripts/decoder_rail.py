@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
 """The decoder rail's capacitance and active current, from the routed block, as ngspice parameters."""
-# The wake-up bench models the decoder's switched rail vdd_dec as c_rail and r_rail, both to vss.
-#  c_rail: the charge that the rail gives the block as it rises to the typical 1.2 V, over 1.2 V:
-#    - the cells: each cell type the routed block places (fill and antenna cells too) on the kit's
-#      cell SPICE at typ, 25 C, its supply ramped 0 to 1.2 V in 20 ns, the charge it draws less its
-#      leakage; once with every input tied low and once tied to its own supply (an input driven by a
-#      cell whose output ends high, which is charged by the same rail), the two averaged: a net
-#      ends high or low with even odds. Input pin charge is counted in the cell it enters, so
-#      nothing is counted twice; the cells' own supply rails are not extracted;
-#    - the wiring: half the routed nets' total SPEF capacitance, the nets that end high (the
-#      same even odds; the rail charges a net only to its high end).
-#  r_rail: 1.2 V / I with I = P / 1.2 V, P from OpenROAD's report_power at typ and 100 MHz
-#    (flow/sta.tcl with STA_POWER=1; it states the activities): a resistor draws a current in
-#    proportion to the rail's voltage, as switching does (C V f). r_rail: the inputs held, the
-#    clock running, as through a wake-up; r_rail_busy: a new phase every period, OpenSTA's
-#    probabilistic upper bound.
-# One ngspice transient for all types (a few seconds); the routed block on transistors is far too
-# slow for a build (Design failures, "The routed decoder on transistors is too slow for a CI bench").
 import argparse
 import math
 import os
@@ -28,7 +11,8 @@ V_RAIL = 1.2          # the typical corner's supply, as the typ Liberty's
 T_RAMP = 20e-9        # the rail's rise in the deck
 T_END = 60e-9         # the charge is read from 0 to here; leakage from T_LEAK on
 T_LEAK = 50e-9
-WIRE_SHARE = 0.5      # the share of the routed wiring that ends high
+WIRE_SHARE = 0.5      # the share of the routed wiring the rail charges: the nets that end high,
+                      # even odds (an assumption, not measured)
 ARGS = None
 
 
@@ -242,12 +226,24 @@ def main():
     missing = sorted(c for c in types if c not in subckts)
     if missing:
         die("no SPICE subcircuit for " + " ".join(missing))
+    # c_rail: the charge the rail gives the block as it rises to 1.2 V, over 1.2 V. Each placed
+    # cell type (fill and antenna too) on the kit's cell SPICE at typ, its supply ramped in 20 ns,
+    # less its leakage, once with every input low and once tied to its own supply (an input whose
+    # driver ends high is charged by the same rail): the two averaged, a net ending high or low with
+    # even odds. An input pin's charge is counted in the cell it enters, so nothing twice; the
+    # cells' own supply rails are not extracted. One ngspice transient for all types (seconds): the
+    # routed block on transistors is far too slow for a build (Design failures, "The routed decoder
+    # on transistors is too slow for a CI bench").
     charge = cell_charges(types, subckts, read_inputs(args.cells_verilog), work)
     q_cells = sum(n * (charge[(c, "lo")] + charge[(c, "hi")]) / 2
                   for c, n in types.items() if (c, "lo") in charge)
     c_cells = q_cells / V_RAIL
     c_wire, n_nets = read_spef_cap(os.path.join(args.results, "6_final.spef"))
     c_rail = c_cells + WIRE_SHARE * c_wire
+    # r_rail = 1.2 V / I, I = P / 1.2 V, P from OpenROAD's power at typ and 100 MHz (flow/sta.tcl,
+    # which states the activities): a resistor draws current in proportion to the rail's voltage,
+    # as switching does (C V f). r_rail: inputs held, clock running, as through a wake-up;
+    # r_rail_busy: a new phase every period, OpenSTA's probabilistic upper bound
     p_held, p_busy = openroad_power(args, work)
     r_held, r_busy = V_RAIL ** 2 / p_held, V_RAIL ** 2 / p_busy
 

@@ -1,10 +1,6 @@
 // decoder_gl: the routed decoder's gate-level netlist against its RTL, on one stimulus (W6).
 `timescale 1ns / 1ps
 
-// The runner (tb/run_decoder_gl.sh) compiles rtl/phaser_ctrl.sv, the routed netlist renamed to
-// phaser_ctrl_gl, the kit's cell models with their specify blocks, and annotates the netlist with
-// OpenROAD's SDF (+sdf=FILE): the models' own delays are zero, and flops on different levels of
-// a buffered clock tree may then race.
 module decoder_gl;
   localparam real T_CLK = 10.0;           // 100 MHz, the SDC's clock
   localparam real T_CMP = 9.0;            // outputs compared 9 ns after each rising edge
@@ -24,6 +20,9 @@ module decoder_gl;
   phaser_ctrl_gl gl (.clk, .rst_n, .en, .phase, .gain_trim, .skew_trim, .mode, .i_sign(g_i_sign),
                      .i_mag(g_i_mag), .q_sign(g_q_sign), .q_mag(g_q_mag), .en_a(g_en_a));
 
+  // the routed netlist (renamed phaser_ctrl_gl by tb/run_decoder_gl.sh) with OpenROAD's SDF: the
+  // kit's cell models have zero delays, and flops on different levels of a buffered clock tree
+  // would then race
   string sdf;
   initial begin
     if (!$value$plusargs("sdf=%s", sdf)) $fatal(1, "decoder_gl: no +sdf=FILE given");

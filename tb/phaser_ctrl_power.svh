@@ -1,10 +1,8 @@
 // phaser_ctrl_power.svh: the decoder's rail off and on in simulation, every flop of phaser_ctrl unknown.
-// Rail off: each flop (the list below, kept with rtl/phaser_ctrl.sv) and the two reset nets held
-// at x: a dead rail's cells hold no level. Rail on: the flops are let go still x, and each reset
-// net takes its own level at once; an x to 0 change is a falling edge, so a reset held low while
-// the rail comes up clears the flops as the cells' level-sensitive clear does, and a reset that
-// is high leaves them x. Used by tb/decoder_tb.sv, tb/decoder_reset.sv and
-// rtl/phaser_ctrl_cosim.sv (simulation only; never synthesised).
+// Used by tb/decoder_tb.sv, tb/decoder_reset.sv and rtl/phaser_ctrl_cosim.sv; never synthesised.
+
+// Rail off: each flop (this list is kept with rtl/phaser_ctrl.sv) and the two reset nets at x: a
+// dead rail's cells hold no level.
 `define PHASER_CTRL_RAIL_OFF(I) \
   begin \
     force I.rst_n_i = 1'bx; force I.ena_rst_n = 1'bx; \
@@ -14,6 +12,9 @@
     force I.i_sign = 1'bx; force I.i_mag = 'x; force I.q_sign = 1'bx; force I.q_mag = 'x; \
   end
 
+// Rail on: the flops are let go still x, and each reset net takes its own level at once; x to 0 is
+// a falling edge, so a reset held low while the rail comes up clears the flops, as the cells'
+// level-sensitive clear does, and a reset that is high leaves them x.
 `define PHASER_CTRL_RAIL_ON(I) \
   begin \
     release I.rst_q1; release I.rst_q2; release I.ena_q1; release I.en_a; \

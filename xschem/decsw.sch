@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=en}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=g}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {en high: a switch onto RD} -60 170 0 0 0.2 0.2 {}
+T {en high: a switch onto RD, 1u: it passes RD's at most 0.13 mA with tens of mV, so RD alone sets the ramp} -60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 20 170 0 0 {name=l6 lab=gr}
@@ -54,6 +54,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l25 lab=vdd_dec}
 C {lab_pin.sym} 820 370 0 0 {name=l26 lab=n1}
 C {lab_pin.sym} 820 430 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 820 400 0 0 {name=l28 lab=vss}
+T {pgood's output inverter, 1u / 0.5u: it drives two gate inputs in deciso, a few fF} 960 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l29 lab=o1}
 C {lab_pin.sym} 1020 -30 0 0 {name=l30 lab=vdd}

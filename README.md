@@ -187,7 +187,7 @@ SIGNOFF PASS is signed off (SIGNOFF OPEN means that all that failed is on signof
 and the schematic it is matched with (build/core/core.spice), the decoder's state table
 (build/decoder/states.inc, made by running the RTL in Icarus), which the benches use, and the
 decoder through the OpenROAD flow (flow/run.sh into build/flow: synthesis to a routed, filled GDS
-on two threads, 13 minutes and 24 CPU-minutes in the CI run of commit 417df6d) with its routed netlist as SPICE on the
+on two threads, 6 minutes and 11 CPU-minutes in the CI run of commit a6e1c07, the sum of its steps' logs) with its routed netlist as SPICE on the
 kit's standard cells (build/decoder/phaser_ctrl_gl.sp, by scripts/gl_to_spice.py). `make sweep`
 builds only what the sweep reads (the leaf netlists, the core's layout and schematic, the state
 table), not the decoder's flow, and prints each step as it goes: 1 min 37 s (1 min 38 s of CPU) on a fresh clone of

@@ -22,12 +22,14 @@ Magic's capacitance extraction of the drawn core, which cannot see the wiring's 
 the core's own rows (signoff/core.toml: core_quadrature and the core_res rows) are on its
 resistance extraction. There the filter outputs reach their gates through 41.9 to 46.4 ohm
 (trunks 3.39 to 3.87 ohm, 0.47 ohm apart), the vss rise from the pin to any unit's tail source is
-1.07 mV at most (0.20 mV across the array) and the vdd drop 2.49 mV (`core_res`, the CI run of commit e72704e); the
-chain's least nominal tail margin, 19.4 mV (slow_hot), exceeds that rise, so the capacitance extraction's
-tail figures stand with the rail counted. The core's quadrature on the resistance extraction is
-0.78 to 1.36 deg over the five corners in that run, over its 1 deg row at typ, slow_hot_lowr and
-fast_hot (signoff/pending; 0.69 to 1.52 deg on the same layout in the CI run of commit 5bc2024: not
-repeatable within about 0.8 deg, not traced yet). Once, outside CI, the chain's `ac` at typ on the resistance extraction gave 0.82
+1.07 mV at most (0.20 mV across the array) and the vdd drop 2.49 mV (`core_res`, the CI run named
+above the table; the same in that of commit e72704e); the chain's least nominal tail margin, 19.4
+mV (slow_hot), exceeds that rise, so the capacitance extraction's tail figures stand with the rail
+counted. The core's quadrature on the resistance extraction is 1.10 to 1.79 deg over the five
+corners in that run, over its 1 deg row at every corner (signoff/pending). The resistance
+extraction of one layout differs from run to run: the same layout gave 0.69 to 1.52 deg in the CI
+run of commit 5bc2024 and 0.78 to 1.36 deg in that of e72704e (Design failures, "Two runs of one
+layout give two resistance extractions"), so the verdict is not repeatable. Once, outside CI, the chain's `ac` at typ on the resistance extraction gave 0.82
 deg rms phase error, 0.13 dB rms gain error and mean S21 -2.39 dB, against 0.42 deg, 0.09 dB and
 -1.48 dB on the capacitance extraction (commit 95455f4; Design failures, "The chain's `ac` at typ
 on the resistance extraction"). The headroom rows read all 126 units of both VGAs, each tail
@@ -67,18 +69,20 @@ X3). en low clears en_a at once, without a clock, closes the isolation and turns
 rail off. The routed decoder's timing at the slow and fast corners with a 5 % derate is in the
 table below (decoder_flow).
 
-**The routed decoder.** 3,787 cells (decoder_flow's routed_cells; 37,268 um2 of cells at 39 %
-utilisation), against the architecture's about one thousand (signoff/pending, decoder-size). Its
+**The routed decoder.** 3,787 cells (decoder_flow's routed_cells in the CI run named above the
+table; 37,268 um2 of cells at 39 % utilisation), against the architecture's about one thousand (signoff/pending, decoder-size). Its
 power at 100 MHz at typ (OpenROAD's estimate on the routed parasitics, decoder_flow): 0.456 mW
 with the clock running and the inputs held, the state through a wake-up and between phase writes;
 with a new random phase every period (activity 0.5 a period on each phase bit) OpenROAD gives
 30.2 mW, an upper bound: it carries input activity through the multipliers by probability, and a
-gate-level simulation of the earlier decoder read nine times less than its figure. The analog
-chain takes 25.8 mW at typ (row power). Each weight is within 0.03 LSB of real arithmetic before
+gate-level simulation of the earlier decoder (a scratch run, its activity read back into OpenROAD)
+read nine times less than its figure. The analog chain takes 25.8 mW at typ (row power, the core
+on its capacitance extraction). Each weight is within 0.03 LSB of real arithmetic before
 its final rounding (scripts/gen_decoder_tables.py checks every state and trim pair); 526 of the
-131,072 weights differ by one from real arithmetic's rounding, none by more, and at trims 0 every
+131,072 weights (the generator's check, `make decoder-tables`) differ by one from real arithmetic's rounding, none by more, and at trims 0 every
 weight is the nearest integer. The gate-level bench runs the routed netlist with its delays at
-typ against the RTL over 6,707 clk periods (decoder_gl, row decoder_gate_level).
+typ against the RTL over 6,707 clk periods with 0 mismatches (decoder_gl, row decoder_gate_level;
+the CI run named above the table).
 
 ## Operating conditions
 
