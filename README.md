@@ -118,8 +118,9 @@ core): the polyphase filter -8.96 to -9.16 dB over the five corners (dI over the
 VGA and summing node -2.41 dB at fast_hot to -4.41 dB at slow_hot_lowr, the d2s +11.0 dB at
 slow_hot_lowr and up to +16.2 dB elsewhere, sf and Cout -4.35 to -5.09 dB; s11 -4.85 to -5.32 dB;
 VCM 0.860 to 0.977 V; rms gain error before trim 0.09 to 0.15 dB. **At slow_hot_lowr mean S21 is
--7.67 dB against the -6 dB row** (signoff/pending): the filter outputs' new low-resistance wiring
-carries 295 fF an output against 159 fF before, 1.5 dB of filter gain at every corner (Design
+-7.67 dB against the -6 dB row** (signoff/pending). On the resistance extraction the row also
+fails at slow_hot. The filter outputs' new low-resistance wiring carries 295 fF an output against
+159 fF before, 1.5 dB of filter gain at every corner (Design
 failures, "The resistance fix cost the filter 1.5 dB"); the first drawing met the row only on an
 extraction that could not see its 100 to 273 ohm. The headroom rows read all 126 units of both
 VGAs, each tail against its own source: least nominal tail margin 19.4 mV (slow_hot), pair 51.6

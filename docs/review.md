@@ -1,11 +1,12 @@
 # Review table
 
-Each finding of the design review of the plan (R1 to R9), and each case of the second review of
-the plan (C1, from the issue "Cases from a second review of the plan"), each finding of the
-review of the first cut (V1 to V8), each finding of the review of the drawn core, the model
-and the decoder (W1 to W9), and each finding of the review of the CI-cost landing (X1 to X5), with the test or run that
-covers it and its state. "Shown" means the named run printed the figure at the corners
-named; a row that is not built yet says so.
+Each finding of the design review of the plan (R1 to R9), and each case of the second review of the
+plan (C1, from the issue "Cases from a second review of the plan"), each finding of the review of
+the first cut (V1 to V8), each finding of the review of the drawn core, the model and the decoder
+(W1 to W9), each finding of the review of the CI-cost landing (X1 to X5), and E1, from the issue
+"Documents: mean S21 at 3.0 GHz is met at slow_hot only on the capacitance extraction", with the
+test or run that covers it and its state. "Shown" means the named run printed the figure at the
+corners named; a row that is not built yet says so.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
@@ -41,3 +42,4 @@ named; a row that is not built yet says so.
 | X3 | trim coefficients formed only when a code changes stay at reset after the first sleep of a switched decoder | the coefficients formed combinationally from the held codes and registered beside the phase (rtl/phaser_ctrl.sv); decoder_tb's sleep case (four states and code pairs: trims set, a sleep with the rail off and every flop unknown, a wake-up with no trim write; S21 after equals S21 before, bit for bit, at every point); `wakeup` with trims set (gain +5, skew -3) | met, shown (the CI run of commit a6e1c07): decoder_tb failures_sleep = 0 (failures = 0); wakeup with trims set within 63.2 to 88.3 ns at every corner |
 | X4 | isolation keyed on en alone opens while the decoder's rail ramps and its flops hold random levels | deciso opens only on en & pgood & the decoder's en_a, made on the always-on side, and holds the decoder's reset (rst_n & pgood & en); decoder_reset starts from a rail that is off (every flop unknown) and has 24 more sleeps and power-ups from a ramping rail with pgood at random times (tb/phaser_ctrl_power.svh), any unknown output after the rail's rise counted; `wakeup` starts with the rail off, the decoder's outputs at mid-rail through the bridges; the fault iso_en_a | met, shown (the CI run of commit a6e1c07): decoder_reset unknown_outputs = 0 over 25 power-ups; wakeup at every corner (the isolation opens 52.4 to 63.0 ns after en, after pgood and the decoder's en_a); iso_en_a caught at fast_hot. A scratch copy of decoder_reset with the reset released before the rail's rise counted 410 unknown outputs (Design failures, "A reset held low did not clear the flops when the rail came up with en low" describes the power model) |
 | X5 | the drawn core on the resistance extraction: 19.8 deg of core quadrature at typ, 100 to 273 ohm from each filter output to its gates | R2 and C2 on one node, via arrays at the ring's corners, the wiring of W1; core_quad on the resistance extraction at the five corners; the chain's ac at typ on the resistance extraction once, outside CI (Design failures) | open: core_quad_err_deg 0.78 to 1.36 deg over the five corners (CI run of commit e72704e; 0.69 to 1.52 on the same layout in that of 5bc2024: not repeatable within about 0.8 deg), on signoff/pending; the chain's ac at typ on the resistance extraction (scratch, commit 95455f4): 0.82 deg rms phase error, 0.13 dB rms gain error, mean S21 -2.39 dB against 0.42 deg, 0.09 dB and -1.48 dB with capacitance only (Design failures, "The chain's `ac` at typ on the resistance extraction") |
+| E1 | the documents showed mean S21 at 3.0 GHz met at slow_hot; on the resistance extraction it fails there | signoff/pending, README Results and the datasheet's "Rows and figures" say so | mended in the documents; the row stays on signoff/pending |
