@@ -1,12 +1,11 @@
 # Review table
 
 Each finding of the design review of the plan (R1 to R9), and each case of the second review of the
-plan (C1, from the issue "Cases from a second review of the plan"), each finding of the review of
-the first cut (V1 to V8), each finding of the review of the drawn core, the model and the decoder
-(W1 to W9), each finding of the review of the CI-cost landing (X1 to X5), and E1, from the issue
-"Documents: mean S21 at 3.0 GHz is met at slow_hot only on the capacitance extraction", with the
-test or run that covers it and its state. "Shown" means the named run printed the figure at the
-corners named; a row that is not built yet says so.
+plan (C1), each finding of the review of the first cut (V1 to V8), each finding of the review of the
+drawn core, the model and the decoder (W1 to W9), each finding of the review of the CI-cost landing
+(X1 to X5), and E1, a finding in the documents themselves, with the test or run that covers it and
+its state. "Shown" means the named run printed the figure at the corners named; a row that is not
+built yet says so.
 
 | id | finding, in short | test or run that covers it | state |
 |---|---|---|---|
