@@ -23,8 +23,9 @@ def without_includes(src, dst):
     open(dst, "w").write("".join(lines))
 
 
-def resolve(deck, run):
-    """The deck's text with each include pointed at a file that exists for this run."""
+def resolve(deck, run, corner):
+    """The deck's text with each include pointed at a file that exists for this run ($CORNER in an
+    include's path: the run's corner)."""
     here = os.path.dirname(os.path.abspath(deck))
     out = []
     for line in open(deck):
@@ -32,7 +33,7 @@ def resolve(deck, run):
         if not m:
             out.append(line)
             continue
-        path = os.path.normpath(os.path.join(here, m.group(1)))
+        path = os.path.normpath(os.path.join(here, m.group(1).replace("$CORNER", corner)))
         rel = os.path.relpath(path, ROOT)
         if rel in ("spice/phaser.sp", "spice/core.sp", "spice/correctedphaser.sp"):
             if rel == "spice/phaser.sp":
@@ -68,8 +69,8 @@ def main():
     dropped, merged = mb.inert_free_netlist(netlist, os.path.join(run, "cells_active.spice"))
     # phaser.sp, correctedphaser.sp and core.sp lose their includes of the schematic core (the
     # netlist holds the extracted one); decoder_cosim.sp gets $ROOT; other includes come from the
-    # deck's folder
-    body = resolve(args.deck, run)
+    # deck's folder, $CORNER in their paths the run's corner
+    body = resolve(args.deck, run, mb.env("SIGNOFF_CORNER"))
     with open(os.path.join(run, "deck.sp"), "w") as fh:
         fh.write(f"* {os.path.basename(args.deck)}, written by benches/run_deck.py\n")
         fh.write(f".include {header}\n.include cells_active.spice\n")

@@ -2,9 +2,9 @@
 .include ../spice/phaser.sp
 .include ../spice/correctedphaser.sp
 .include ../spice/decoder_cosim.sp
-* c_rail and r_rail: the routed decoder's rail capacitance and active load (build/decoder/rail.inc,
-* written from the routed block by scripts/decoder_rail.py)
-.include ../build/decoder/rail.inc
+* c_rail and r_rail: the routed decoder's rail capacitance and active load at the run's corner
+* ($CORNER, which benches/run_deck.py fills in), written from the routed block by scripts/decoder_rail.py
+.include ../build/decoder/rail_$CORNER.inc
 
 vsup vdd 0 dc {vdd}
 * clk: a 100 MHz sine between 0 and vdd, rising through vdd/2 (the decoder's input threshold) at
