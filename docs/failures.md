@@ -789,3 +789,24 @@ f1fc672, "after" the deck as committed with this note.
     runs start asleep (they only rank the levels), the clock drives a copy of decclk while the
     top's clk pin sits at 0, one clocked period of 10 ns, steps of at most 200 ps between the
     edges: 2.6 minutes, 3.824 uA against 3.823 uA before.
+107. **The supply straps broke TM2.bR.** The vss and vdd TopMetal2 straps right of the control
+    buses, 10 um wide and 188 um long, stood 3 um apart; the kit's recommended rule asks 5 um beside
+    a line wider than 5 um over a run of more than 50 um. signoff's drc did not report it: the kit's
+    deck takes the rule as the separation of TopMetal2 from its own wide part, and KLayout gives no
+    pair there when both lines are wide (the kit's run_drc.py, run by hand on that layout, reported
+    none, and so did that separation in KLayout's Python module). A space check of the merged
+    TopMetal2, kept where one edge lies on a line wider than 5 um, found the one pair at (273.5,
+    106.5). Fix: the vdd strap moved 2 um right, 5 um clear (layout/core.tcl, SUPR); the same check
+    finds none on the new layout, and signoff's drc and lvs of the core pass (the CI run of commit
+    f235e3e).
+108. **The decoder rail's capacitance and load were typical figures at every corner.**
+    scripts/decoder_rail.py charged the routed block's cells to 1.20 V on the typical models at
+    25 C and took its active current from OpenROAD on the typical Liberty, and the wake-up bench
+    used those at all five corners. Fix: one rail file a corner (build/decoder/rail_CORNER.inc,
+    which benches/run_deck.py picks by the run's corner): the cells charged to the corner's vdd on
+    its MOS models and temperature, the switching and internal power from the Liberty of its
+    process and supply, and the cells' leakage from the same SPICE runs. c_rail 24.98 pF at
+    slow_cold to 26.89 pF at fast_hot, active current 0.338 to 0.449 mA (typ 25.93 pF and 0.381
+    mA, about as before; the CI run of commit f235e3e). The wiring's half (5.28 pF) stays the
+    flow's one extraction, and the slow and fast Liberty are at 125 C and -40 C only (README, Known
+    issues).
