@@ -523,7 +523,7 @@ proc rfspines {} {
 # column's taps, 8 um into the unit: Via3, Via4 (three cuts each), M5 and TopVia1 on the vss track
 # and on the vdd track (M5 down to the TopVia1 1.45 um below it).
 set SUPX 8.0
-set SUPR {262.0 272.0 277.0 287.0}   ;# TopMetal2 straps: vss x1 x2, vdd x1 x2; 10 um wide over a 188 um run, so 5 um apart (TM2.bR)
+set SUPR {262.0 272.0 277.0 287.0}   ;# TopMetal2 straps: vss x1 x2, vdd x1 x2; 5 um apart (TM2.bR)
 proc supplies {} {
   global NR NC SUPX SUPR
   lassign $SUPR s1 s2 d1 d2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The decoder rail's capacitance and active current at each corner, from the routed block, as ngspice parameters."""
+"""The decoder rail's capacitance and active load at each corner, from the routed block."""
 import argparse
 import math
 import os
@@ -14,8 +14,7 @@ LIBERTY = {"tt": ("typ", 1.20, "sg13g2_stdcell_typ_1p20V_25C.lib"),
            "ss": ("slow", 1.08, "sg13g2_stdcell_slow_1p08V_125C.lib"),
            "ff": ("fast", 1.32, "sg13g2_stdcell_fast_1p32V_m40C.lib")}
 T_RAMP = 20e-9        # the rail's rise in the deck
-T_END = 60e-9         # the charge is read from 0 to here; leakage from T_LEAK on
-T_LEAK = 50e-9
+T_END = 60e-9         # the charge is read from 0 to here
 WIRE_SHARE = 0.5      # the share of the routed wiring the rail charges: the nets that end high,
                       # even odds (an assumption, not measured)
 ARGS = None
@@ -130,9 +129,15 @@ def cell_charges(types, subckts, inputs, work, corner):
     proc, v_rail = corner["process"], corner["vdd"]
     head = [".lib %s mos_%s" % (ARGS.mos_lib, proc), ".lib %s dio_%s" % (ARGS.dio_lib, proc),
             ".include %s" % ARGS.cells_spice, ".temp %g" % corner["temp"]]
-    # cells with transistors: a transient of the rail's rise, the charge less the leakage
+    # cells with transistors: a transient of the rail's rise, the charge less the leakage; the
+    # leakage from an operating point with the supply up (a transient's late current is not it: an
+    # xor2 with its inputs high still settles through subthreshold current 1 us after the ramp,
+    # 1.3 nA at 50 ns against 5.8 pA at rest, slow_cold)
     lines = ["* decoder rail: each routed cell type's charge from its supply as it rises, inputs held"] + head + \
             [".options method=gear reltol=1e-4", ".param vr=%g" % v_rail]
+    llines = ["* decoder rail: each routed cell type's leakage with its supply up, inputs held"] + head + \
+             [".param vr=%g" % v_rail]
+    lctl = [".control", "op"]
     # cells of junctions alone (antenna diodes): Q = integral of C(v) dv, C from an AC run at each
     # bias (the kit's dantenna stalls a transient at a few tens of mV of reverse bias)
     biases = [v_rail * i / 12 for i in range(13)]
@@ -152,7 +157,10 @@ def cell_charges(types, subckts, inputs, work, corner):
                 lines.append("v%s vdd_%s 0 pwl(0 0 %g vr %g vr)" % (tag, tag, T_RAMP, T_END))
                 lines.append("x%s %s %s" % (tag, " ".join(nodes), cell))
                 lines.append(".meas tran q_%s integ i(v%s) from=0 to=%g" % (tag, tag, T_END))
-                lines.append(".meas tran il_%s avg i(v%s) from=%g to=%g" % (tag, tag, T_LEAK, T_END))
+                llines.append("v%s vdd_%s 0 dc {vr}" % (tag, tag))
+                llines.append("x%s %s %s" % (tag, " ".join(nodes), cell))
+                lctl.append("let il_%s = v%s#branch" % (tag, tag))
+                lctl.append("echo leak %s $&il_%s" % (tag, tag))
                 runs.append((cell, state, tag))
             else:
                 jlines.append("v%s vdd_%s 0 dc {vb} ac 1" % (tag, tag))
@@ -165,10 +173,12 @@ def cell_charges(types, subckts, inputs, work, corner):
         text = run_ngspice(work, "rail_cells", lines + [".tran 20p %g" % T_END, ".end"])
         meas = {m.group(1).lower(): float(m.group(2))
                 for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
+        text = run_ngspice(work, "rail_leak", llines + lctl + [".endc", ".end"])
+        ops = {m.group(1): float(m.group(2)) for m in re.finditer(r"^leak (\w+) ([-+0-9.eE]+)$", text, re.M)}
         for cell, state, tag in runs:
-            q, il = meas.get("q_" + tag), meas.get("il_" + tag)
+            q, il = meas.get("q_" + tag), ops.get(tag)
             if q is None or il is None or not math.isfinite(q) or not math.isfinite(il):
-                die("measure of %s (%s) missing in rail_cells.log" % (cell, state))
+                die("measure of %s (%s) missing in rail_cells.log or rail_leak.log" % (cell, state))
             # the source's current is negative while it delivers; leakage runs from mid-ramp on
             charge[(cell, state)] = -(q - il * (T_END - T_RAMP / 2))
             leak[(cell, state)] = -il
