@@ -810,3 +810,11 @@ f1fc672, "after" the deck as committed with this note.
     mA, about as before; the CI run of commit f235e3e). The wiring's half (5.28 pF) stays the
     flow's one extraction, and the slow and fast Liberty are at 125 C and -40 C only (README, Known
     issues).
+109. **The rail's leakage was read from a transient's late current.** scripts/decoder_rail.py took
+    each cell's leakage as its supply current 50 to 60 ns after the 20 ns ramp. A cell whose inputs
+    sit high can still be settling then through subthreshold current: an xor2 at slow_cold drew
+    1.3 nA at 50 ns, 52 pA at 1 us and 5.8 pA at rest (scratch decks). The block's leakage read
+    0.50 uA at slow_cold and 1.05 uA at typ, against 0.41 uA on the typical Liberty (CI run of
+    commit f235e3e). Fix: the leakage from an operating point of every cell with its supply up and
+    inputs held (rail_leak), also in the charge's correction: 0.4 uA at typ, 21.4 uA at fast_hot;
+    c_rail 25.01 to 26.92 pF, active current 0.338 to 0.448 mA (CI run of commit acea967).
